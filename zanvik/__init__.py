@@ -1,0 +1,1 @@
+"""Measurements, trim search and datasheet of the Zanvik converter."""

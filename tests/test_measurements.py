@@ -121,3 +121,13 @@ def test_waves_refuse_missing_or_garbled_files(tmp_path):
     write_wave(tmp_path / "short.txt", [np.zeros(11)])
     with pytest.raises(waves.WaveError):
         waves.read_wrdata(tmp_path / "short.txt", ["a", "b"])
+
+
+def test_largest_step_sees_either_direction():
+    from zanvik.bench_offset import largest_step
+    assert largest_step({0: 0.0, 1: 1.0, 2: 3.5, 3: 4.0}) == pytest.approx(2.5)
+    assert largest_step({0: 4.0, 1: 3.5, 2: 1.0, 3: 0.0}) == pytest.approx(2.5)
+    with pytest.raises(ValueError):
+        largest_step({0: 1.0, 2: 2.0})
+    with pytest.raises(ValueError):
+        largest_step({5: 1.0})

@@ -1,0 +1,158 @@
+comparator testbench: decision time, offset at every trim code, energy
+
+.include /work/main/circuits/comparator.spice
+
+.param dv=1m code4=1 code3=0 code2=0 code1=0 code0=0 mode=0
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* dac top plates
+* mode 1 swaps the input sign at 5 ns, and the 25 ns plate time constant has settled by the second clock.
+vp sp 0 pwl(0 {vcm+dv/2} 5n {vcm+dv/2} 5.1n {vcm+(1-2*mode)*dv/2})
+vn sn 0 pwl(0 {vcm-dv/2} 5n {vcm-dv/2} 5.1n {vcm-(1-2*mode)*dv/2})
+rp sp inp 10k
+rn sn inn 10k
+xplatep inp vss cap_cmim w=40u l=40u
+xplaten inn vss cap_cmim w=40u l=40u
+
+* clock
+* mode 0 gives one decision at 1 ns, mode 1 a second one at 150 ns, mode 2 ten decisions at 4 ns period.
+vck ck 0 pulse(0 {vdd} 1n 100p 100p {mode == 1 ? 1.9n : 1.9n} {mode == 1 ? 149n : 4n})
+rck ck clk 100
+
+* trim code
+vtrim4 trimsrc4 0 {code4*vdd}
+vtrim3 trimsrc3 0 {code3*vdd}
+vtrim2 trimsrc2 0 {code2*vdd}
+vtrim1 trimsrc1 0 {code1*vdd}
+vtrim0 trimsrc0 0 {code0*vdd}
+rtrim4 trimsrc4 trim4 100
+rtrim3 trimsrc3 trim3 100
+rtrim2 trimsrc2 trim2 100
+rtrim1 trimsrc1 trim1 100
+rtrim0 trimsrc0 trim0 100
+
+xdut inp inn clk q rdy trim4 trim3 trim2 trim1 trim0 vdd vss comparator
+
+* register d pin and clockgen input
+xloadq q vss cparasitic c=5f
+xloadrdy rdy vss cparasitic c=10f
+
+.option method=gear reltol=1e-4
+
+.control
+save clk q rdy inp inn vdd#branch
+
+* decision time and q ahead of rdy, second decision flips q
+* results go through shell variables because each tran opens a new plot
+set worst_margin = 1
+set worst_decision_1m = 0
+set worst_decision_01m = 0
+set q_errors = 0
+foreach d 1m -1m 0.1m -0.1m
+  alterparam mode=1
+  alterparam dv=$d
+  reset
+  tran 20p 154n
+  meas tran tclk when v(clk)=0.6 rise=2
+  meas tran vsupply find v(clk) at=152n
+  meas tran trdy when v(rdy)='vsupply/2' rise=2
+  meas tran tq when v(q)='vsupply/2' cross=last
+  meas tran qend find v(q) at=152n
+  let decision = (trdy - tclk)*1e9
+  let margin = (trdy - tq)*1e9
+  let wrong = ((qend > vsupply/2) eq ($d < 0)) eq 0
+  let q_errors = $q_errors + wrong
+  let worst_margin = min($worst_margin, margin)
+  set q_errors = $&q_errors
+  set worst_margin = $&worst_margin
+  echo "decision_ns_$d = $&decision"
+  echo "q_before_rdy_ns_$d = $&margin"
+  if abs($d) > 0.5m
+    let worst = max($worst_decision_1m, decision)
+    set worst_decision_1m = $&worst
+  else
+    let worst = max($worst_decision_01m, decision)
+    set worst_decision_01m = $&worst
+  end
+  destroy all
+end
+echo "decision_1mv_ns = $worst_decision_1m"
+echo "decision_01mv_ns = $worst_decision_01m"
+echo "q_errors = $q_errors"
+echo "q_before_rdy_min_ns = $worst_margin"
+
+* energy, ten decisions
+alterparam mode=2
+alterparam dv=1m
+reset
+tran 20p 42n
+meas tran isupply avg vdd#branch from=1n to=41n
+meas tran vsupply find v(clk) at=2.5n
+let energy = -isupply*vsupply*4n*1e15
+let power = -isupply*vsupply*1e6
+echo "energy_per_decision_fj = $&energy"
+echo "power_250m_decisions_uw = $&power"
+destroy all
+
+* offset at every trim code, binary search on the input
+alterparam mode=0
+set step_max = 0
+set reversals = 0
+set offset_previous = 0
+set offset_previous2 = 0
+let code = 0
+while code < 32
+  set code = $&code
+  let bit4 = floor(code/16)
+  let bit3 = floor(code/8) - 2*floor(code/16)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit0 = code - 2*floor(code/2)
+  alterparam code4=$&bit4
+  alterparam code3=$&bit3
+  alterparam code2=$&bit2
+  alterparam code1=$&bit1
+  alterparam code0=$&bit0
+  set low = -60e-3
+  set high = 60e-3
+  set count = 0
+  while $count < 12
+    let middle = ($low + $high)/2
+    set middle = $&middle
+    alterparam dv=$middle
+    reset
+    tran 20p 3.5n
+    meas tran qend find v(q) at=3.4n
+    meas tran vsupply find v(clk) at=2.5n
+    if qend > vsupply/2
+      set high = $middle
+    else
+      set low = $middle
+    end
+    let count = $count + 1
+    set count = $&count
+    destroy all
+  end
+  let offset = ($low + $high)/2*1e3
+  echo "offset_mv_code_$code = $&offset"
+  if $code > 0
+    let step = max($step_max, abs(offset - $offset_previous))
+    set step_max = $&step
+  end
+  if $code > 1
+    if (offset - $offset_previous)*($offset_previous - $offset_previous2) < 0
+      let reversals = $reversals + 1
+      set reversals = $&reversals
+    end
+  end
+  set offset_previous2 = $offset_previous
+  set offset_previous = $&offset
+  let code = $code + 1
+end
+echo "trim_step_max_mv = $step_max"
+echo "trim_reversals = $reversals"
+.endc
+
+.end

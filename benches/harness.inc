@@ -1,0 +1,50 @@
+* supplies through bond wires
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd_w 0.5
+lvdd vdd_w vdd 1n
+vvref vref_src 0 {vref}
+rvref vref_src vref_w 0.5
+lvref vref_w vref 1n
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm_w 0.5
+lvcm vcm_w vcm 1n
+
+* sampling clock, 10 ns of tracking in 40 ns
+vclks clks_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 40n)
+rclks clks_src clks 100
+rpd pd_src pd 100
+
+* trim code as static levels
+vtrim4 t4_src 0 {vdd*floor(trim/16)}
+vtrim3 t3_src 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+vtrim2 t2_src 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vtrim1 t1_src 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim0 t0_src 0 {vdd*(trim-2*floor(trim/2))}
+rtrim4 t4_src trim4 100
+rtrim3 t3_src trim3 100
+rtrim2 t2_src trim2 100
+rtrim1 t1_src trim1 100
+rtrim0 t0_src trim0 100
+
+* inputs through the source impedance
+rinp inp_src vinp 50
+rinn inn_src vinn 50
+
+xdut vinp vinn vref vcm clks pd trim4 trim3 trim2 trim1 trim0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 zanvik
+.include circuits/zanvik.spice
+.include circuits/sar_logic.spice
+
+* output loads
+cd9 d9 0 10f
+cd8 d8 0 10f
+cd7 d7 0 10f
+cd6 d6 0 10f
+cd5 d5 0 10f
+cd4 d4 0 10f
+cd3 d3 0 10f
+cd2 d2 0 10f
+cd1 d1 0 10f
+cd0 d0 0 10f
+cdone done 0 10f
+
+.options method=gear reltol=1e-4

@@ -1,0 +1,82 @@
+"""The dc bench: trim search, then 16 DC conversions after trim with inputs beside the
+decisions of steps 1 and 2, endpoint fit. python3 -m zanvik.bench_dc"""
+import os
+import sys
+
+import numpy as np
+
+from . import comparator, linearity, spice, trim
+from .conversions import Record, SIGNALS
+
+PERIOD_NS = 40.0
+WARM_UP = 1
+ENDS_V = 0.95
+EDGE_CODES = (128, 256, 384, 640, 768, 896)
+EDGE_DISTANCE_LSB = 3
+SPREAD_V = (-0.95, -0.3, 0.3, 0.95)
+
+
+def staircase(inputs, vcm_name="vcm"):
+    """PWL sources holding each input through one period; it changes just after tracking ends."""
+    points_p, points_n = [], []
+    for index, value in enumerate(inputs):
+        start = 0.0 if index == 0 else index * PERIOD_NS + 12.0
+        end = (index + 1) * PERIOD_NS + 12.0
+        points_p += [f"{start}n {{{vcm_name}+{value / 2:.7f}}}", f"{end - 1.0}n {{{vcm_name}+{value / 2:.7f}}}"]
+        points_n += [f"{start}n {{{vcm_name}-{value / 2:.7f}}}", f"{end - 1.0}n {{{vcm_name}-{value / 2:.7f}}}"]
+    return (f"vinp inp_src 0 pwl({' '.join(points_p)})\n"
+            f"vinn inn_src 0 pwl({' '.join(points_n)})\n"
+            "vpd pd_src 0 0")
+
+
+def inputs_beside_edges(slope, intercept):
+    """Inputs EDGE_DISTANCE_LSB either side of each code edge, from the measured transfer."""
+    placed = []
+    for edge in EDGE_CODES:
+        for side in (-1, 1):
+            placed.append((edge + side * EDGE_DISTANCE_LSB - intercept) / slope)
+    return placed
+
+
+def convert(folder, header, netlist, code, inputs, tag):
+    """Codes of the macro for a list of DC inputs, after one warm-up conversion of the first."""
+    sequence = [inputs[0]] * WARM_UP + list(inputs)
+    sources = f".param trim={code}\n" + staircase(sequence)
+    stop = (len(sequence) + 0.0) * PERIOD_NS + 1.0
+    saves = [f"v({name})" for name in SIGNALS]
+    spice.run(folder, tag, spice.converter_deck(header, netlist, f"dc conversions {tag}", sources, stop,
+                                                saves, f"{tag}_wave.txt"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    conversions = Record(folder / f"{tag}_wave.txt", vdd).conversions()
+    codes = [code for _, code, _ in conversions[WARM_UP:WARM_UP + len(inputs)]]
+    if len(codes) != len(inputs):
+        raise spice.SimulationError(f"{len(codes)} codes for {len(inputs)} inputs")
+    return codes
+
+
+def main():
+    header, netlist, folder = spice.bench_environment()
+
+    def offset_at(code):
+        return comparator.offsets([code], folder, header, netlist, search_conditions=True, tag=f"search{code}")[code]
+
+    code, tried = trim.search(offset_at)
+    print(f"trim_code = {code}")
+    print("search offsets (mV): " + ", ".join(f"{c}: {v:.3f}" for c, v in sorted(tried.items())))
+
+    ends = convert(folder, header, netlist, code, [-ENDS_V, ENDS_V], "ends")
+    slope = (ends[1] - ends[0]) / (2 * ENDS_V)
+    intercept = (ends[1] + ends[0]) / 2
+    inputs = sorted(list(SPREAD_V) + inputs_beside_edges(slope, intercept))
+    codes = convert(folder, header, netlist, code, inputs, "dc")
+    deviation, _ = linearity.endpoint_fit(inputs, codes)
+    for value, result, error in zip(inputs, codes, deviation):
+        print(f"input {value:+.6f} V: code {result}, {error:+.2f} LSB from the endpoint line")
+    print(f"span_v = {1024 / slope:.5f}")
+    print(f"inl_lsb = {linearity.worst_inl(inputs, codes):.4f}")
+    print(f"gain_error_pct = {linearity.gain_error_pct(inputs, codes):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+"""The offset bench: the code found at 1.2 V and 27 C is held at the corner.
+python3 -m zanvik.bench_offset [--planted MV]"""
+import argparse
+import sys
+
+from . import comparator, spice, trim
+
+
+def largest_step(offsets):
+    """Largest magnitude of the offset change between adjacent codes, in mV."""
+    codes = sorted(offsets)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
+        raise ValueError("adjacent codes are needed for the trim step")
+    return max(abs(offsets[code + 1] - offsets[code]) for code in codes[:-1])
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--planted", type=float, default=0.0, help="offset added at the comparator input, mV")
+    planted = parser.parse_args(argv).planted
+    header, netlist, folder = spice.bench_environment()
+
+    def offset_at(code):
+        return comparator.offsets([code], folder, header, netlist, search_conditions=True,
+                                  planted_mv=planted, tag=f"search{code}")[code]
+
+    code, tried = trim.search(offset_at)
+    at_corner = comparator.offsets(range(trim.CODES), folder, header, netlist, planted_mv=planted, tag="corner")
+    print("offset at each code (mV): " + ", ".join(f"{c}: {v:.3f}" for c, v in sorted(at_corner.items())))
+    print(f"trim_code = {code}")
+    print(f"search_offset_mv = {tried[code]:.4f}")
+    print(f"untrimmed_mv = {at_corner[trim.MIDDLE]:.4f}")
+    print(f"trimmed_mv = {at_corner[code]:.4f}")
+    print(f"trim_step_mv = {largest_step(at_corner):.4f}")
+    print(f"trim_range_low_mv = {min(at_corner.values()):.4f}")
+    print(f"trim_range_high_mv = {max(at_corner.values()):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

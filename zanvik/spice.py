@@ -1,0 +1,47 @@
+"""Runs of the whole converter from a command bench, with the harness of the plain decks."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def bench_environment():
+    """Header and netlist that signoff hands a command bench; a missing one is an error."""
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def run(folder, name, text):
+    """Write and run one deck in folder; returns its output, or raises on any ngspice error."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted", output):
+        raise SimulationError(f"ngspice failed on {path}; see {name}.log")
+    return output
+
+
+def converter_deck(header, netlist, title, sources, tstop_ns, saves, wave_file, overrides=""):
+    """A deck of the macro in the shared harness, writing the saved vectors to wave_file."""
+    vectors = " ".join(saves)
+    return "\n".join([
+        f"* {title}",
+        f'.include "{header}"',
+        overrides,
+        f'.include "{netlist}"',
+        sources,
+        f'.include "{ROOT}/benches/harness.inc"',
+        f".tran 50p {tstop_ns}n",
+        f".save {vectors}",
+        ".control", "run", "linearize", f"wrdata {wave_file} {vectors}", ".endc", ".end", ""])

@@ -1,4 +1,5 @@
 PYTHON ?= python3
+JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -21,8 +22,8 @@ sine: build
 test: build signoff pytest
 
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
+	  signoff run -j $(JOBS) $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 

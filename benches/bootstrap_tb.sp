@@ -77,7 +77,7 @@ xwr rise_top vss cparasitic c=60f
 
 .control
 save sinep sinen vinp topp topn r0_in r0_top r5_in r5_top r10_in r10_top fall_top rise_top
-+ vdd_sine vsine#branch vsmp#branch vsmpb#branch
++ vdd_sine xswr5.gate vsine#branch vsmp#branch vsmpb#branch
 tran 10p 690n 0 20p
 let vdd_level = v(vdd_sine)[0]
 let diff = v(topp)-v(topn)
@@ -85,6 +85,7 @@ let lagp = v(topp)-v(sinep)
 let drop_r0 = v(r0_in)-v(r0_top)
 let drop_r5 = v(r5_in)-v(r5_top)
 let drop_r10 = v(r10_in)-v(r10_top)
+let vgs_r5 = v(xswr5.gate)-v(r5_in)
 
 * on-resistance near the end of the third tracking phase
 meas tran drop0 find drop_r0 at=119.5n
@@ -93,6 +94,7 @@ meas tran drop10 find drop_r10 at=119.5n
 let ron0_ohm = drop0/100u
 let ron05_ohm = drop5/100u
 let ron10_ohm = drop10/100u
+meas tran boost_vgs_v find vgs_r5 at=119.5n
 
 * hold over 28 ns with the input at the opposite rail
 meas tran fall_start find v(fall_top) at=120.9n
@@ -113,6 +115,7 @@ let sump = 0
 let sumcp = 0
 let sumsp = 0
 let track_err_mv = 0
+let droop_sine_mv = 0
 let k = 2
 while k < 18
   let tfall = k*40n
@@ -121,6 +124,11 @@ while k < 18
   meas tran held find diff at=$&thold
   meas tran heldp find v(topp) at=$&thold
   meas tran lag find lagp at=$&tmid
+  let tlate = tfall + 29n
+  meas tran late find diff at=$&tlate
+  if abs(late-held) > abs(droop_sine_mv/1000)
+    let droop_sine_mv = 1000*(late-held)
+  end
   let phase = pi2*fin*tfall
   let sum = sum + held
   let sumc = sumc + held*cos(phase)
@@ -164,11 +172,15 @@ meas tran smp_charge integ i(vsmp) from=400n to=440n
 meas tran smpb_charge integ i(vsmpb) from=400n to=440n
 let energy_pj = -1e12*supply_charge*vdd_level/2
 let power_uw = energy_pj*1e-12*25e6*1e6
+meas tran smp_edge integ i(vsmp) from=429.9n to=431n
+meas tran smpb_edge integ i(vsmpb) from=439.9n to=441n
+let smp_cap_ff = -1e15*smp_edge/vdd_level/2
+let smpb_cap_ff = -1e15*smpb_edge/vdd_level/2
 let clock_energy_pj = -1e12*(smp_charge+smpb_charge)*vdd_level/2
 
-print ron0_ohm ron05_ohm ron10_ohm
-print droop_fall_mv droop_rise_mv
+print ron0_ohm ron05_ohm ron10_ohm boost_vgs_v
+print droop_fall_mv droop_rise_mv droop_sine_mv
 print track_err_mv distortion_mv distortion_se_mv gain
-print energy_pj power_uw clock_energy_pj
+print energy_pj power_uw clock_energy_pj smp_cap_ff smpb_cap_ff
 .endc
 .end

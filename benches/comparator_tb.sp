@@ -62,8 +62,12 @@ foreach d 1m -1m 0.1m -0.1m
   meas tran qend find v(q) at=152n
   let decision = (trdy - tclk)*1e9
   let margin = (trdy - tq)*1e9
-  let wrong = ((qend > vsupply/2) eq ($d < 0)) eq 0
-  let q_errors = $q_errors + wrong
+  let high_q = qend > vsupply/2
+  if $d < 0
+    let q_errors = $q_errors + (1 - high_q)
+  else
+    let q_errors = $q_errors + high_q
+  end
   let worst_margin = min($worst_margin, margin)
   set q_errors = $&q_errors
   set worst_margin = $&worst_margin

@@ -43,7 +43,9 @@ set loads {}
 foreach port {q rdy smp pd} {
   set load 0.0
   foreach pin [get_pins -of_objects [get_nets $port]] {
-    set load [expr {$load + [get_property [get_lib_pins -of_objects $pin] capacitance]}]
+    set cell [get_property [get_cells -of_objects $pin] ref_name]
+    set lib_pin [lindex [get_lib_pins $cell/[get_property $pin lib_pin_name]] 0]
+    set load [expr {$load + [get_property $lib_pin capacitance]}]
   }
   lappend loads [format "sar_cin_%s=%.2ff" $port [expr {$load * 1000.0}]]
 }

@@ -1,0 +1,94 @@
+import numpy as np
+import pytest
+
+from zanvik import bench_pd, bench_power, bench_timing, comparator
+from zanvik.conversions import Record, SIGNALS
+
+
+def test_recovery_counts_from_the_first_conversion():
+    assert bench_pd.recovery([0, 700, 701, 700]) == 2
+    assert bench_pd.recovery([699, 1023, 700, 700]) == 1
+    assert bench_pd.recovery([100, 200, 300, 700]) == 4
+    with pytest.raises(ValueError):
+        bench_pd.recovery([5])
+
+
+def test_vcm_groups_still_held_at_each_decision():
+    assert bench_timing.still_at_vcm("p_a6", 3)
+    assert not bench_timing.still_at_vcm("p_a6", 4)
+    assert bench_timing.still_at_vcm("p_b1", 9)
+    assert not bench_timing.still_at_vcm("p_b1", 10)
+    assert bench_timing.still_at_vcm("n_b1", 10)
+
+
+def test_power_adds_the_register():
+    log = "vdd_uw = 250.0\nvref_uw = 40.5\nvcm_uw = -0.5\n"
+    total, register = bench_power.total_mw(log, "sar_power_mw = 0.06\n")
+    assert total == pytest.approx(0.35)
+    assert register == pytest.approx(0.06)
+
+
+def test_power_refuses_a_missing_term():
+    with pytest.raises(ValueError):
+        bench_power.total_mw("vdd_uw = 250.0\nvref_uw = 40.5\n", "sar_power_mw = 0.06\n")
+    with pytest.raises(ValueError):
+        bench_power.total_mw("vdd_uw = 1\nvref_uw = 1\nvcm_uw = 1\n", "nothing here\n")
+
+
+def test_offset_parse_reads_volts_as_millivolts():
+    text = "offset_code_3 = 1.5e-03\noffset_code_4 = -2.0e-03\n"
+    assert comparator.parse_offsets(text, [3, 4]) == {3: pytest.approx(1.5), 4: pytest.approx(-2.0)}
+    with pytest.raises(ValueError):
+        comparator.parse_offsets(text, [3, 5])
+
+
+def test_offset_deck_bisects_with_halving_moves():
+    text = comparator.deck([16, 0], "/h.spice", "/n.spice")
+    assert "offset_code_16" in text and "offset_code_0" in text
+    words = text.split("vmove move 0 pwl(")[1].split(")")[0].split()
+    moves = [float(value) for value in words[1::2]]
+    assert moves[0] == pytest.approx(0.02)
+    assert moves[2] == pytest.approx(0.01)
+    assert moves[-1] == pytest.approx(0.02 / 2 ** (comparator.STEPS - 1))
+    assert ".temp 27" not in text
+    assert ".temp 27" in comparator.deck([16], "/h.spice", "/n.spice", search_conditions=True)
+    with pytest.raises(ValueError):
+        comparator.offsets([32], "/tmp", "/h.spice", "/n.spice")
+
+
+def conversion_record(path, codes, vdd=1.2, done_missing=()):
+    """Synthetic CLKS, DONE and D waveforms: conversion k ends with codes[k]."""
+    step = 0.1e-9
+    time = np.arange(0, 40e-9 * (len(codes) + 1) + step, step)
+    phase = np.mod(time, 40e-9)
+    clks = np.where(phase < 10e-9, vdd, 0.0)
+    done = np.zeros_like(time)
+    bits = np.zeros((10, time.size))
+    held = 0
+    for index, code in enumerate(codes):
+        finish = index * 40e-9 + 35e-9
+        window = (time >= finish) & (time < (index + 1) * 40e-9 + 10e-9)
+        if index not in done_missing:
+            done[(time >= finish) & (time < (index + 1) * 40e-9)] = vdd
+            held = code
+        later = time >= finish
+        for bit in range(10):
+            bits[bit, later] = vdd * ((held >> (9 - bit)) & 1)
+    columns = [clks, done] + list(bits)
+    table = np.column_stack([part for column in columns for part in (time, column)])
+    np.savetxt(path, table)
+    assert len(columns) == len(SIGNALS)
+
+
+def test_record_reads_each_code_at_the_next_sampling_edge(tmp_path):
+    conversion_record(tmp_path / "w.txt", [5, 1000, 512, 3])
+    conversions = Record(tmp_path / "w.txt", 1.2).conversions()
+    assert [code for _, code, _ in conversions][:4] == [5, 1000, 512, 3]
+    assert [pulses for _, _, pulses in conversions][:4] == [1, 1, 1, 1]
+
+
+def test_record_shows_a_conversion_that_never_ended(tmp_path):
+    conversion_record(tmp_path / "w.txt", [5, 1000, 512, 3], done_missing=(1,))
+    conversions = Record(tmp_path / "w.txt", 1.2).conversions()
+    assert [code for _, code, _ in conversions][:4] == [5, 5, 512, 3]
+    assert [pulses for _, _, pulses in conversions][:4] == [1, 0, 1, 1]

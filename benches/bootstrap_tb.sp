@@ -7,6 +7,7 @@ bootstrap switch testbench
 
 vsine vdd_sine 0 {vdd}
 vtest vdd_test 0 {vdd}
+vwake vdd_wake 0 {vdd}
 vss vss 0 0
 vpd pd_source 0 0
 rpd pd_source pd 100
@@ -75,10 +76,25 @@ xcr rise_top vss cap_cmim w=40.8u l=40.8u
 xwf fall_top vss cparasitic c=60f
 xwr rise_top vss cparasitic c=60f
 
+* recovery from power-down with an empty boost capacitor and a 1.0 V input
+* pd falls 1 ns before the first tracking phase, so only the second sample has had a full hold to recharge
+vpdwake pdwake_source 0 pwl(0 {vdd} 68.9n {vdd} 69n 0)
+vsmpw smpw_source 0 pulse(0 {vdd} 70n 100p 100p 9.9n {period})
+vsmpbw smpbw_source 0 pulse({vdd} 0 70n 100p 100p 9.9n {period})
+vwin wake_source 0 1.0
+rwin wake_source wake_in 50
+rpdw pdwake_source pdwake 100
+rsmpw smpw_source smpw 100
+rsmpbw smpbw_source smpbw 100
+xsww wake_in wake_top smpw smpbw pdwake vdd_wake vss bootstrap
+xcw wake_top vss cap_cmim w=40.8u l=40.8u
+xww wake_top vss cparasitic c=60f
+.ic v(xsww.boost)=0 v(xsww.base)=0 v(wake_top)=0
+
 .control
 save sinep sinen vinp topp topn r0_in r0_top r5_in r5_top r10_in r10_top fall_top rise_top
-+ vdd_sine xswr5.gate vsine#branch vsmp#branch vsmpb#branch
-tran 10p 690n 0 20p
++ vdd_sine xswr5.gate wake_in wake_top vsine#branch vwake#branch vsmp#branch vsmpb#branch
+tran 10p 720n 0 20p
 let vdd_level = v(vdd_sine)[0]
 let diff = v(topp)-v(topn)
 let lagp = v(topp)-v(sinep)
@@ -103,6 +119,15 @@ meas tran rise_start find v(rise_top) at=120.9n
 meas tran rise_end find v(rise_top) at=148.9n
 let droop_fall_mv = 1000*(fall_end-fall_start)
 let droop_rise_mv = 1000*(rise_end-rise_start)
+
+* power-down current and recovery
+meas tran pd_charge integ i(vwake) from=10n to=60n
+let pd_current_na = -1e9*pd_charge/50n
+meas tran first find v(wake_top) at=82n
+meas tran second find v(wake_top) at=122n
+meas tran settled find v(wake_top) at=242n
+let pd_first_mv = 1000*(first-settled)
+let pd_second_mv = 1000*(second-settled)
 
 * sine, 16 samples over 7 input cycles after one warm-up conversion
 let pi2 = 2*3.14159265358979
@@ -168,19 +193,17 @@ let gain = sqrt(cosine*cosine + sine*sine)/(2*0.472)
 
 * supply and clock energy of the pair over one steady period
 meas tran supply_charge integ i(vsine) from=400n to=440n
-meas tran smp_charge integ i(vsmp) from=400n to=440n
-meas tran smpb_charge integ i(vsmpb) from=400n to=440n
 let energy_pj = -1e12*supply_charge*vdd_level/2
 let power_uw = energy_pj*1e-12*25e6*1e6
 meas tran smp_edge integ i(vsmp) from=429.9n to=431n
 meas tran smpb_edge integ i(vsmpb) from=439.9n to=441n
 let smp_cap_ff = -1e15*smp_edge/vdd_level/2
 let smpb_cap_ff = -1e15*smpb_edge/vdd_level/2
-let clock_energy_pj = -1e12*(smp_charge+smpb_charge)*vdd_level/2
 
 print ron0_ohm ron05_ohm ron10_ohm boost_vgs_v
 print droop_fall_mv droop_rise_mv droop_sine_mv
 print track_err_mv distortion_mv distortion_se_mv gain
-print energy_pj power_uw clock_energy_pj smp_cap_ff smpb_cap_ff
+print energy_pj power_uw smp_cap_ff smpb_cap_ff
+print pd_current_na pd_first_mv pd_second_mv
 .endc
 .end

@@ -2,6 +2,7 @@ sar_logic cosim testbench
 .include $ROOT/circuits/sar_logic.spice
 
 vdd vdd 0 {vdd}
+vss vss 0 0
 
 * stimulus through 100 ohm, 100 ps edges
 vpd pd_src 0 pwl(0n {1*vdd} 4n {1*vdd} 4.1n 0 102n 0 102.1n {1*vdd})
@@ -47,40 +48,38 @@ tran 10p 105n
 linearize
 let step = 10p
 
-* control, long, done and DONE against the switching table
+* control, long, done and DONE against the switching table, h for high
 * patterns 1011001110 and 0100110001, then three decisions and pd
-compose times values
-+ 14.1n 17.2n 19.2n 21.2n 23.2n 25.2n 27.2n 29.2n 31.2n 33.2n 35.2n 54.1n 57.2n 59.2n 61.2n
-+ 63.2n 65.2n 67.2n 69.2n 71.2n 73.2n 75.2n 94.1n 97.2n 99.2n 101.2n 103.5n
+compose times values 14.1n 17.2n 19.2n 21.2n 23.2n 25.2n 27.2n 29.2n 31.2n 33.2n 35.2n 54.1n 57.2n 59.2n 61.2n 63.2n 65.2n 67.2n 69.2n 71.2n 73.2n 75.2n 94.1n 97.2n 99.2n 101.2n 103.5n
 set names = ( p_a8 p_a7 p_b8 p_b7 p_up6 p_dn6 p_up5 p_dn5 p_up4 p_dn4 p_up3 p_dn3 p_up2 p_dn2 p_upa1 p_dna1 p_upb1 p_dnb1 n_a8 n_a7 n_b8 n_b7 n_up6 n_dn6 n_up5 n_dn5 n_up4 n_dn4 n_up3 n_dn3 n_up2 n_dn2 n_upa1 n_dna1 n_upb1 n_dnb1 long done dready )
 set rows = (
-+ 110000000000000000110000000000000000100
-+ 010000000000000000111000000000000000100
-+ 010100000000000000101000000000000000100
-+ 010101000000000000101010000000000000000
-+ 010101010000000000101010100000000000000
-+ 010101011000000000101010100100000000000
-+ 010101011010000000101010100101000000000
-+ 010101011010010000101010100101100000000
-+ 010101011010010100101010100101101000000
-+ 010101011010010101101010100101101000000
-+ 010101011010010101101010100101101000011
-+ 110000000000000000110000000000000000100
-+ 111000000000000000010000000000000000100
-+ 101000000000000000010100000000000000100
-+ 101010000000000000010101000000000000000
-+ 101010100000000000010101010000000000000
-+ 101010100100000000010101011000000000000
-+ 101010100101000000010101011010000000000
-+ 101010100101100000010101011010010000000
-+ 101010100101101000010101011010010100000
-+ 101010100101101010010101011010010100000
-+ 101010100101101010010101011010010100011
-+ 110000000000000000110000000000000000100
-+ 010000000000000000111000000000000000100
-+ 010100000000000000101000000000000000100
-+ 010101000000000000101010000000000000000
-+ 110000000000000000110000000000000000100
++ hhllllllllllllllllhhllllllllllllllllhll
++ lhllllllllllllllllhhhlllllllllllllllhll
++ lhlhllllllllllllllhlhlllllllllllllllhll
++ lhlhlhllllllllllllhlhlhllllllllllllllll
++ lhlhlhlhllllllllllhlhlhlhllllllllllllll
++ lhlhlhlhhlllllllllhlhlhlhllhlllllllllll
++ lhlhlhlhhlhlllllllhlhlhlhllhlhlllllllll
++ lhlhlhlhhlhllhllllhlhlhlhllhlhhllllllll
++ lhlhlhlhhlhllhlhllhlhlhlhllhlhhlhllllll
++ lhlhlhlhhlhllhlhlhhlhlhlhllhlhhlhllllll
++ lhlhlhlhhlhllhlhlhhlhlhlhllhlhhlhllllhh
++ hhllllllllllllllllhhllllllllllllllllhll
++ hhhllllllllllllllllhllllllllllllllllhll
++ hlhllllllllllllllllhlhllllllllllllllhll
++ hlhlhllllllllllllllhlhlhlllllllllllllll
++ hlhlhlhllllllllllllhlhlhlhlllllllllllll
++ hlhlhlhllhlllllllllhlhlhlhhllllllllllll
++ hlhlhlhllhlhlllllllhlhlhlhhlhllllllllll
++ hlhlhlhllhlhhllllllhlhlhlhhlhllhlllllll
++ hlhlhlhllhlhhlhllllhlhlhlhhlhllhlhlllll
++ hlhlhlhllhlhhlhlhllhlhlhlhhlhllhlhlllll
++ hlhlhlhllhlhhlhlhllhlhlhlhhlhllhlhlllhh
++ hhllllllllllllllllhhllllllllllllllllhll
++ lhllllllllllllllllhhhlllllllllllllllhll
++ lhlhllllllllllllllhlhlllllllllllllllhll
++ lhlhlhllllllllllllhlhlhllllllllllllllll
++ hhllllllllllllllllhhllllllllllllllllhll
 + )
 let errors = 0
 let sample = 0
@@ -88,12 +87,17 @@ foreach row $rows
   let index = floor(times[sample] / step + 0.5)
   let bit = 0
   foreach name $names
-    strslice expected "$row" $&bit 1
+    strslice letter "$row" $&bit 1
+    strcmp other "$letter" "h"
+    let want = 1
+    if $other ne 0
+      let want = 0
+    end
     let wave = v($name)
-    let level = wave[index] > v(vdd)[index] / 2
-    if level <> $expected
+    let level = wave[index] gt v(vdd)[index] / 2
+    if level ne want
       let errors = errors + 1
-      echo mismatch $name at $&times[$&sample]
+      echo mismatch $name in sample $&sample
     end
     let bit = bit + 1
   end
@@ -111,13 +115,13 @@ foreach label $code_names
   let weight = 1
   foreach bit 0 1 2 3 4 5 6 7 8 9
     let wave = v(d$bit)
-    let code = code + weight * (wave[index] > v(vdd)[index] / 2)
+    let code = code + weight * (wave[index] gt v(vdd)[index] / 2)
     let weight = 2 * weight
   end
   echo "$label = $&code"
   let wave = v(dready)
-  let flag = wave[index] > v(vdd)[index] / 2
-  echo "${label}_dready = $&flag"
+  let flag = wave[index] gt v(vdd)[index] / 2
+  echo "dready_at_$label = $&flag"
   let sample = sample + 1
 end
 .endc

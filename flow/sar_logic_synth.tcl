@@ -12,22 +12,20 @@ foreach cell $exclude {
 read_liberty -lib $lib
 read_slang rtl/sar_logic.sv
 hierarchy -check -top sar_logic
-
-# keep one flop per output, since a merged flop needs a buffer on each pin
-yosys proc
-opt_dff
-setattr -set keep 1 {t:$adff} {t:$adffe} {t:$aldff}
 synth -top sar_logic -flatten
 
 # set flops for a8 and a7 become reset flops with inverters
 dfflegalize -cell {$_DFF_PN0_} 01
 dfflibmap -liberty $lib {*}$dont_use
 opt -purge
-set constraints [open $out/abc.constr w]
+
+# abc sizes and buffers for a buf_4 driver and 6 fF loads
+set constraints [file tempfile constraint_file abc.constr]
 puts $constraints "set_driving_cell sg13g2_buf_4"
 puts $constraints "set_load 6.0"
 close $constraints
-abc -liberty $lib -constr $out/abc.constr -D 200 {*}$dont_use
+abc -liberty $lib -constr $constraint_file -D 200 {*}$dont_use
+file delete $constraint_file
 opt_clean -purge
 
 # outputs held at zero get a buffer first, then a tie cell
@@ -39,7 +37,6 @@ opt_clean -purge
 
 check -assert -noinit
 stat -liberty $lib
-tee -o $out/sar_logic_cells.txt stat -liberty $lib
 
 write_verilog -noattr -noexpr -nohex -nodec $out/sar_logic_synth.v
 write_json $out/sar_logic_synth.json

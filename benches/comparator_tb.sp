@@ -9,16 +9,18 @@ vss vss 0 0
 
 * dac top plates
 * mode 1 swaps the input sign at 5 ns, and the 25 ns plate time constant has settled by the second clock.
-vp sp 0 pwl(0 {vcm+dv/2} 5n {vcm+dv/2} 5.1n {vcm+(1-2*mode)*dv/2})
-vn sn 0 pwl(0 {vcm-dv/2} 5n {vcm-dv/2} 5.1n {vcm-(1-2*mode)*dv/2})
+vp sp 0 pwl(0 {vcm+dv/2} 5n {vcm+dv/2} 5.1n {vcm+(mode == 1 ? -1 : 1)*dv/2})
+vn sn 0 pwl(0 {vcm-dv/2} 5n {vcm-dv/2} 5.1n {vcm-(mode == 1 ? -1 : 1)*dv/2})
 rp sp inp 10k
 rn sn inn 10k
 xplatep inp vss cap_cmim w=40u l=40u
 xplaten inn vss cap_cmim w=40u l=40u
 
 * clock
-* mode 0 gives one decision at 1 ns, mode 1 a second one at 150 ns, mode 2 ten decisions at 4 ns period.
-vck ck 0 pulse(0 {vdd} 1n 100p 100p {mode == 1 ? 1.9n : 1.9n} {mode == 1 ? 149n : 4n})
+* mode 0 gives one decision at 100 ns, mode 1 decisions at 1 ns and 150 ns, mode 2 one every 4 ns.
+* Floating nodes start from leakage-defined op values and take tens of ns to settle at fast_hot,
+* so a decision straight after the op shows several mV of false offset there.
+vck ck 0 pulse(0 {vdd} {mode == 0 ? 100n : 1n} 100p 100p 1.9n {mode == 1 ? 149n : 4n})
 rck ck clk 100
 
 * trim code
@@ -40,6 +42,9 @@ xloadq q vss cparasitic c=5f
 xloadrdy rdy vss cparasitic c=10f
 
 .option method=gear reltol=1e-4
+
+* the output latch has no defined state at the operating point, so it starts with q low
+.ic v(xdut.q)=0
 
 .control
 save clk q rdy inp inn vdd#branch
@@ -127,9 +132,9 @@ while code < 32
     set middle = $&middle
     alterparam dv=$middle
     reset
-    tran 20p 3.5n
-    meas tran qend find v(q) at=3.4n
-    meas tran vsupply find v(clk) at=2.5n
+    tran 20p 102.5n 0 0.2n
+    meas tran qend find v(q) at=102.4n
+    meas tran vsupply find v(clk) at=101.5n
     if qend > vsupply/2
       set high = $middle
     else

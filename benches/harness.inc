@@ -10,7 +10,7 @@ rvcm vcm_src vcm_w 0.5
 lvcm vcm_w vcm 1n
 
 * sampling clock, 10 ns of tracking in 40 ns
-vclks clks_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 40n)
+vclks clks_src 0 pulse({vdd} 0 10n 100p 100p 29.9n 40n)
 rclks clks_src clks 100
 rpd pd_src pd 100
 
@@ -47,4 +47,3 @@ cd1 d1 0 10f
 cd0 d0 0 10f
 cdone done 0 10f
 
-.options method=gear reltol=1e-4

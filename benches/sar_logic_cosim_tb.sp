@@ -43,6 +43,9 @@ xdut q rdy smp pd p_a8 p_a7 p_b8 p_b7 p_up6 p_dn6 p_up5 p_dn5 p_up4 p_dn4 p_up3 
 .meas tran sar_clock_to_out trig v(rdy) val={vdd/2} rise=1 targ v(p_a8) val={vdd/2} fall=1
 .meas tran sar_out_edge trig v(p_a8) val={0.9*vdd} fall=1 targ v(p_a8) val={0.1*vdd} fall=1
 
+* tenth rdy to the clock stop, which comes from the output register's clock
+.meas tran sar_clock_to_done trig v(rdy) val={vdd/2} rise=10 targ v(done) val={vdd/2} rise=1
+
 .control
 tran 10p 105n
 linearize

@@ -10,27 +10,48 @@ foreach cell $exclude {
 }
 
 read_liberty -lib $lib
-read_slang rtl/sar_logic.sv
+# each clock gate stays a module of its own until the cells are mapped, so
+# that abc cannot merge rdy into the enable decode, where it could glitch
+read_slang --keep-hierarchy rtl/sar_logic.sv
 hierarchy -check -top sar_logic
+setattr -mod -set keep_hierarchy 1 sar_logic_gate*
 synth -top sar_logic -flatten
 
-# set flops for a8 and a7 become reset flops with inverters
+# long is set by the clear and becomes a reset flop with inverters
 dfflegalize -cell {$_DFF_PN0_} 01
 dfflibmap -liberty $lib {*}$dont_use
 opt -purge
 
 # abc sizes and buffers for a buf_4 driver and 6 fF loads
-set constraints [file tempfile constraint_file abc.constr]
-puts $constraints "set_driving_cell sg13g2_buf_4"
-puts $constraints "set_load 6.0"
-close $constraints
-abc -liberty $lib -constr $constraint_file -D 200 {*}$dont_use
-file delete $constraint_file
+proc map_logic {selection load} {
+  global lib dont_use
+  set constraints [file tempfile constraint_file abc.constr]
+  puts $constraints "set_driving_cell sg13g2_buf_4"
+  puts $constraints "set_load $load"
+  close $constraints
+  abc -liberty $lib -constr $constraint_file -D 200 {*}$dont_use {*}$selection
+  file delete $constraint_file
+}
+map_logic {A:keep_hierarchy=1 %n} 6.0
+map_logic {A:keep_hierarchy=1} 6.0
 opt_clean -purge
 
-# outputs held at zero get a buffer first, then a tie cell
+# the tenth gate clocks the output register, eleven flops, and a buffer
+# behind it would add to the hold time of q
+chtype -set sg13g2_and2_2 sar_logic_gate*decision?10?.gate/t:sg13g2_and2_1
+select -assert-count 1 sar_logic_gate*decision?10?.gate/t:sg13g2_and2_2
+
+setattr -mod -unset keep_hierarchy sar_logic_gate*
+flatten
+hierarchy -top sar_logic
+opt_clean -purge
+
+# outputs held at zero get a buffer first, then a tie cell. Internal names
+# are dropped first, so that only outputs sharing a net get a buffer.
 setundef -zero
 splitnets
+yosys rename -hide w:* i:* o:* %u %d
+opt_clean -purge
 insbuf -buf sg13g2_buf_1 A X
 hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge

@@ -15,3 +15,18 @@ Clear at time zero in the RTL
 -----------------------------
 
 The first reset testbench set pd high in its declaration, so the edge-triggered clear of the RTL never ran and the RTL reported reset_unknowns = 98, while the synthesised netlist reported 0. The testbench now drives pd high in an initial block at time zero, which the clear sees as a rise from unknown. The RTL then reports reset_unknowns = 0.
+
+Gated clocks merged into the enable decode
+------------------------------------------
+
+The first synthesis of the gated register had a single and2 cell where ten were expected, because read_slang flattens the design while it elaborates and the gate module's keep_hierarchy was lost. abc then built the decision clocks from rdy and the counter bits in mixed gates, which can glitch when the count moves. The synthesis script now reads the sources with --keep-hierarchy, keeps each gate module through abc and flattens afterwards, and the stat of make synth lists ten and2 cells, each with rdy on one input.
+
+Cosim library with ascending ranges
+-----------------------------------
+
+make rtl failed after the rework because Verilator stops on its ASCRANGE warning, and the register used [1:9] and [1:10] vectors. They are now declared [9:1] and [10:1], and the code bits are assigned by index.
+
+A buffer on every control output
+--------------------------------
+
+The first netlist of the rework had 33 buffers, one on every output whose flop net kept its public name, because insbuf then saw two wires on one net. Half of the controls carried a buffer they did not need, about 0.14 ns at the slow view (make delays). Internal names are now hidden before insbuf, so only outputs that share a net are buffered, and the count fell to 15.

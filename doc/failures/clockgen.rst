@@ -1,0 +1,16 @@
+Clockgen design failures
+========================
+
+Loop without a DC solution
+--------------------------
+
+With clks low at time zero the comparator loop is enabled at the operating point, where it has no stable solution.
+The slow_cold run of benches/clockgen_tb.sp failed gmin and source stepping and then stalled in the transient operating point.
+The testbench now starts in the sampling phase, with clks high, so clkc is held low at the operating point.
+
+Settling delays too long
+------------------------
+
+The first settling delay ran a 40 fF ramp down through 29 kohm of rppd, added a second 40 fF for long, and drove clkc through a NOR and two inverters.
+The slow_cold run of benches/clockgen_tb.sp gave 2.9 ns short and 3.8 ns long delays and a clkc fall of 0.28 ns after rdy.
+The fixed part of the loop (clkc fall, comparator reset, ramp detection) already takes about 1.2 ns there, so the ramp resistor was cut to a short section with a long section that long bypasses, and clkc is now driven by the NOR itself, which rdy pulls down in one stage.

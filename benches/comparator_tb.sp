@@ -18,8 +18,7 @@ xplaten inn vss cap_cmim w=40u l=40u
 
 * clock
 * mode 0 gives one decision at 100 ns, mode 1 decisions at 1 ns and 150 ns, mode 2 one every 4 ns.
-* Floating nodes start from leakage-defined op values and take tens of ns to settle at fast_hot,
-* so a decision straight after the op shows several mV of false offset there.
+* The search decides after 100 ns of reset so that floating nodes have settled from their op values.
 vck ck 0 pulse(0 {vdd} {mode == 0 ? 100n : 1n} 100p 100p 1.9n {mode == 1 ? 149n : 4n})
 rck ck clk 100
 

@@ -20,9 +20,12 @@ ridle idle 0 100
 
 .control
 run
-meas tran vdd_ua avg par('-i(vvdd)*1e6') from=120n to=280n
-meas tran vref_ua avg par('-i(vvref)*1e6') from=120n to=280n
-meas tran vcm_ua avg par('-i(vvcm)*1e6') from=120n to=280n
+let vdd_current = -i(vvdd)*1e6
+let vref_current = -i(vvref)*1e6
+let vcm_current = -i(vvcm)*1e6
+meas tran vdd_ua avg vdd_current from=120n to=280n
+meas tran vref_ua avg vref_current from=120n to=280n
+meas tran vcm_ua avg vcm_current from=120n to=280n
 let total_ua = abs(vdd_ua) + abs(vref_ua) + abs(vcm_ua)
 print total_ua
 .endc

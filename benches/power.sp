@@ -13,8 +13,11 @@ vpd pd_src 0 0
 
 .control
 run
-meas tran vdd_uw avg par('-v(vdd_src)*i(vvdd)*1e6') from=50n to=170n
-meas tran vref_uw avg par('-v(vref_src)*i(vvref)*1e6') from=50n to=170n
-meas tran vcm_uw avg par('-v(vcm_src)*i(vvcm)*1e6') from=50n to=170n
+let vdd_power = -v(vdd_src)*i(vvdd)*1e6
+let vref_power = -v(vref_src)*i(vvref)*1e6
+let vcm_power = -v(vcm_src)*i(vvcm)*1e6
+meas tran vdd_uw avg vdd_power from=50n to=170n
+meas tran vref_uw avg vref_power from=50n to=170n
+meas tran vcm_uw avg vcm_power from=50n to=170n
 .endc
 .end

@@ -46,7 +46,8 @@ def test_offset_deck_bisects_with_halving_moves():
     text = comparator.deck([16, 0], "/h.spice", "/n.spice")
     assert "offset_code_16" in text and "offset_code_0" in text
     words = text.split("vmove move 0 pwl(")[1].split(")")[0].split()
-    moves = [float(value) for value in words[1::2]]
+    moves = [float(value) for value in words[1::2] if float(value) != 0]
+    assert float(words[1]) == 0
     assert moves[0] == pytest.approx(0.02)
     assert moves[2] == pytest.approx(0.01)
     assert moves[-1] == pytest.approx(0.02 / 2 ** (comparator.STEPS - 1))

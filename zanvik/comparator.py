@@ -15,7 +15,8 @@ from .trim import CODES
 FIRST_MOVE_MV = 20.0
 STEPS = 12
 PERIOD_NS = 4.0
-SEGMENT_NS = STEPS * PERIOD_NS + 2.0
+SETTLE_NS = 40.0
+SEGMENT_NS = SETTLE_NS + STEPS * PERIOD_NS + 2.0
 WINDOW = (3.1, 3.9)
 INTEGRATOR_PF = 1.0
 
@@ -69,19 +70,22 @@ def _trim_sources(codes):
 
 
 def _moves(count):
-    points = []
+    """Move sizes: zero through each segment's settling and reset, then halving once a decision."""
+    points = ["0n 0"]
     for index in range(count):
+        begin = index * SEGMENT_NS + SETTLE_NS
+        points += [f"{begin - 2.0:.2f}n 0", f"{begin + 1.9:.2f}n 0"]
         for step in range(STEPS):
-            start = index * SEGMENT_NS + step * PERIOD_NS
+            start = begin + step * PERIOD_NS
             size = FIRST_MOVE_MV / 1000 / 2 ** step
-            points += [f"{start + 2.0:.2f}n {size:.9g}", f"{start + 3.0:.2f}n {size:.9g}"]
+            points += [f"{start + 2.0:.2f}n {size:.9g}", f"{start + 3.95:.2f}n {size:.9g}"]
     return " ".join(points)
 
 
 def _resets(count):
     points = ["0 0"]
-    for index in range(1, count):
-        start = index * SEGMENT_NS - 1.6
+    for index in range(count):
+        start = index * SEGMENT_NS + SETTLE_NS - 1.6
         points += [f"{start:.2f}n 0", f"{start + 0.05:.2f}n 1", f"{start + 0.8:.2f}n 1", f"{start + 0.85:.2f}n 0"]
     return " ".join(points)
 

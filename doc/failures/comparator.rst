@@ -11,14 +11,7 @@ Every bit is now built from identical minimum PMOS switches whose open drain and
 State-dependent offset from the output latch
 --------------------------------------------
 
-With outp and outn driving the top devices of the NAND latch's NMOS stacks, the gate load seen by the latch nodes depended on the stored q.
-The slow_cold run of benches/comparator_tb.sp then decided a 0.1 mV input wrongly after a decision of the other sign.
-The outp and outn devices were moved to the bottom of the stacks, where their drains no longer follow q, and the same run resolves 0.1 mV in both directions.
-
-Offset search straight after the operating point
-------------------------------------------------
-
-The offset search first made its decision 1 ns after the operating point.
-At fast_hot the nominal comparator then read an offset of about -5.5 mV at code 16 and the offset was not monotonic in the code (fast_hot run of benches/comparator_tb.sp), while the same circuit resolved 0.1 mV in both directions after a 150 ns reset in the timing part of the bench.
-Floating nodes start from op values set by leakage and need tens of ns to settle there, and with the decision after 100 ns of reset the nominal offset reads between -0.3 and -0.1 mV.
-The search now makes its decision at 100 ns.
+The first output stage put a NAND latch and the ready gate directly on outp and outn.
+Their load on the latch nodes depended on the stored q and on floating stack nodes, which drift over tens of ns.
+After 100 ns of reset with q stored low, the nominal comparator read an offset of -1.2 mV at tt and about -5.5 mV at fast_hot at code 16 (tt and fast_hot runs of the offset search in benches/comparator_tb.sp), and the offset was not monotonic in the code.
+Identical inverters now isolate outp and outn from the latch, and the same search reads 0.015 mV at code 16 at tt and fast_hot with either stored q.

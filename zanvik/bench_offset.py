@@ -14,18 +14,35 @@ def largest_step(offsets):
     return max(abs(offsets[code + 1] - offsets[code]) for code in codes[:-1])
 
 
-def main(argv):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--planted", type=float, default=0.0, help="offset added at the comparator input, mV")
-    planted = parser.parse_args(argv).planted
-    header, netlist, folder = spice.bench_environment()
+def held_code_offset(folder, header, netlist, planted):
+    """Trim search at 1.2 V and 27 C, then the offset at the corner with that code held."""
 
     def offset_at(code):
         return comparator.offsets([code], folder, header, netlist, search_conditions=True,
-                                  planted_mv=planted, tag=f"search{code}")[code]
+                                  planted_mv=planted, tag=f"search{code}_{planted:+g}")[code]
 
     code, tried = trim.search(offset_at)
-    at_corner = comparator.offsets(range(trim.CODES), folder, header, netlist, planted_mv=planted, tag="corner")
+    held = comparator.offsets([code], folder, header, netlist, planted_mv=planted, tag=f"held_{planted:+g}")[code]
+    return code, tried, held
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--planted", type=float, default=0.0,
+                        help="recover an offset of this size planted at the input, in both polarities (mV)")
+    planted = parser.parse_args(argv).planted
+    header, netlist, folder = spice.bench_environment()
+
+    if planted:
+        for name, value in (("positive", abs(planted)), ("negative", -abs(planted))):
+            code, tried, held = held_code_offset(folder, header, netlist, value)
+            print(f"planted {value:+.2f} mV: code {code}, offset at the search {tried[code]:.4f} mV, held {held:.4f} mV")
+            print(f"code_{name} = {code}")
+            print(f"trimmed_mv_{name} = {held:.4f}")
+        return 0
+
+    code, tried, _ = held_code_offset(folder, header, netlist, 0.0)
+    at_corner = comparator.offsets(range(trim.CODES), folder, header, netlist, tag="corner")
     print("offset at each code (mV): " + ", ".join(f"{c}: {v:.3f}" for c, v in sorted(at_corner.items())))
     print(f"trim_code = {code}")
     print(f"search_offset_mv = {tried[code]:.4f}")

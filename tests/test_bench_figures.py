@@ -93,3 +93,30 @@ def test_record_shows_a_conversion_that_never_ended(tmp_path):
     conversions = Record(tmp_path / "w.txt", 1.2).conversions()
     assert [code for _, code, _ in conversions][:4] == [5, 5, 512, 3]
     assert [pulses for _, _, pulses in conversions][:4] == [1, 0, 1, 1]
+
+
+def pwl_value(text, instant_ns):
+    words = text.split("pwl(")[1].split(")")[0].split()
+    times = [float(word[:-1]) for word in words[0::2]]
+    values = [float(word.strip("{}").replace("vcm+", "")) for word in words[1::2]]
+    return float(np.interp(instant_ns, times, values))
+
+
+def test_dc_staircase_holds_each_input_through_its_own_sampling():
+    from zanvik.bench_dc import staircase
+    inputs = [0.9, -0.4, 0.2, -0.8]
+    positive = staircase(inputs).splitlines()[0]
+    for index, value in enumerate(inputs):
+        assert pwl_value(positive, 10.0 + 40.0 * index) == pytest.approx(value / 2)
+        assert pwl_value(positive, 0.5 + 40.0 * index) == pytest.approx(value / 2)
+
+
+def test_dc_inputs_straddle_each_edge():
+    from zanvik.bench_dc import EDGE_CODES, inputs_beside_edges
+    slope, intercept = 520.0, 512.0
+    placed = inputs_beside_edges(slope, intercept)
+    codes = [intercept + slope * value for value in placed]
+    assert len(placed) == 2 * len(EDGE_CODES)
+    for edge, below, above in zip(EDGE_CODES, codes[0::2], codes[1::2]):
+        assert below == pytest.approx(edge - 3)
+        assert above == pytest.approx(edge + 3)

@@ -17,13 +17,13 @@ SPREAD_V = (-0.95, -0.3, 0.3, 0.95)
 
 
 def staircase(inputs, vcm_name="vcm"):
-    """PWL sources holding each input through one period; it changes just after tracking ends."""
+    """PWL sources: input k is tracked by conversion k, and changes 2 ns after the previous sample."""
     points_p, points_n = [], []
     for index, value in enumerate(inputs):
-        start = 0.0 if index == 0 else index * PERIOD_NS + 12.0
-        end = (index + 1) * PERIOD_NS + 12.0
-        points_p += [f"{start}n {{{vcm_name}+{value / 2:.7f}}}", f"{end - 1.0}n {{{vcm_name}+{value / 2:.7f}}}"]
-        points_n += [f"{start}n {{{vcm_name}-{value / 2:.7f}}}", f"{end - 1.0}n {{{vcm_name}-{value / 2:.7f}}}"]
+        start = 0.0 if index == 0 else (index - 1) * PERIOD_NS + 12.0
+        end = index * PERIOD_NS + 11.0
+        points_p += [f"{start}n {{{vcm_name}+{value / 2:.7f}}}", f"{end}n {{{vcm_name}+{value / 2:.7f}}}"]
+        points_n += [f"{start}n {{{vcm_name}-{value / 2:.7f}}}", f"{end}n {{{vcm_name}-{value / 2:.7f}}}"]
     return (f"vinp inp_src 0 pwl({' '.join(points_p)})\n"
             f"vinn inn_src 0 pwl({' '.join(points_n)})\n"
             "vpd pd_src 0 0")

@@ -1,0 +1,22 @@
+Testbench failures
+==================
+
+Floating top plates at the operating point
+------------------------------------------
+
+The first harness started CLKS low, so the sampling switches were open at time zero and the top plates were joined to nothing but capacitors. The tt run of the timing bench failed gmin and source stepping. The harness now starts in the tracking phase, with CLKS high until 10 ns, which also holds the comparator clock low while the operating point is solved.
+
+Offset read right after a trim code change
+------------------------------------------
+
+The first offset bench bisected each code straight after the operating point or after the previous code. On the tt comparator it read +2.09 mV at code 16 where a search after 100 ns of clocked reset read 0.01 mV, and 2.3 mV off at code 31 after code 0. The trim units' floating drains need tens of nanoseconds of clocking to reach their working level. Each code now gets 40 ns of clocked settling before its bisection, and code 16 reads 0.010 mV.
+
+Loose tolerance and Gear integration
+------------------------------------
+
+With method=gear and reltol=1e-3 the bisection of the comparator read +2.55 mV at code 16 where reltol=1e-4 read -1.66 mV on the same mismatch sample. The trapezoidal method with reltol=1e-3 read -1.663 mV, equal to the tight run, in a third of its time, so the offset decks use it.
+
+Staircase one conversion late
+-----------------------------
+
+The first dc bench changed each input one period too late, so the record ended before the last inputs were converted, both end points read the same code and the slope came out as zero (ZeroDivisionError in the tt run). The staircase now changes input k 2 ns after conversion k-1 has sampled, and a pytest case checks the level at every sampling instant.

@@ -41,7 +41,7 @@ xcomp inp inn clk q rdy t4 t3 t2 t1 t0 vdd 0 comparator
 cacc acc 0 {integrator}p
 vwindow window 0 pulse(0 1 {window_start}n 50p 50p {window_width}n {period}n)
 vmove move 0 pwl({moves})
-bmove 0 acc i=v(window)*{gain}*v(move)*(v(q) > {{vdd/2}} ? -1 : 1)
+bmove 0 acc i=-v(window)*{gain}*v(move)*tanh(40*(v(q)-{{vdd/2}}))
 vreset reset 0 pwl({resets})
 sreset acc 0 reset 0 resetswitch
 .model resetswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12

@@ -14,3 +14,8 @@ Settling delays too long
 The first settling delay ran a 40 fF ramp down through 29 kohm of rppd, added a second 40 fF for long, and drove clkc through a NOR and two inverters.
 The slow_cold run of benches/clockgen_tb.sp gave 2.9 ns short and 3.8 ns long delays and a clkc fall of 0.28 ns after rdy.
 The fixed part of the loop (clkc fall, comparator reset, ramp detection) already takes about 1.2 ns there, so the ramp resistor was cut to a short section with a long section that long bypasses, and clkc is now driven by the NOR itself, which rdy pulls down in one stage.
+
+Conversions too long at slow_cold
+---------------------------------
+
+With a 5 um short and a 34 um long section of rppd in the ramp, the whole signoff run gave conversions of 28.9 to 30.9 ns at slow_cold for the sine's samples, so six of the sixteen DONE pulses came after CLKS had risen and the codes were stale (sine fit error 530 LSB at slow_cold), and PD recovery there took three conversions. The timing bench's inputs near mid-scale showed only 28.06 ns, because their residues leave few slow decisions. A slow_cold timing run with inputs of -0.9, +0.9 and +0.7 V gave a last decision at 29.91 ns. The sections were cut to 2 um and 28 um, and the same run gives 28.98 ns with the right codes (43, 980, 876).

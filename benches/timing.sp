@@ -1,8 +1,9 @@
 zanvik timing, three inputs a quarter LSB from a code edge
 
-* mid-scale edge from above and below, and the edge of code 768 from above
+* a quarter LSB above the mid-scale edge and above edges near either end of the range;
+* inputs far from mid-scale leave more slow decisions than mid-scale does
 .param lsb={2/1024} trim=16
-.param vin1={0.25*lsb} vin2={-0.25*lsb} vin3={0.5+0.25*lsb}
+.param vin1={0.25*lsb} vin2={(-461+0.25)*lsb} vin3={(461+0.25)*lsb}
 
 vinp inp_src 0 pwl(0 {vcm+vin1/2} 52n {vcm+vin1/2} 53n {vcm+vin2/2} 92n {vcm+vin2/2} 93n {vcm+vin3/2})
 vinn inn_src 0 pwl(0 {vcm-vin1/2} 52n {vcm-vin1/2} 53n {vcm-vin2/2} 92n {vcm-vin2/2} 93n {vcm-vin3/2})

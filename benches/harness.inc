@@ -9,8 +9,8 @@ vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm_w 0.5
 lvcm vcm_w vcm 1n
 
-* sampling clock, 10 ns of tracking in 40 ns
-vclks clks_src 0 pulse({vdd} 0 10n 100p 100p 29.9n 40n)
+* sampling clock, 10 ns of tracking in each period
+vclks clks_src 0 pulse({vdd} 0 10n 100p 100p {period-10.1n} {period})
 rclks clks_src clks 100
 rpd pd_src pd 100
 

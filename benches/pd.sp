@@ -1,6 +1,6 @@
 zanvik recovery from power-down, PD falling in mid-hold and 0.1 ns before sampling ends
 
-.param trim=16 vin=0.3137
+.param trim=16 period=40n vin=0.3137
 .param fall1=25n rise1=205n fall2=249.9n
 
 vinp inp_src 0 {vcm+vin/2}

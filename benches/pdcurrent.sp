@@ -1,6 +1,6 @@
 zanvik power-down current with the sampling clock running, register cells as transistors
 
-.param trim=16
+.param trim=16 period=40n
 vinp inp_src 0 {vcm+0.3}
 vinn inn_src 0 {vcm-0.3}
 vpd pd_src 0 {vdd}

@@ -1,7 +1,7 @@
 zanvik sine conversion, 16 codes of a near-Nyquist tone after one warm-up
 
 .param fs=25meg fin={7*fs/16} amp=0.472 phase=17 tstop=681n
-.param trim=16
+.param trim=16 period=40n
 
 vinp inp_src 0 sin({vcm} {amp} {fin} 0 0 {phase})
 vinn inn_src 0 sin({vcm} {-amp} {fin} 0 0 {phase})

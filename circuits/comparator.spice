@@ -96,20 +96,20 @@ xtrimn4_16 trimn4_16 vdd intn vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102
 * output inverters
 * Identical inverters isolate outp and outn from the latch, whose load would otherwise depend on
 * the stored q and its floating stack nodes and give a state-dependent offset of 1 to 5 mV.
-xsetp set outp vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xsetn set outp vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xclearp clear outn vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xclearn clear outn vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xsetp set outp vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xsetn set outp vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xclearp clear outn vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xclearn clear outn vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * nor latch, holds through reset
-xqbarp1 qbar1 set vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xqbarp2 qbar q qbar1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xqbarn1 qbar set vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xqbarn2 qbar q vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xqp1 q1 clear vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xqp2 q qbar q1 vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xqn1 q clear vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xqn2 q qbar vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xqbarp1 qbar1 set vdd vdd sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xqbarp2 qbar q qbar1 vdd sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xqbarn1 qbar set vss vss sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xqbarn2 qbar q vss vss sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xqp1 q1 clear vdd vdd sg13_lv_pmos w=3.20u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+xqp2 q qbar q1 vdd sg13_lv_pmos w=3.20u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+xqn1 q clear vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xqn2 q qbar vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * ready detector
 * rdy = set and q, or clear and qbar, so it waits until the latch agrees with the decision

@@ -41,7 +41,7 @@ def inputs_beside_edges(slope, intercept):
 def convert(folder, header, netlist, code, inputs, tag):
     """Codes of the macro for a list of DC inputs, after one warm-up conversion of the first."""
     sequence = [inputs[0]] * WARM_UP + list(inputs)
-    sources = f".param trim={code}\n" + staircase(sequence)
+    sources = f".param trim={code} period={PERIOD_NS}n\n" + staircase(sequence)
     stop = (len(sequence) + 0.0) * PERIOD_NS + 1.0
     saves = [f"v({name})" for name in SIGNALS]
     spice.run(folder, tag, spice.converter_deck(header, netlist, f"dc conversions {tag}", sources, stop,

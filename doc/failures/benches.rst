@@ -20,3 +20,8 @@ Staircase one conversion late
 -----------------------------
 
 The first dc bench changed each input one period too late, so the record ended before the last inputs were converted, both end points read the same code and the slope came out as zero (ZeroDivisionError in the tt run). The staircase now changes input k 2 ns after conversion k-1 has sampled, and a pytest case checks the level at every sampling instant.
+
+Timing inputs that hid the slowest conversions
+----------------------------------------------
+
+The first timing bench took its three inputs a quarter LSB from the edges of codes 512 and 768. Their bits hardly alternate, so the comparator's latch rarely flipped and the bench read 28.06 ns at slow_cold while the sine bench's conversions took up to 30.9 ns there. The bench now converts the edges of codes 512, 682 and 341, and runs with a 50 ns period so that a conversion longer than the product's 30 ns hold is timed instead of being cut short.

@@ -15,3 +15,8 @@ The first output stage put a NAND latch and the ready gate directly on outp and 
 Their load on the latch nodes depended on the stored q and on floating stack nodes, which drift over tens of ns.
 After 100 ns of reset with q stored low, the nominal comparator read an offset of -1.2 mV at tt and about -5.5 mV at fast_hot at code 16 (tt and fast_hot runs of the offset search in benches/comparator_tb.sp), and the offset was not monotonic in the code.
 Identical inverters now isolate outp and outn from the latch, and the same search reads 0.015 mV at code 16 at tt and fast_hot with either stored q.
+
+Output latch slow to flip at slow_cold
+--------------------------------------
+
+The ready detector waits until the NOR latch agrees with the new decision, so every decision that flips q costs two more gate delays, and the latch's q stage drives the register's 18 fF through two 1.6 um PMOS in series. A slow_cold timing run with inputs at the edges of codes 682 and 341, whose bits alternate, made only nine decisions before CLKS rose, and the pd bench at slow_cold read stale codes because its input converts to code 674. The set and clear inverters were widened to 1.2 and 0.6 um and both latch stages to twice their width, and the same timing run ends its last decision at 28.90 ns.

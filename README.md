@@ -2,7 +2,7 @@
 
 Zanvik is a 10-bit, 25 MS/s asynchronous SAR ADC hard macro for IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 °C). It is the monitoring channel of an optical-link transceiver and digitises photodiode and laser-bias sense voltages between power-down intervals.
 
-The input is sampled on the top plates of two 256-unit cap_cmim arrays through bootstrapped switches. The DAC uses the modified split-capacitor V_CM-based switching of Ma et al. (A 10-bit 100-MS/s 5.23-mW SAR ADC in 0.18-µm CMOS, Microelectronics Journal 2018, section 3): the MSB and second-MSB groups switch only between VREF and ground, the middle bits switch away from VCM, and the last bit comes from the LSB capacitor of the main sub-array. A StrongARM comparator with a 5-bit capacitive offset trim resolves one bit a cycle, and a ready detector with a replica-free RC delay clocks it. The SAR register is SystemVerilog on sg13g2_stdcell, run inside ngspice through d_cosim with Verilator, with the register's OpenSTA delays at each corner.
+The input is sampled on the top plates of two 256-unit cap_cmim arrays through bootstrapped switches. The DAC uses the modified split-capacitor V_CM-based switching of Ma et al. (A 10-bit 100-MS/s 5.23-mW SAR ADC in 0.18-µm CMOS, Microelectronics Journal 2018, section 3): the MSB and second-MSB groups switch only between VREF and ground, the middle bits switch away from VCM, and the last bit comes from the LSB capacitor of the main sub-array. A StrongARM comparator with a 5-bit capacitive offset trim resolves one bit a cycle, and a ready detector and an RC delay loop clock it. The SAR register is SystemVerilog on sg13g2_stdcell, run inside ngspice through d_cosim with Verilator, with the register's OpenSTA delays at each corner.
 
 ```
  VINP --> bootstrap --- topp ---+
@@ -32,7 +32,27 @@ The input is sampled on the top plates of two 256-unit cap_cmim arrays through b
 
 ## Results
 
-RESULTS_TABLE
+Figures come from one whole `signoff run -j 8 signoff/zanvik.toml` on a clean clone of this commit (the CI run), with every analog block as a schematic with estimated wire loads; no layout is drawn yet. The worst corner is named.
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| Sine fit error, 16 codes, tt | at most 2 LSB | 1.01 LSB | tt | met |
+| Sine fit error, every corner | at most 2 LSB | 1.28 LSB | fast_hot | met |
+| DC linearity after trim, endpoint fit | ±2 LSB | +2.00 LSB | tt | met, with no margin |
+| Gain error (reported) | none | 1.67 % | fast_hot | measured |
+| Last decision after sampling ends | at most 30 ns | 28.90 ns | slow_cold | met |
+| Offset after trim, 16 samples | ±3 mV | 3.17 mV | slow_cold | missed, pending |
+| Offset sigma before trim (reported) | none | 3.92 mV | slow_hot | measured |
+| Largest trim step, 16 samples | at most 2 mV | 8.96 mV | fast_hot | missed, pending |
+| Power at 25 MS/s, with the register's 0.226 mW | at most 0.5 mW | 0.487 mW | tt | met |
+| First valid conversion after PD | by the 2nd | 2nd | every corner | met |
+| Power-down current, with cell leakage | at most 5 µA | 2.42 µA | fast_hot | met |
+| Trim recovering ±8 mV planted, held code | ±3 mV | -2.70 mV | fast_hot | met |
+| Icarus reset test, unknown outputs | 0 | 0 | | met |
+| Model SNDR, model DNL, model agreement | | | | not built, pending |
+| Logic bench against the model, OpenROAD flow | | | | not built, pending |
+
+At slow_cold the settling delays take 60 % of each conversion and the comparator 40 %, so V_CM settling sets the bit period there (timing bench, slow_cold: settling 1.61 to 1.66 ns after steps 3 to 9 and 2.35 to 2.45 ns after steps 1 and 2, against decisions of 0.60 to 1.62 ns). The missed rows, their causes and the attempts at them are in the document Attempts at missed limits, and signoff/pending lists every row and part that is not met or not built.
 
 The 16 codes of the typical sine run, against the fitted sine:
 

@@ -47,4 +47,4 @@ CPU time was read once from the whole run ``signoff run -j 8 signoff/zanvik.toml
      -
      - 85
 
-One conversion of the whole converter at tt costs about 38 s, from the sine bench. The dc bench of that run stopped early on a bench fault and is not in the table; it runs a trim search and 19 conversions, about 13 minutes a corner (a tt run alone with ``signoff sim``). The wall time of the whole CI run is recorded below once it has been run on a clean clone.
+One conversion of the whole converter at tt costs about 38 s, from the sine bench. The dc bench of that run stopped early on a bench fault and is not in the table; it runs a trim search and 19 conversions, about 13 minutes a corner (a tt run alone with ``signoff sim``). The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, `signoff run -j 8`) took 2945 s of wall time: 2384 s for the spec check, 547 s for the planted fault, and the rest for building the register and pytest.

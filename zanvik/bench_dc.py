@@ -3,9 +3,8 @@ decisions of steps 1 and 2, endpoint fit. python3 -m zanvik.bench_dc"""
 import os
 import sys
 
-import numpy as np
 
-from . import comparator, linearity, spice, trim
+from . import comparator, linearity, spice
 from .conversions import Record, SIGNALS
 
 PERIOD_NS = 40.0
@@ -56,11 +55,7 @@ def convert(folder, header, netlist, code, inputs, tag):
 
 def main():
     header, netlist, folder = spice.bench_environment()
-
-    def offset_at(code):
-        return comparator.offsets([code], folder, header, netlist, search_conditions=True, tag=f"search{code}")[code]
-
-    code, tried = trim.search(offset_at)
+    code, tried = comparator.search_code(folder, header, netlist)
     print(f"trim_code = {code}")
     print("search offsets (mV): " + ", ".join(f"{c}: {v:.3f}" for c, v in sorted(tried.items())))
 

@@ -16,12 +16,7 @@ def largest_step(offsets):
 
 def held_code_offset(folder, header, netlist, planted):
     """Trim search at 1.2 V and 27 C, then the offset at the corner with that code held."""
-
-    def offset_at(code):
-        return comparator.offsets([code], folder, header, netlist, search_conditions=True,
-                                  planted_mv=planted, tag=f"search{code}_{planted:+g}")[code]
-
-    code, tried = trim.search(offset_at)
+    code, tried = comparator.search_code(folder, header, netlist, planted)
     held = comparator.offsets([code], folder, header, netlist, planted_mv=planted, tag=f"held_{planted:+g}")[code]
     return code, tried, held
 

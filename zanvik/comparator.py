@@ -5,11 +5,9 @@ For each code a segment of STEPS decisions bisects the differential input: after
 decision an integrator in the testbench moves the input by half the previous move, down
 when q says P was higher. The input left at the end of the segment is the offset.
 """
-import os
 import re
-import subprocess
-from pathlib import Path
 
+from . import spice, trim
 from .trim import CODES
 
 FIRST_MOVE_MV = 20.0
@@ -126,12 +124,15 @@ def offsets(codes, folder, header, netlist, search_conditions=False, planted_mv=
     codes = list(codes)
     if not codes or any(not 0 <= code < CODES for code in codes):
         raise ValueError("trim codes lie in 0 to 31")
-    folder = Path(folder)
-    path = folder / f"{tag}.sp"
-    path.write_text(deck(codes, header, netlist, search_conditions, planted_mv))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / f"{tag}.log").write_text(output)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error\b|timestep too small|failed", output):
-        raise RuntimeError(f"ngspice failed on {path}; see {tag}.log")
+    output = spice.run(folder, tag, deck(codes, header, netlist, search_conditions, planted_mv))
     return parse_offsets(output, codes)
+
+
+def search_code(folder, header, netlist, planted_mv=0.0):
+    """The production trim search at 1.2 V and 27 C: (code, {code: offset in mV} of the codes tried)."""
+
+    def offset_at(code):
+        return offsets([code], folder, header, netlist, search_conditions=True,
+                       planted_mv=planted_mv, tag=f"search{code}_{planted_mv:+g}")[code]
+
+    return trim.search(offset_at)

@@ -32,13 +32,12 @@ def run(folder, name, text):
     return output
 
 
-def converter_deck(header, netlist, title, sources, tstop_ns, saves, wave_file, overrides=""):
+def converter_deck(header, netlist, title, sources, tstop_ns, saves, wave_file):
     """A deck of the macro in the shared harness, writing the saved vectors to wave_file."""
     vectors = " ".join(saves)
     return "\n".join([
         f"* {title}",
         f'.include "{header}"',
-        overrides,
         f'.include "{netlist}"',
         sources,
         f'.include "{ROOT}/benches/harness.inc"',

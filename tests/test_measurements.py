@@ -131,3 +131,11 @@ def test_largest_step_sees_either_direction():
         largest_step({0: 1.0, 2: 2.0})
     with pytest.raises(ValueError):
         largest_step({5: 1.0})
+
+
+def test_post_scripts_need_the_corner_supply(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(waves.WaveError):
+        waves.run_folder_and_supply(["post", str(tmp_path)])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert waves.run_folder_and_supply(["post", str(tmp_path)]) == (tmp_path, 1.08)

@@ -45,7 +45,7 @@ def convert(folder, header, netlist, code, inputs, tag):
     saves = [f"v({name})" for name in SIGNALS]
     spice.run(folder, tag, spice.converter_deck(header, netlist, f"dc conversions {tag}", sources, stop,
                                                 saves, f"{tag}_wave.txt"))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
     conversions = Record(folder / f"{tag}_wave.txt", vdd).conversions()
     codes = [code for _, code, _ in conversions[WARM_UP:WARM_UP + len(inputs)]]
     if len(codes) != len(inputs):

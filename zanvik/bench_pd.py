@@ -1,10 +1,9 @@
 """Figures of the power-down bench: python3 -m zanvik.bench_pd [folder]."""
-import os
 import sys
 from pathlib import Path
 
 from .conversions import Record
-from .waves import code_at, crossings
+from .waves import code_at, crossings, run_folder_and_supply
 
 VALID_LSB = 2
 CONVERSIONS = 4
@@ -46,8 +45,7 @@ def analyse(folder, vdd):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    folder, vdd = run_folder_and_supply(argv)
     cases = analyse(folder, vdd)
     for case in cases:
         print(f"PD fell at {case['fall_ns']:.2f} ns: codes {' '.join(map(str, case['codes']))}, "

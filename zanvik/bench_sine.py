@@ -1,5 +1,4 @@
 """Figures of the sine bench from its waveforms: python3 -m zanvik.bench_sine [folder]."""
-import os
 import sys
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import numpy as np
 
 from .conversions import Record
 from .sinefit import fit_sine
+from .waves import run_folder_and_supply
 
 SAMPLE_RATE = 25e6
 TONE = 7 * SAMPLE_RATE / 16
@@ -34,8 +34,7 @@ def figures(folder, vdd):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    folder, vdd = run_folder_and_supply(argv)
     result = figures(folder, vdd)
     print("codes: " + " ".join(str(code) for code in result["codes"]))
     print("fitted: " + " ".join(f"{value:.2f}" for value in result["fitted"]))

@@ -1,12 +1,11 @@
 """Figures of the timing bench: python3 -m zanvik.bench_timing [folder]."""
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .conversions import BITS, SIGNALS
-from .waves import code_at, crossings, read_wrdata, value_at
+from .waves import code_at, crossings, read_wrdata, value_at, run_folder_and_supply
 
 GROUPS = ["a6", "b6", "a5", "b5", "a4", "b4", "a3", "b3", "a2", "b2", "a1", "b1"]
 BOTTOMS = [f"{side}_{group}" for side in "pn" for group in GROUPS]
@@ -68,8 +67,7 @@ def analyse(folder, vdd):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    folder, vdd = run_folder_and_supply(argv)
     conversions = analyse(folder, vdd)
     for conversion in conversions:
         print(f"conversion at {conversion['start_ns']:.1f} ns: code {conversion['code']}, "

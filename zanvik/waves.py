@@ -1,4 +1,5 @@
 """Waveforms that ngspice's wrdata writes, and the logic levels read from them."""
+import os
 from pathlib import Path
 
 import numpy as np
@@ -52,3 +53,15 @@ def code_at(bits, instant, threshold):
     for wave in bits:
         code = 2 * code + int(value_at(wave, instant) > threshold)
     return code
+
+
+def run_folder_and_supply(argv):
+    """A post script's run folder (argument or SIGNOFF_DIR) and the corner's supply (SIGNOFF_VDD).
+
+    The supply sets the logic threshold, so a missing one is an error rather than a default.
+    """
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not folder or not supply:
+        raise WaveError("the run folder and SIGNOFF_VDD are needed: run this through signoff")
+    return Path(folder), float(supply)

@@ -32,7 +32,7 @@ The input is sampled on the top plates of two 256-unit cap_cmim arrays through b
 
 ## Results
 
-Figures come from one whole `signoff run -j 8 signoff/zanvik.toml` on a clean clone of this commit (the CI run), with every analog block as a schematic with estimated wire loads; no layout is drawn yet. The worst corner is named.
+Figures come from one whole `signoff run -j 8 signoff/zanvik.toml` on a clean clone of commit 1b58877 (the CI run), with every analog block as a schematic with estimated wire loads; no layout is drawn yet. The two commits after it only share the benches' Python between them, and the trim_planted bench at slow_cold and the dc bench at tt gave the same figures again after them. The worst corner is named.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|

@@ -1,4 +1,4 @@
-.subckt clockgen clks pd rdy done long smp smpb clkc vdd vss
+.subckt clockgen clks pd rdy done long smp smpb trimen clkc vdd vss
 
 * input inverters
 xpdbp pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -23,9 +23,16 @@ xbuf2n smpb smpi vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd
 xbuf3p smp smpb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xbuf3n smp smpb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* start delay after smp falls, about 0.3 ns at slow_cold
+* trim injection once the sampling switches are open, held low in power-down
+xtrimenp1 trimen1 smp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrimenp2 trimen pd trimen1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrimenn1 trimen smp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrimenn2 trimen pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* start delay after smp falls
+* long enough for the trim injection at code 0 or 31 to settle through the vcm gates
 xstartr smpi startrc vss rppd w=0.5u l=9u
-xstartc startrc vss cap_cmim w=4u l=4u
+xstartc startrc vss cap_cmim w=8u l=8u
 xenablep1 enable1 smpi vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xenablep2 enable2 startrc enable1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xenablep3 enable pd enable2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

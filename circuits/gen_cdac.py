@@ -9,12 +9,12 @@ import math
 import sys
 from pathlib import Path
 
-UNIT_W = 2.5          # um, unit cap_cmim side: matching sets it, about 9.8 fF
-NMOS_SINK = 0.5       # um a unit, switch to vss (vgs = vdd, strong)
-PMOS_REF = 1.0        # um a unit, switch to vref (vsg = vref only)
-TG_N = 1.5            # um a unit, vcm gate n half
-TG_P = 1.5            # um a unit, vcm gate p half; 3 um of gate a unit keeps the
-                      # vcm recovery near 160 ps at slow_cold where both halves are weak
+UNIT_W = 2.7          # um, unit cap_cmim side, about 11.4 fF: matching, and the span with the trim arrays on the top plate
+NMOS_SINK = 0.6       # um a unit, switch to vss (vgs = vdd, strong)
+PMOS_REF = 1.2        # um a unit, switch to vref (vsg = vref only)
+TG_N = 2.0            # um a unit, vcm gate n half
+TG_P = 2.0            # um a unit, vcm gate p half; 4 um of gate a unit sets the
+                      # vcm recovery at slow_cold, where both halves are weak
 FINGER_MAX = 5.0      # um
 GATE_FF_PER_UM = 1.5  # gate load estimate for driver taper
 TAPER = 4.0
@@ -120,7 +120,7 @@ def group(name, units, kind, control):
     bottom = f"bot_{name}"
     lines = [f"* group {name}, {units} units"]
     lines += [f"xc{name}_{index} top {bottom} cap_cmim w={UNIT_W}u l={UNIT_W}u mm_ok=1" for index in range(units)]
-    lines.append(f"xw{name} {bottom} vss cparasitic c={0.5 + 0.15 * units:.2f}f")
+    lines.append(f"xw{name} {bottom} vss cparasitic c={0.5 + 0.175 * units:.2f}f")
     if kind == "binary":
         lines.append(mos(f"s{name}_n", bottom, f"g{control}", "vss", "vss", "n", units * NMOS_SINK))
         lines.append(mos(f"s{name}_p", bottom, f"g{control}", "vref", "vdd", "p", units * PMOS_REF))
@@ -145,7 +145,7 @@ def netlist():
     lines += ["* top plate clamp in power-down",
               mos("clamp", "top", "pd", "vss", "vss", "n", 0.5),
               "* top plate routing over the array",
-              "xwtop top vss cparasitic c=15f",
+              "xwtop top vss cparasitic c=17.5f",
               "", ".ends cdac"]
     return "\n".join(lines) + "\n"
 

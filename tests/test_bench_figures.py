@@ -42,6 +42,15 @@ def test_offset_parse_reads_volts_as_millivolts():
         comparator.parse_offsets(text, [3, 5])
 
 
+def test_offset_parse_refuses_a_bisection_at_the_end_of_its_reach():
+    reach = comparator.plan([3, 4])[1].reach_mv()
+    text = f"offset_code_3 = 1.0e-03\noffset_code_4 = {(1.0 + reach) / 1000:.6e}\n"
+    with pytest.raises(ValueError):
+        comparator.parse_offsets(text, [3, 4])
+    with pytest.raises(ValueError):
+        comparator.parse_offsets("offset_code_3 = 4.0e-02\n", [3])
+
+
 def test_offset_deck_bisects_with_halving_moves():
     text = comparator.deck([16, 0], "/h.spice", "/n.spice")
     assert "offset_code_16" in text and "offset_code_0" in text
@@ -50,7 +59,8 @@ def test_offset_deck_bisects_with_halving_moves():
     assert float(words[1]) == 0
     assert moves[0] == pytest.approx(0.02)
     assert moves[2] == pytest.approx(0.01)
-    assert moves[-1] == pytest.approx(0.02 / 2 ** (comparator.STEPS - 1))
+    assert moves[2 * comparator.STEPS] == pytest.approx(comparator.TRACK_MOVE_MV / 1000)
+    assert moves[-1] == pytest.approx(comparator.TRACK_MOVE_MV / 1000 / 2 ** (comparator.TRACK_STEPS - 1))
     assert ".temp 27" not in text
     assert ".temp 27" in comparator.deck([16], "/h.spice", "/n.spice", search_conditions=True)
     with pytest.raises(ValueError):

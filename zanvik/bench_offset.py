@@ -36,7 +36,7 @@ def main(argv):
             print(f"trimmed_mv_{name} = {held:.4f}")
         return 0
 
-    code, tried, _ = held_code_offset(folder, header, netlist, 0.0)
+    code, tried = comparator.search_code(folder, header, netlist)
     at_corner = comparator.offsets(range(trim.CODES), folder, header, netlist, tag="corner")
     print("offset at each code (mV): " + ", ".join(f"{c}: {v:.3f}" for c, v in sorted(at_corner.items())))
     print(f"trim_code = {code}")

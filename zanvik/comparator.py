@@ -1,9 +1,10 @@
 """Input-referred offset of the comparator alone at a list of trim codes, in one transient.
 
-The comparator sits between two 2.5 pF top-plate capacitors at vcm, fed through 50 ohm.
-For each code a segment of STEPS decisions bisects the differential input: after every
-decision an integrator in the testbench moves the input by half the previous move, down
-when q says P was higher. The input left at the end of the segment is the offset.
+The comparator sits between two floating plates of the DAC's capacitance. In every cycle a
+testbench switch samples the plates from the bisection input, opens, trimen rises and the
+comparator decides, as in the first decision of a conversion. After every decision an
+integrator in the testbench moves the input by half the previous move, down when q says P was
+higher. The input left at the end of a code's segment is the offset at that code.
 """
 import re
 
@@ -11,12 +12,52 @@ from . import spice, trim
 from .trim import CODES
 
 FIRST_MOVE_MV = 20.0
-STEPS = 12
-PERIOD_NS = 4.0
-SETTLE_NS = 40.0
-SEGMENT_NS = SETTLE_NS + STEPS * PERIOD_NS + 2.0
-WINDOW = (3.1, 3.9)
+STEPS = 10
+LEAD_CYCLES = 2
+# codes after the first start from the previous code's offset, one trim step away
+TRACK_MOVE_MV = 2.0
+TRACK_STEPS = 7
+TRACK_LEAD_CYCLES = 1
+PERIOD_NS = 5.0
+# cycle: sampling switch closed to SAMPLE_END, trimen high, comparator clock, integrator window;
+# the clock follows trimen by the converter's start delay
+SAMPLE_END = 1.0
+TRIMEN = (1.05, 4.7)
+CLOCK = (2.0, 3.95)
+WINDOW = (4.05, 4.8)
 INTEGRATOR_PF = 1.0
+# one side of the dac: 256 units of 2.7 um and the rest of the top plate (switch, clamp, wiring)
+PLATE = "cap_cmim w=43.2u l=44.9u mm_ok=0"
+PLATE_PARASITIC_FF = 45
+
+
+class Segment:
+    """One code's bisection: lead cycles with no move, then halving moves from first_move_mv."""
+
+    def __init__(self, code, start_ns, tracking):
+        self.code = code
+        self.start_ns = start_ns
+        self.tracking = tracking
+        self.lead = TRACK_LEAD_CYCLES if tracking else LEAD_CYCLES
+        self.steps = TRACK_STEPS if tracking else STEPS
+        self.first_move_mv = TRACK_MOVE_MV if tracking else FIRST_MOVE_MV
+        self.end_ns = start_ns + (self.lead + self.steps) * PERIOD_NS
+
+    def reach_mv(self):
+        """Largest distance the bisection can move the input from where it starts."""
+        return self.first_move_mv * (2 - 2 ** (1 - self.steps))
+
+    def read_ns(self):
+        return self.end_ns - 0.2
+
+
+def plan(codes):
+    segments, start = [], 0.0
+    for index, code in enumerate(codes):
+        segments.append(Segment(code, start, tracking=index > 0))
+        start = segments[-1].end_ns
+    return segments
+
 
 DECK = """* comparator offset at trim codes {codes}
 .include "{header}"
@@ -24,16 +65,28 @@ DECK = """* comparator offset at trim codes {codes}
 .include "{netlist}"
 .param planted={planted}
 vdd vdd 0 {{vdd}}
+vref vref_src 0 {{vref}}
+rref vref_src vref 0.5
 bip inp_src 0 v={{vcm}}+v(acc)/2+{{planted}}/2
 bin inn_src 0 v={{vcm}}-v(acc)/2-{{planted}}/2
-rip inp_src inp 50
-rin inn_src inn 50
-cip inp 0 2.5p
-cin inn 0 2.5p
-vclk clk_src 0 pulse(0 {{vdd}} 1n 50p 50p 1.95n {period}n)
+rip inp_src inp_sw 50
+rin inn_src inn_sw 50
+ssp inp_sw inp sample 0 sampleswitch
+ssn inn_sw inn sample 0 sampleswitch
+.model sampleswitch sw vt=0.5 vh=0.1 ron=20 roff=1e12
+xplatep inp 0 {plate}
+xplaten inn 0 {plate}
+cwirep inp 0 {parasitic}f
+cwiren inn 0 {parasitic}f
+vsample sample 0 pulse(1 0 {sample_end}n 50p 50p {sample_open}n {period}n)
+vtrimen trimen_src 0 pulse(0 {{vdd}} {trimen_start}n 50p 50p {trimen_width}n {period}n)
+rtrimen trimen_src trimen 100
+vclk clk_src 0 pulse(0 {{vdd}} {clock_start}n 50p 50p {clock_width}n {period}n)
 rclk clk_src clk 100
 {trim_sources}
-xcomp inp inn clk q rdy t4 t3 t2 t1 t0 vdd 0 comparator
+xcomp inp inn clk trimen q rdy t4 t3 t2 t1 t0 vref vdd 0 comparator
+cq q 0 5f
+crdy rdy 0 10f
 
 * testbench bisection: integrator, move sizes, update window and reset
 cacc acc 0 {integrator}p
@@ -54,68 +107,75 @@ run
 """
 
 
-def _trim_sources(codes):
+def _trim_sources(segments):
     lines = []
     for bit in range(4, -1, -1):
         points = []
-        for index, code in enumerate(codes):
-            level = "{vdd}" if (code >> bit) & 1 else "0"
-            start = index * SEGMENT_NS - 1.5 if index else 0.0
-            points += [f"{max(start, 0.0) + (0.05 if index else 0.0):.2f}n {level}",
-                       f"{(index + 1) * SEGMENT_NS - 1.6:.2f}n {level}"]
+        for index, segment in enumerate(segments):
+            level = "{vdd}" if (segment.code >> bit) & 1 else "0"
+            points += [f"{segment.start_ns + 0.2 if index else 0.0:.2f}n {level}",
+                       f"{segment.end_ns + 0.1:.2f}n {level}"]
         lines.append(f"vt{bit} t{bit} 0 pwl({' '.join(points)})")
     return "\n".join(lines)
 
 
-def _moves(count):
-    """Move sizes: zero through each segment's settling and reset, then halving once a decision."""
+def _moves(segments):
+    """Move sizes: zero through each segment's lead cycles, then halving once a decision."""
     points = ["0n 0"]
-    for index in range(count):
-        begin = index * SEGMENT_NS + SETTLE_NS
-        points += [f"{begin - 2.0:.2f}n 0", f"{begin + 1.9:.2f}n 0"]
-        for step in range(STEPS):
+    for segment in segments:
+        begin = segment.start_ns + segment.lead * PERIOD_NS
+        points += [f"{begin - 0.2:.2f}n 0"]
+        for step in range(segment.steps):
             start = begin + step * PERIOD_NS
-            size = FIRST_MOVE_MV / 1000 / 2 ** step
-            points += [f"{start + 2.0:.2f}n {size:.9g}", f"{start + 3.95:.2f}n {size:.9g}"]
+            size = segment.first_move_mv / 1000 / 2 ** step
+            points += [f"{start + WINDOW[0] - 0.3:.2f}n {size:.9g}", f"{start + WINDOW[1] + 0.05:.2f}n {size:.9g}"]
+        points += [f"{segment.end_ns - 0.1:.2f}n 0"]
     return " ".join(points)
 
 
-def _resets(count):
+def _resets(segments):
+    """The integrator is emptied in the first cycle of a segment that does not track."""
     points = ["0 0"]
-    for index in range(count):
-        start = index * SEGMENT_NS + SETTLE_NS - 1.6
-        points += [f"{start:.2f}n 0", f"{start + 0.05:.2f}n 1", f"{start + 0.8:.2f}n 1", f"{start + 0.85:.2f}n 0"]
+    for segment in segments:
+        if segment.tracking:
+            continue
+        start = segment.start_ns + 0.3
+        points += [f"{start:.2f}n 0", f"{start + 0.05:.2f}n 1", f"{start + 0.6:.2f}n 1", f"{start + 0.65:.2f}n 0"]
     return " ".join(points)
-
-
-def read_instant_ns(index):
-    """Where the bisection of segment index has ended and its input is read."""
-    return (index + 1) * SEGMENT_NS - 1.8
 
 
 def deck(codes, header, netlist, search_conditions=False, planted_mv=0.0):
     """A deck that prints offset_code_N in volts for every code; search_conditions runs at 1.2 V and 27 C."""
-    codes = list(codes)
+    segments = plan(codes)
     width = WINDOW[1] - WINDOW[0]
-    measures = "\n".join(
-        f"meas tran offset_code_{code} find v(acc) at={read_instant_ns(index):.2f}n"
-        for index, code in enumerate(codes))
+    measures = "\n".join(f"meas tran offset_code_{segment.code} find v(acc) at={segment.read_ns():.2f}n"
+                         for segment in segments)
     return DECK.format(
         codes=" ".join(map(str, codes)), header=header, netlist=netlist,
         overrides=".temp 27\n.param vdd=1.2" if search_conditions else "",
-        planted=planted_mv / 1000, period=PERIOD_NS, trim_sources=_trim_sources(codes),
+        planted=planted_mv / 1000, period=PERIOD_NS, trim_sources=_trim_sources(segments),
+        plate=PLATE, parasitic=PLATE_PARASITIC_FF,
+        sample_end=SAMPLE_END, sample_open=PERIOD_NS - SAMPLE_END - 0.2,
+        trimen_start=TRIMEN[0], trimen_width=TRIMEN[1] - TRIMEN[0] - 0.05,
+        clock_start=CLOCK[0], clock_width=CLOCK[1] - CLOCK[0] - 0.05,
         integrator=INTEGRATOR_PF, window_start=WINDOW[0], window_width=width - 0.05,
-        gain=INTEGRATOR_PF * 1e-12 / (width * 1e-9), moves=_moves(len(codes)), resets=_resets(len(codes)),
-        stop=len(codes) * SEGMENT_NS, measures=measures)
+        gain=INTEGRATOR_PF * 1e-12 / (width * 1e-9), moves=_moves(segments), resets=_resets(segments),
+        stop=segments[-1].end_ns + 0.5, measures=measures)
 
 
 def parse_offsets(text, codes):
+    """{code: offset in mV}, checked against the reach of each code's bisection."""
     offsets = {}
-    for code in codes:
-        match = re.search(rf"(?m)^offset_code_{code}\s*=\s*([-+0-9.eE]+)", text)
+    previous = 0.0
+    for segment in plan(codes):
+        match = re.search(rf"(?m)^offset_code_{segment.code}\s*=\s*([-+0-9.eE]+)", text)
         if not match:
-            raise ValueError(f"no offset printed for trim code {code}")
-        offsets[code] = float(match[1]) * 1000
+            raise ValueError(f"no offset printed for trim code {segment.code}")
+        value = float(match[1]) * 1000
+        if abs(value - previous) > 0.95 * segment.reach_mv():
+            raise ValueError(f"offset at code {segment.code} ({value:.3f} mV) lies at the end of its "
+                             f"bisection's reach of {segment.reach_mv():.2f} mV from {previous:.3f} mV")
+        offsets[segment.code] = previous = value
     return offsets
 
 

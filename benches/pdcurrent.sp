@@ -5,6 +5,7 @@ vinp inp_src 0 {vcm+0.3}
 vinn inn_src 0 {vcm-0.3}
 vpd pd_src 0 {vdd}
 .include benches/harness.inc
+.include benches/trim_static.inc
 
 * the register's synthesised cells in their cleared state, for their leakage; the
 * cosim register beside them draws nothing from vdd

@@ -7,6 +7,7 @@ vinp inp_src 0 sin({vcm} {amp} {fin} 0 0 {phase})
 vinn inn_src 0 sin({vcm} {-amp} {fin} 0 0 {phase})
 vpd pd_src 0 0
 .include benches/harness.inc
+.include benches/trim_static.inc
 
 .tran 50p 170n
 .save v(vdd_src) v(vref_src) v(vcm_src) i(vvdd) i(vvref) i(vvcm)

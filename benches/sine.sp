@@ -7,6 +7,7 @@ vinp inp_src 0 sin({vcm} {amp} {fin} 0 0 {phase})
 vinn inn_src 0 sin({vcm} {-amp} {fin} 0 0 {phase})
 vpd pd_src 0 0
 .include benches/harness.inc
+.include benches/trim_static.inc
 
 .tran 50p {tstop}
 .save v(clks) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -49,7 +49,7 @@ xprecharge ramp rdyb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 xrampc ramp vss cap_cmim w=5u l=5u
 * resistors sized at slow_cold, where the loop around them (clkc fall, comparator reset, detection) is slowest
 xrampshort ramp rampmid vss rppd w=0.5u l=2u
-xramplong rampmid rampend vss rppd w=0.5u l=28u
+xramplong rampmid rampend vss rppd w=0.5u l=26u
 xbypass rampmid longb rampend vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdischarge rampend rdyb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xexpiredp expired ramp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -34,9 +34,12 @@ xcsupply28 supply_bank vss cap_cmim w=30u l=30u
 xcsupply29 supply_bank vss cap_cmim w=30u l=30u
 xcsupply30 supply_bank vss cap_cmim w=30u l=30u
 
-* reference bank, 11 x 1.35 pF
-* about 8 ohm, near sqrt(1 nH / 15 pF)
-xrref vref ref_bank vss rsil w=3u l=2u
+* reference bank, 44 x 1.35 pF
+* a step of 32 units from vcm draws about 0.2 pC, and the bank must hold vref within 3 mV of it
+* through the decision that follows, because 64 more units sit at vref on one side than the other.
+* about 7.5 ohm, twice sqrt(1 nH / 60 pF), so the bank and the bond wire are critically damped
+* and a step's dip has recovered by the next decision instead of ringing through it
+xrref vref ref_bank vss rsil w=3.2u l=2u
 xcref1 ref_bank vss cap_cmim w=30u l=30u
 xcref2 ref_bank vss cap_cmim w=30u l=30u
 xcref3 ref_bank vss cap_cmim w=30u l=30u
@@ -48,6 +51,39 @@ xcref8 ref_bank vss cap_cmim w=30u l=30u
 xcref9 ref_bank vss cap_cmim w=30u l=30u
 xcref10 ref_bank vss cap_cmim w=30u l=30u
 xcref11 ref_bank vss cap_cmim w=30u l=30u
+xcref12 ref_bank vss cap_cmim w=30u l=30u
+xcref13 ref_bank vss cap_cmim w=30u l=30u
+xcref14 ref_bank vss cap_cmim w=30u l=30u
+xcref15 ref_bank vss cap_cmim w=30u l=30u
+xcref16 ref_bank vss cap_cmim w=30u l=30u
+xcref17 ref_bank vss cap_cmim w=30u l=30u
+xcref18 ref_bank vss cap_cmim w=30u l=30u
+xcref19 ref_bank vss cap_cmim w=30u l=30u
+xcref20 ref_bank vss cap_cmim w=30u l=30u
+xcref21 ref_bank vss cap_cmim w=30u l=30u
+xcref22 ref_bank vss cap_cmim w=30u l=30u
+xcref23 ref_bank vss cap_cmim w=30u l=30u
+xcref24 ref_bank vss cap_cmim w=30u l=30u
+xcref25 ref_bank vss cap_cmim w=30u l=30u
+xcref26 ref_bank vss cap_cmim w=30u l=30u
+xcref27 ref_bank vss cap_cmim w=30u l=30u
+xcref28 ref_bank vss cap_cmim w=30u l=30u
+xcref29 ref_bank vss cap_cmim w=30u l=30u
+xcref30 ref_bank vss cap_cmim w=30u l=30u
+xcref31 ref_bank vss cap_cmim w=30u l=30u
+xcref32 ref_bank vss cap_cmim w=30u l=30u
+xcref33 ref_bank vss cap_cmim w=30u l=30u
+xcref34 ref_bank vss cap_cmim w=30u l=30u
+xcref35 ref_bank vss cap_cmim w=30u l=30u
+xcref36 ref_bank vss cap_cmim w=30u l=30u
+xcref37 ref_bank vss cap_cmim w=30u l=30u
+xcref38 ref_bank vss cap_cmim w=30u l=30u
+xcref39 ref_bank vss cap_cmim w=30u l=30u
+xcref40 ref_bank vss cap_cmim w=30u l=30u
+xcref41 ref_bank vss cap_cmim w=30u l=30u
+xcref42 ref_bank vss cap_cmim w=30u l=30u
+xcref43 ref_bank vss cap_cmim w=30u l=30u
+xcref44 ref_bank vss cap_cmim w=30u l=30u
 
 * common-mode bank, 11 x 1.35 pF
 xrcm vcm cm_bank vss rsil w=3u l=2u

@@ -11,7 +11,7 @@ from pathlib import Path
 
 UNIT_W = 2.7          # um, unit cap_cmim side, about 11.4 fF: matching, and the span with the trim arrays on the top plate
 NMOS_SINK = 0.6       # um a unit, switch to vss (vgs = vdd, strong)
-PMOS_REF = 1.2        # um a unit, switch to vref (vsg = vref only)
+PMOS_REF = 2.0        # um a unit, switch to vref; vsg is only vref, so it is wider than the sink
 TG_N = 2.0            # um a unit, vcm gate n half
 TG_P = 2.0            # um a unit, vcm gate p half; 4 um of gate a unit sets the
                       # vcm recovery at slow_cold, where both halves are weak

@@ -78,7 +78,7 @@ module sar_logic (
     if (clear)
       long_settle <= 1'b1;
     else
-      long_settle <= decisions < 4'd2;
+      long_settle <= decisions < 4'd3;
   end
 
   // output code, DONE and the clock stop on the tenth decision

@@ -36,8 +36,8 @@ def test_power_refuses_a_missing_term():
 
 
 def test_offset_parse_reads_volts_as_millivolts():
-    text = "offset_code_3 = 1.5e-03\noffset_code_4 = -2.0e-03\n"
-    assert comparator.parse_offsets(text, [3, 4]) == {3: pytest.approx(1.5), 4: pytest.approx(-2.0)}
+    text = "offset_code_3 = 1.5e-03\noffset_code_4 = 0.2e-03\n"
+    assert comparator.parse_offsets(text, [3, 4]) == {3: pytest.approx(1.5), 4: pytest.approx(0.2)}
     with pytest.raises(ValueError):
         comparator.parse_offsets(text, [3, 5])
 
@@ -59,8 +59,11 @@ def test_offset_deck_bisects_with_halving_moves():
     assert float(words[1]) == 0
     assert moves[0] == pytest.approx(0.02)
     assert moves[2] == pytest.approx(0.01)
-    assert moves[2 * comparator.STEPS] == pytest.approx(comparator.TRACK_MOVE_MV / 1000)
-    assert moves[-1] == pytest.approx(comparator.TRACK_MOVE_MV / 1000 / 2 ** (comparator.TRACK_STEPS - 1))
+    assert moves[2 * comparator.STEPS] == pytest.approx(0.02)
+    tracking = comparator.deck([16, 17], "/h.spice", "/n.spice").split("vmove move 0 pwl(")[1].split(")")[0].split()
+    tracking = [float(value) for value in tracking[1::2] if float(value) != 0]
+    assert tracking[2 * comparator.STEPS] == pytest.approx(comparator.TRACK_MOVE_MV / 1000)
+    assert tracking[-1] == pytest.approx(comparator.TRACK_MOVE_MV / 1000 / 2 ** (comparator.TRACK_STEPS - 1))
     assert ".temp 27" not in text
     assert ".temp 27" in comparator.deck([16], "/h.spice", "/n.spice", search_conditions=True)
     with pytest.raises(ValueError):
@@ -130,3 +133,42 @@ def test_dc_inputs_straddle_each_edge():
     for edge, below, above in zip(EDGE_CODES, codes[0::2], codes[1::2]):
         assert below == pytest.approx(edge - 3)
         assert above == pytest.approx(edge + 3)
+
+
+def flat_waves(names, changes, start=1e-9, end=2e-9):
+    """Waves that hold 0.5 V and move by changes[name] volts between start and end."""
+    time = np.array([0.0, start, end, 3e-9])
+    return {name: (time, 0.5 + np.array([0.0, 0.0, 1.0, 1.0]) * changes.get(name, 0.0)) for name in names}
+
+
+def test_residue_weighs_each_plate_by_its_units():
+    names = list(bench_timing.WEIGHTS)
+    waves = flat_waves(names, {"p_a8": 1e-3})
+    assert bench_timing.residue_lsb(waves, 1e-9, 2e-9, 1.0) == pytest.approx(2 * 64 * 1e-3)
+    waves = flat_waves(names, {"n_b1": 1e-3})
+    assert bench_timing.residue_lsb(waves, 1e-9, 2e-9, 1.0) == pytest.approx(-2e-3)
+    waves = flat_waves(names, {"p_trim4": 1e-3, "n_trim4": 1e-3, "p_a6": -1e-3, "n_a6": -1e-3})
+    assert bench_timing.residue_lsb(waves, 1e-9, 2e-9, 1.0) == pytest.approx(0.0)
+
+
+def test_residue_is_zero_before_the_move_and_needs_every_plate():
+    names = list(bench_timing.WEIGHTS)
+    waves = flat_waves(names, {"p_a7": 5e-3})
+    assert bench_timing.residue_lsb(waves, 0.2e-9, 0.9e-9, 1.0) == pytest.approx(0.0)
+    del waves["n_trim0"]
+    with pytest.raises(KeyError):
+        bench_timing.residue_lsb(waves, 1e-9, 2e-9, 1.0)
+
+
+def test_trim_unit_weight_follows_the_mim_areas():
+    assert 0.17 < bench_timing.TRIM_UNIT < 0.20
+    assert bench_timing.WEIGHTS["p_trim4"] == pytest.approx(16 * bench_timing.TRIM_UNIT)
+
+
+def test_worst_magnitude_keeps_the_sign_in_either_order():
+    assert bench_timing.worst_magnitude([0.2, -0.7, 0.5]) == -0.7
+    assert bench_timing.worst_magnitude([0.5, -0.7, 0.2][::-1]) == -0.7
+    assert bench_timing.worst_magnitude([0.9, -0.7]) == 0.9
+    assert bench_timing.worst_magnitude([-0.7, 0.9]) == 0.9
+    with pytest.raises(ValueError):
+        bench_timing.worst_magnitude([])

@@ -139,3 +139,43 @@ def test_post_scripts_need_the_corner_supply(monkeypatch, tmp_path):
         waves.run_folder_and_supply(["post", str(tmp_path)])
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     assert waves.run_folder_and_supply(["post", str(tmp_path)]) == (tmp_path, 1.08)
+
+
+def batch(offset_of, runs):
+    def measure(codes):
+        runs.append(list(codes))
+        return {code: offset_of(code) for code in codes}
+    return measure
+
+
+@pytest.mark.parametrize("planted, step, expected", [(8.0, 1.2, 9), (-8.0, 1.2, 23), (0.3, 1.0, 16), (-2.6, -1.3, 14),
+                                                      (8.0, -1.4, 22), (-8.0, -1.4, 10)])
+def test_line_search_recovers_a_planted_offset_in_two_runs(planted, step, expected):
+    runs = []
+    code, tried = trim.search_by_line(batch(lambda code: planted + step * (code - trim.MIDDLE), runs))
+    assert code == expected
+    assert runs[0] == [0, 31]
+    assert len(runs) == 2 and all(len(run) <= 2 for run in runs)
+
+
+def test_line_search_agrees_with_bisection_on_a_bowed_trim():
+    def bowed(code):
+        return 9.0 - 1.1 * code + 0.02 * code ** 2
+    runs = []
+    assert trim.search_by_line(batch(bowed, runs))[0] == trim.search(bowed)[0]
+    assert all(len(run) <= 2 for run in runs)
+
+
+def test_line_search_out_of_range_takes_the_nearer_end():
+    assert trim.search_by_line(batch(lambda code: 40.0 + 1.0 * code, []))[0] == 0
+    assert trim.search_by_line(batch(lambda code: -40.0 + 1.0 * code, []))[0] == 31
+    assert trim.search_by_line(batch(lambda code: 40.0 - 1.0 * code, []))[0] == 31
+    assert trim.search_by_line(batch(lambda code: -40.0 - 1.0 * code, []))[0] == 0
+
+
+def test_line_search_refuses_a_failed_or_folded_measurement():
+    with pytest.raises(ValueError):
+        trim.search_by_line(batch(lambda code: float("nan"), []))
+    folded = {0: 10.0, 31: -10.0, 15: -1.0, 16: 1.0}
+    with pytest.raises((ValueError, KeyError)):
+        trim.search_by_line(batch(lambda code: folded.get(code, -5.0 if code < 15 else 5.0), []))

@@ -9,6 +9,19 @@ from .waves import code_at, crossings, read_wrdata, value_at, run_folder_and_sup
 
 GROUPS = ["a6", "b6", "a5", "b5", "a4", "b4", "a3", "b3", "a2", "b2", "a1", "b1"]
 BOTTOMS = [f"{side}_{group}" for side in "pn" for group in GROUPS]
+BINARY = {"a8": 64, "a7": 32, "b8": 64, "b7": 32}
+UNITS = {**BINARY, "a6": 16, "b6": 16, "a5": 8, "b5": 8, "a4": 4, "b4": 4, "a3": 2, "b3": 2,
+         "a2": 1, "b2": 1, "a1": 1, "b1": 1}
+# trim unit against the dac unit, 1.14 um and 2.7 um cap_cmim with their fringe
+TRIM_UNIT = (1.14 ** 2 * 1.5 + 4 * 1.14 * 0.04) / (2.7 ** 2 * 1.5 + 4 * 2.7 * 0.04)
+PLATES = {f"{side}_trim{bit}": (2 ** bit) * TRIM_UNIT for side in "pn" for bit in range(4, -1, -1)}
+WEIGHTS = {**{f"{side}_{group}": units for side in "pn" for group, units in UNITS.items()}, **PLATES}
+DAC_ORDER = ["a8", "a7", "b8", "b7"] + GROUPS
+WAVE_NAMES = (SIGNALS + ["smp", "clkc", "rdy", "vdd", "vcm", "vref"]
+              + [f"{side}_{group}" for side in "pn" for group in DAC_ORDER]
+              + [f"{side}_trim{bit}" for side in "pn" for bit in range(4, -1, -1)])
+RESIDUE_LIMIT_LSB = 0.5
+TRIM_CODES = (16, 16, 16, 0, 31)
 # the step that first moves each group away from vcm (step k follows decision k)
 MOVED_AT = {"a6": 3, "b6": 3, "a5": 4, "b5": 4, "a4": 5, "b4": 5, "a3": 6, "b3": 6,
             "a2": 7, "b2": 7, "a1": 8, "b1": 9}
@@ -23,9 +36,21 @@ def still_at_vcm(bottom, decision):
     return MOVED_AT[group] >= decision
 
 
+def residue_lsb(waves, start, end, vref):
+    """Change of the top-plate difference between two instants, in LSB of the converter.
+
+    The top plates float, so each moves by the sum of C_g dV_g / C_side over its bottom plates;
+    one LSB of the span 2 VREF C_T / C_side is then 2 / VREF times the change in dac units.
+    """
+    total = 0.0
+    for name, weight in WEIGHTS.items():
+        change = value_at(waves[name], end) - value_at(waves[name], start)
+        total += weight * change * (1 if name.startswith("p_") else -1)
+    return 2 * total / vref
+
+
 def analyse(folder, vdd):
-    names = SIGNALS + ["smp", "clkc", "rdy", "vdd", "vcm"] + BOTTOMS
-    waves = read_wrdata(Path(folder) / "timing_wave.txt", names)
+    waves = read_wrdata(Path(folder) / "timing_wave.txt", WAVE_NAMES)
     level = vdd / 2
     starts = crossings(waves["clks"], level, rising=False)
     ends = crossings(waves["clks"], level, rising=True)
@@ -51,6 +76,7 @@ def analyse(folder, vdd):
                 "decision_ns": (ready[index] - clock[index]) * 1e9,
                 "settle_ns": (clock[index + 1] - ready[index]) * 1e9 if index + 1 < DECISIONS else float("nan"),
                 "vcm_error_mv": max(errors) * 1e3 if errors else 0.0,
+                "residue_lsb": residue_lsb(waves, clock[index], ready[index], value_at(waves["vref"], clock[index])),
             })
         inside = (waves["vdd"][0] >= start) & (waves["vdd"][0] <= end)
         supply = waves["vdd"][1][inside]
@@ -61,21 +87,31 @@ def analyse(folder, vdd):
             "cycles": cycles,
             "vdd_swing_mv": float(np.ptp(supply)) * 1e3,
         })
-    if not conversions:
-        raise ValueError("no conversion after the warm-up")
+    if len(conversions) != len(TRIM_CODES):
+        raise ValueError(f"{len(conversions)} conversions after the warm-up, {len(TRIM_CODES)} expected")
+    for conversion, code in zip(conversions, TRIM_CODES):
+        conversion["trim_code"] = code
     return conversions
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick the worst of")
+    return max(values, key=abs)
 
 
 def main(argv):
     folder, vdd = run_folder_and_supply(argv)
     conversions = analyse(folder, vdd)
     for conversion in conversions:
-        print(f"conversion at {conversion['start_ns']:.1f} ns: code {conversion['code']}, "
+        print(f"conversion at {conversion['start_ns']:.1f} ns, trim code {conversion['trim_code']}: code {conversion['code']}, "
               f"last decision {conversion['last_decision_ns']:.3f} ns, vdd swing {conversion['vdd_swing_mv']:.1f} mV")
-        print("  decision  clock_ns  decision_ns  settle_ns  vcm_error_mv")
+        print("  decision  clock_ns  decision_ns  settle_ns  vcm_error_mv  residue_lsb")
         for index, cycle in enumerate(conversion["cycles"], 1):
             print(f"  {index:8d}  {cycle['clock_ns']:8.3f}  {cycle['decision_ns']:11.3f}  "
-                  f"{cycle['settle_ns']:9.3f}  {cycle['vcm_error_mv']:12.3f}")
+                  f"{cycle['settle_ns']:9.3f}  {cycle['vcm_error_mv']:12.3f}  {cycle['residue_lsb']:11.3f}")
     cycles = [cycle for conversion in conversions for cycle in conversion["cycles"]]
     decision = sum(cycle["decision_ns"] for cycle in cycles)
     settle = sum(cycle["settle_ns"] for cycle in cycles if cycle["settle_ns"] == cycle["settle_ns"])
@@ -84,6 +120,14 @@ def main(argv):
     print(f"settle_share_pct = {100 * settle / (settle + decision):.2f}")
     print(f"vcm_error_max_mv = {max(cycle['vcm_error_mv'] for cycle in cycles):.4f}")
     print(f"vdd_swing_mv = {max(c['vdd_swing_mv'] for c in conversions):.3f}")
+    print(f"residue_max_lsb = {worst_magnitude(cycle['residue_lsb'] for cycle in cycles):.4f}")
+    for code in sorted(set(TRIM_CODES)):
+        first = [c["cycles"][0]["residue_lsb"] for c in conversions if c["trim_code"] == code]
+        print(f"injection_residue_code{code}_lsb = {worst_magnitude(first):.4f}")
+    long_delays = [cycle["settle_ns"] for conversion in conversions for cycle in conversion["cycles"][:2]]
+    short_delays = [cycle["settle_ns"] for conversion in conversions for cycle in conversion["cycles"][2:9]]
+    print(f"settle_long_min_ns = {min(long_delays):.4f}")
+    print(f"settle_short_min_ns = {min(short_delays):.4f}")
     return 0
 
 

@@ -12,12 +12,13 @@ from . import spice, trim
 from .trim import CODES
 
 FIRST_MOVE_MV = 20.0
-STEPS = 10
-LEAD_CYCLES = 2
-# codes after the first start from the previous code's offset, one trim step away
-TRACK_MOVE_MV = 2.0
-TRACK_STEPS = 7
-TRACK_LEAD_CYCLES = 1
+STEPS = 9
+LEAD_CYCLES = 1
+# codes after the first start from the previous code's offset, about one trim step away;
+# the new code is set while the plates are sampled, so no cycle is lost
+TRACK_MOVE_MV = 1.5
+TRACK_STEPS = 6
+TRACK_LEAD_CYCLES = 0
 PERIOD_NS = 5.0
 # cycle: sampling switch closed to SAMPLE_END, trimen high, comparator clock, integrator window;
 # the clock follows trimen by the converter's start delay
@@ -48,13 +49,15 @@ class Segment:
         return self.first_move_mv * (2 - 2 ** (1 - self.steps))
 
     def read_ns(self):
-        return self.end_ns - 0.2
+        """After the last window has closed, before the next code is set."""
+        return self.end_ns - 0.1
 
 
 def plan(codes):
+    codes = list(codes)
     segments, start = [], 0.0
     for index, code in enumerate(codes):
-        segments.append(Segment(code, start, tracking=index > 0))
+        segments.append(Segment(code, start, tracking=index > 0 and abs(code - codes[index - 1]) == 1))
         start = segments[-1].end_ns
     return segments
 
@@ -97,8 +100,8 @@ vreset reset 0 pwl({resets})
 sreset acc 0 reset 0 resetswitch
 .model resetswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-.options method=trap reltol=1e-3
-.tran 50p {stop}n
+.options method=trap reltol=1e-4
+.tran 0.1n {stop}n 0 0.3n
 .control
 run
 {measures}
@@ -124,7 +127,8 @@ def _moves(segments):
     points = ["0n 0"]
     for segment in segments:
         begin = segment.start_ns + segment.lead * PERIOD_NS
-        points += [f"{begin - 0.2:.2f}n 0"]
+        if segment.lead:
+            points += [f"{begin - 0.2:.2f}n 0"]
         for step in range(segment.steps):
             start = begin + step * PERIOD_NS
             size = segment.first_move_mv / 1000 / 2 ** step
@@ -146,6 +150,7 @@ def _resets(segments):
 
 def deck(codes, header, netlist, search_conditions=False, planted_mv=0.0):
     """A deck that prints offset_code_N in volts for every code; search_conditions runs at 1.2 V and 27 C."""
+    codes = list(codes)
     segments = plan(codes)
     width = WINDOW[1] - WINDOW[0]
     measures = "\n".join(f"meas tran offset_code_{segment.code} find v(acc) at={segment.read_ns():.2f}n"
@@ -172,6 +177,8 @@ def parse_offsets(text, codes):
         if not match:
             raise ValueError(f"no offset printed for trim code {segment.code}")
         value = float(match[1]) * 1000
+        if not segment.tracking:
+            previous = 0.0
         if abs(value - previous) > 0.95 * segment.reach_mv():
             raise ValueError(f"offset at code {segment.code} ({value:.3f} mV) lies at the end of its "
                              f"bisection's reach of {segment.reach_mv():.2f} mV from {previous:.3f} mV")
@@ -191,8 +198,8 @@ def offsets(codes, folder, header, netlist, search_conditions=False, planted_mv=
 def search_code(folder, header, netlist, planted_mv=0.0):
     """The production trim search at 1.2 V and 27 C: (code, {code: offset in mV} of the codes tried)."""
 
-    def offset_at(code):
-        return offsets([code], folder, header, netlist, search_conditions=True,
-                       planted_mv=planted_mv, tag=f"search{code}_{planted_mv:+g}")[code]
+    def offsets_at(codes):
+        return offsets(codes, folder, header, netlist, search_conditions=True,
+                       planted_mv=planted_mv, tag=f"search{'_'.join(map(str, codes))}_{planted_mv:+g}")
 
-    return trim.search(offset_at)
+    return trim.search_by_line(offsets_at)

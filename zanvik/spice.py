@@ -41,6 +41,7 @@ def converter_deck(header, netlist, title, sources, tstop_ns, saves, wave_file):
         f'.include "{netlist}"',
         sources,
         f'.include "{ROOT}/benches/harness.inc"',
+        f'.include "{ROOT}/benches/trim_static.inc"',
         f".tran 50p {tstop_ns}n",
         f".save {vectors}",
         ".control", "run", "linearize", f"wrdata {wave_file} {vectors}", ".endc", ".end", ""])

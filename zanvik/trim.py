@@ -1,4 +1,5 @@
 """Production trim search of the comparator offset."""
+import math
 
 CODES = 32
 MIDDLE = 16
@@ -34,6 +35,54 @@ def search(offset_at):
         else:
             high = middle
     best = low if abs(measure(low)) <= abs(measure(high)) else high
+    return best, offsets
+
+
+def search_by_line(measure):
+    """The code of smallest offset magnitude, measuring two codes a run.
+
+    measure(codes) returns {code: offset in mV} for a list of codes. The two end codes are
+    measured first; while the sign change lies between two codes more than one apart, the pair
+    of codes that the straight line between them predicts is measured next. A trim that is
+    linear in the code, as a capacitor-ratio trim is, is bracketed after two runs.
+    """
+    offsets = {}
+
+    def take(codes):
+        wanted = [code for code in codes if code not in offsets]
+        if wanted:
+            found = measure(wanted)
+            for code in wanted:
+                value = found[code]
+                if value != value:
+                    raise ValueError(f"offset at code {code} is not a number")
+                offsets[code] = value
+
+    low, high = 0, CODES - 1
+    take([low, high])
+    if offsets[low] == 0 or offsets[high] == 0 or (offsets[low] > 0) == (offsets[high] > 0):
+        best = low if abs(offsets[low]) <= abs(offsets[high]) else high
+        return best, offsets
+    for _ in range(CODES):
+        if high - low == 1:
+            break
+        slope = (offsets[high] - offsets[low]) / (high - low)
+        guess = low + math.floor(-offsets[low] / slope)
+        guess = min(max(guess, low + 1), high - 1)
+        pair = [guess, guess + 1] if guess + 1 < high else [guess - 1, guess]
+        take(pair)
+        for code in pair:
+            if offsets[code] == 0:
+                return code, offsets
+            if (offsets[code] > 0) == (offsets[low] > 0):
+                low = max(low, code)
+            else:
+                high = min(high, code)
+        if low >= high:
+            raise ValueError("the offset does not move monotonically with the code")
+    else:
+        raise RuntimeError("the line search did not bracket the sign change")
+    best = low if abs(offsets[low]) <= abs(offsets[high]) else high
     return best, offsets
 
 

@@ -24,8 +24,10 @@ def test_vcm_groups_still_held_at_each_decision():
 def test_power_adds_the_register():
     log = "vdd_uw = 250.0\nvref_uw = 40.5\nvcm_uw = -0.5\n"
     total, register = bench_power.total_mw(log, "sar_power_mw = 0.06\n")
-    assert total == pytest.approx(0.35)
+    assert total == pytest.approx(0.351)
     assert register == pytest.approx(0.06)
+    total, _ = bench_power.total_mw("vdd_uw = 250.0\nvref_uw = -40.5\nvcm_uw = 0.5\n", "sar_power_mw = 0.06\n")
+    assert total == pytest.approx(0.351)
 
 
 def test_power_refuses_a_missing_term():

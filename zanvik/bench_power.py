@@ -22,7 +22,8 @@ def total_mw(log_text, register_text):
     register = read_figures(register_text, ["sar_power_mw"])["sar_power_mw"]
     if register < 0:
         raise ValueError("the register's power is negative")
-    return sum(terms.values()) / 1000 + register, register
+    # a source that sinks charge still dissipates it, so every term counts by its magnitude
+    return sum(abs(value) for value in terms.values()) / 1000 + register, register
 
 
 def main(argv):

@@ -25,3 +25,13 @@ Timing inputs that hid the slowest conversions
 ----------------------------------------------
 
 The first timing bench took its three inputs a quarter LSB from the edges of codes 512 and 768. Their bits hardly alternate, so the comparator's latch rarely flipped and the bench read 28.06 ns at slow_cold while the sine bench's conversions took up to 30.9 ns there. The bench now converts the edges of codes 512, 682 and 341, and runs with a 50 ns period so that a conversion longer than the product's 30 ns hold is timed instead of being cut short.
+
+Offset steps from the time step
+-------------------------------
+
+The offset bench of the input-referred trim first ran with reltol=1e-3 and a 50 ps print step. In its fast_hot run one sample showed a step of 2.02 mV between codes 16 and 17 while its neighbours read 1.26 to 1.45 mV. On one tt sample, against a run with a 20 ps step and reltol=1e-4, the 50 ps run read up to 0.07 mV off and a run with reltol=1e-3 and a 0.3 ns maximum step up to 0.6 mV off. A run with reltol=1e-4 and a 0.3 ns maximum step agreed with the reference within 0.005 mV at every code and took the same time as the loose run, so the offset decks use it.
+
+Trim code changed inside a conversion
+-------------------------------------
+
+The first timing bench with conversions at codes 0 and 31 changed TRIM 2 ns after sampling had ended, and the first-clock residue of those conversions read 23 LSB at slow_cold. TRIM is static in use, so the bench now changes it while the input is tracked.

@@ -10,3 +10,8 @@ Transmission gate turned off late
 ---------------------------------
 
 With the transmission gate driven through a NAND, an inverter and a tapered inverter pair, the break-before-make above cost six gate delays, and the bottom plate started to move 0.7 ns after the control edge at slow_cold. The gate is now decoded by one NOR straight from the register's outputs, and the plate moves 0.5 ns after the edge.
+
+Slow switches to VREF at the fast corners
+-----------------------------------------
+
+The PMOS switches to VREF see only VREF as their gate drive, at every corner, while the settling delays shrink at fast_hot. With 1.2 um a unit the bottom plate of group 5 was still 29 mV short of VREF at the decision after step 4 in the fast_hot run of the timing bench, a residue of 0.53 LSB. The switches were widened to 2.0 um a unit.

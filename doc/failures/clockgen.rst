@@ -19,3 +19,8 @@ Conversions too long at slow_cold
 ---------------------------------
 
 With a 5 um short and a 34 um long section of rppd in the ramp, the whole signoff run gave conversions of 28.9 to 30.9 ns at slow_cold for the sine's samples, so six of the sixteen DONE pulses came after CLKS had risen and the codes were stale (sine fit error 530 LSB at slow_cold), and PD recovery there took three conversions. The timing bench's inputs near mid-scale showed only 28.06 ns, because their residues leave few slow decisions. A slow_cold timing run with inputs of -0.9, +0.9 and +0.7 V gave a last decision at 29.91 ns. The sections were cut to 2 um and 28 um, and the same run gives 28.98 ns with the right codes (43, 980, 876).
+
+Short delay after step 3
+------------------------
+
+With the long delay after steps 1 and 2 only, the slow_cold run of the timing bench printed a residue of 1.0 to 1.1 LSB at the fourth comparator clock. At slow_cold the DAC starts to move about 1.0 ns after rdy rises (0.68 ns in the register at the slow Liberty view, the rest in the drivers' break-before-make), so a 1.6 ns delay leaves about 0.4 ns for the 32 units of step 3 and the groups still held at VCM. The register now selects the long delay after steps 1 to 3. A shorter long section (16 um of rppd) cut the conversion by 0.5 ns but left 1.3 LSB after step 1 at slow_cold, so it is 26 um.

@@ -20,3 +20,8 @@ Output latch slow to flip at slow_cold
 --------------------------------------
 
 The ready detector waits until the NOR latch agrees with the new decision, so every decision that flips q costs two more gate delays, and the latch's q stage drives the register's 18 fF through two 1.6 um PMOS in series. A slow_cold timing run with inputs at the edges of codes 682 and 341, whose bits alternate, made only nine decisions before CLKS rose, and the pd bench at slow_cold read stale codes because its input converts to code 674. The set and clear inverters were widened to 1.2 and 0.6 um and both latch stages to twice their width, and the same timing run ends its last decision at 28.90 ns.
+
+Trim plates late at the first clock
+-----------------------------------
+
+The first plate drivers of the input-referred trim had 2 um PMOS in series from VREF for bit 4 and a 0.6 um trimen buffer. In a slow_cold run of the offset deck the bit-4 plate reached 90 % of VREF 0.73 ns after trimen, later than the comparator clock, and the bench read a compressed trim range (8.6 mV at code 0 against 21.4 mV afterwards). The PMOS pair of bit 4 was widened to 4 um, the smaller bits in proportion, and the trimen buffer to 2 and 1 um. The plate now reaches 99 % of VREF 0.63 ns after trimen at slow_cold, inside the start delay.

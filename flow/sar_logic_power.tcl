@@ -5,21 +5,25 @@ read_liberty $lib_dir/sg13g2_stdcell_typ_1p20V_25C.lib
 read_verilog $build/sar_logic_synth.v
 link_design sar_logic
 
-# rdy at its average rate in rtl/sar_logic_power_tb.sv, ten pulses in 40 ns.
-# OpenSTA gives the clock's rate to every pin it reaches unless the VCD
-# annotates the pin, so the gated clock pins are checked for VCD activity.
-create_clock -name rdy -period 4 [get_ports rdy]
-set_propagated_clock [all_clocks]
+# A virtual clock at rdy's average rate in rtl/sar_logic_power_tb.sv, ten
+# pulses in 40 ns, so that every pin takes its activity from the VCD. With the
+# clock on the rdy port, OpenSTA gives rdy's full rate to any clock pin that
+# its activity search does not reach, and each flag latch closes a loop
+# through its own gate, at which OpenSTA cuts the search.
+create_clock -name rdy -period 4
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 read_vcd -scope sar_logic_power_tb/dut $build/sar_logic_power.vcd
 
-# flop clock pins by the source of their activity
+# register clock pins by the source of their activity, all from the VCD
 set origins [dict create]
 foreach pin [all_registers -clock_pins] {
   lassign [get_property $pin activity] rate duty origin
   dict incr origins "$origin [format %.3g $rate]"
+  if {$origin ne "vcd"} {
+    error "[get_full_name $pin] has no activity in the VCD"
+  }
 }
 dict for {origin count} $origins {
   puts "clock pins with activity $origin per s: $count"

@@ -10,7 +10,7 @@ read_verilog $build/sar_logic_synth.v
 link_design sar_logic
 
 # rdy as the clock, q and the clears timed against it. The gated clocks of
-# the decisions are rdy through one and gate, so they are propagated from it.
+# the decisions are rdy through one nand gate, so they are propagated from it.
 create_clock -name rdy -period $period [get_ports rdy]
 set_propagated_clock [all_clocks]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
@@ -20,6 +20,35 @@ set_output_delay 0 -clock rdy [all_outputs]
 
 # clear to output goes through the flops' reset arcs
 set sta_preset_clear_arcs_enabled 1
+
+# the gates on rdy, each with one enable pin
+set gates {}
+set gate_clocks {}
+set enables {}
+foreach pin [get_pins -of_objects [get_nets rdy] -filter "direction == input"] {
+  set cell [get_cells -of_objects $pin]
+  if {![string match sg13g2_nand2_* [get_property $cell ref_name]]} {
+    error "rdy drives [get_full_name $pin], not a gate"
+  }
+  lappend gates $cell
+  lappend gate_clocks $pin
+  foreach other [get_pins -of_objects $cell -filter "direction == input"] {
+    if {[get_full_name $other] ne [get_full_name $pin]} {
+      lappend enables $other
+    }
+  }
+}
+if {[llength $gates] != 10 || [llength $enables] != 10} {
+  error "found [llength $gates] gates and [llength $enables] enables on rdy, not 10"
+}
+
+# Each flag is a latch behind its own gate, whose enable the flag drives, so
+# every decision is a loop through its gate. OpenSTA would break some loops at
+# a gate and drop that gate's clock gating check, so the arcs from all enables
+# are cut here and the enables are timed from their arrivals below.
+foreach pin $enables {
+  set_disable_timing -from [get_property $pin lib_pin_name] [get_cells -of_objects $pin]
+}
 
 proc slack_of {corner delay args} {
   set path [find_timing_paths -corner $corner -path_delay $delay {*}$args]
@@ -32,7 +61,11 @@ set classes [dict create \
   long [get_ports long_settle] \
   code [get_ports {d* done}]]
 
+# The bit pairs take q on rdy's rising edge. The code latch d0 takes q too,
+# but closes as rdy falls, long after the decision, while the comparator
+# holds q until its next decision, so setup and hold are those of the flops.
 set flops [all_registers -clock_pins]
+set sampling [all_registers -edge_triggered -data_pins]
 set lines {}
 foreach corner {slow typ fast} {
   set params {}
@@ -44,8 +77,8 @@ foreach corner {slow typ fast} {
   }
   dict set params tck $worst
   dict set params tclr [expr {$period - [slack_of $corner max -from [get_ports {smp pd}] -to [all_outputs]]}]
-  dict set params tsu [expr {$period - [slack_of $corner max -from [get_ports q]]}]
-  dict set params th [expr {-[slack_of $corner min -from [get_ports q]]}]
+  dict set params tsu [expr {$period - [slack_of $corner max -from [get_ports q] -to $sampling]}]
+  dict set params th [expr {-[slack_of $corner min -from [get_ports q] -to $sampling]}]
 
   set words {}
   dict for {name value} $params {
@@ -58,22 +91,45 @@ foreach corner {slow typ fast} {
   puts [format "%-4s q setup %.3f ns, q hold %.3f ns" $corner [dict get $params tsu] [dict get $params th]]
 }
 
-# The gate enables come from the counter on rdy's falling edge. OpenSTA
-# checks them as clock gating against rdy at each and gate. The setup check
-# gives the shortest low time of rdy, and the hold margin is how long after
-# rdy has fallen at the gates the enables start to move. smp and pd clear
-# the counter only while rdy is low, so they are left out.
-set enables {}
-foreach pin [get_pins -of_objects [get_nets rdy] -filter "direction == input"] {
-  set cell [get_cells -of_objects $pin]
-  if {[string match sg13g2_and2_* [get_property $cell ref_name]]} {
-    lappend enables [get_pins [get_full_name $cell]/B]
+# The gate enables come from the flags, which open as rdy falls. The latest
+# enable gives the shortest low time of rdy, and the earliest is how long
+# after rdy has fallen at the gates the enables start to move. rdy reaches
+# the gates through its driver alone, and OpenSTA gives that arrival only as
+# the bound over the three views, so both figures err to the safe side by the
+# spread of the driver delay. smp and pd clear the flags only while rdy is
+# low, so they are left out.
+proc arrival_of {corner delay args} {
+  set path [find_timing_paths -corner $corner -path_delay $delay -unconstrained {*}$args]
+  if {[llength $path] != 1} {
+    error "no $delay path [join $args]"
   }
+  return [expr {[$path data_arrival_time] * 1e9}]
+}
+
+set rdy_rise_early $period
+set rdy_fall_late 0.0
+foreach pin $gate_clocks {
+  set rdy_rise_early [expr {min($rdy_rise_early, [get_property $pin arrival_min_rise])}]
+  set rdy_fall_late [expr {max($rdy_fall_late, [get_property $pin arrival_max_fall] - $period / 2)}]
 }
 foreach corner {slow typ fast} {
-  set low [expr {$period / 2 - [slack_of $corner max -from $flops -to $enables]}]
-  set margin [slack_of $corner min -from $flops -to $enables]
+  set late 0.0
+  set early $period
+  foreach pin $enables {
+    set late [expr {max($late, [arrival_of $corner max -from $flops -to $pin])}]
+    set early [expr {min($early, [arrival_of $corner min -from $flops -to $pin])}]
+  }
+  set low [expr {$late - $period / 2 - $rdy_rise_early}]
+  set margin [expr {$early - $period / 2 - $rdy_fall_late}]
   puts [format "%-4s rdy low for at least %.3f ns, gate enable hold margin %.3f ns" $corner $low $margin]
+}
+
+# A flag latch closes as its gated clock rises, while the bit pair at its
+# input moves a clock to output later, and the code latches close as rdy
+# falls. The hold margin is the least of these races.
+foreach corner {slow typ fast} {
+  set margin [slack_of $corner min -to [all_registers -level_sensitive -data_pins]]
+  puts [format "%-4s latch hold margin %.3f ns" $corner $margin]
 }
 
 # input pin loads at the typical view

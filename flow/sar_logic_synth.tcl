@@ -17,29 +17,35 @@ hierarchy -check -top sar_logic
 setattr -mod -set keep_hierarchy 1 sar_logic_gate*
 synth -top sar_logic -flatten
 
-# long is set by the clear and becomes a reset flop with inverters
-dfflegalize -cell {$_DFF_PN0_} 01
+# reset flops for the bit pairs and done, plain latches for the flags and the code
+dfflegalize -cell {$_DFF_PN0_} 01 -cell {$_DLATCH_P_} x
 dfflibmap -liberty $lib {*}$dont_use
 opt -purge
 
-# abc sizes and buffers for a buf_4 driver and 6 fF loads
+# abc maps for a buf_4 driver and 6 fF loads with the smallest size of each
+# gate. No net inside drives more than a few pins, and a larger gate on an
+# enable or a gated data pin costs more internal power than the delay it saves.
+set single_size {}
+foreach size {2 4 8 16} {
+  lappend single_size -dont_use *_$size
+}
+
 proc map_logic {selection load} {
-  global lib dont_use
+  global lib dont_use single_size
   set constraints [file tempfile constraint_file abc.constr]
   puts $constraints "set_driving_cell sg13g2_buf_4"
   puts $constraints "set_load $load"
   close $constraints
-  abc -liberty $lib -constr $constraint_file -D 200 {*}$dont_use {*}$selection
+  abc -liberty $lib -constr $constraint_file -D 200 {*}$dont_use {*}$single_size {*}$selection
   file delete $constraint_file
 }
 map_logic {A:keep_hierarchy=1 %n} 6.0
 map_logic {A:keep_hierarchy=1} 6.0
 opt_clean -purge
 
-# the tenth gate clocks the output register, eleven flops, and a buffer
-# behind it would add to the hold time of q
-chtype -set sg13g2_and2_2 sar_logic_gate*decision?10?.gate/t:sg13g2_and2_1
-select -assert-count 1 sar_logic_gate*decision?10?.gate/t:sg13g2_and2_2
+# each gated clock is a single nand with rdy on one input
+select -assert-count 10 sar_logic_gate*/t:*
+select -assert-count 10 sar_logic_gate*/t:sg13g2_nand2_1
 
 setattr -mod -unset keep_hierarchy sar_logic_gate*
 flatten

@@ -12,34 +12,59 @@ module sar_logic (
 );
 
   logic        clear;
-  logic [3:0]  decisions;
+  logic [10:1] flag;
+  logic [10:1] taken;
+  logic [10:1] enable;
+  logic [10:1] strobe_n;
   logic [10:1] strobe;
   logic [9:1]  p_higher;
   logic [9:1]  n_higher;
+  logic [9:0]  decided;
+  logic [9:0]  code;
+  logic        code_open;
 
   assign clear = pd | smp;
 
-  // decisions finished, counted on the falling edge of rdy
-  always_ff @(negedge rdy or posedge clear) begin
-    if (clear)
-      decisions <= '0;
-    else if (decisions != 4'd10)
-      decisions <= decisions + 4'd1;
-  end
-
   // one rdy pulse per decision
-  // The enables change only while rdy is low (the count moves on its falling
-  // edge, smp and pd arrive while it is low), so a plain and gate gives
-  // glitch-free clocks. The kit's clock-gate cells are not used.
+  // Each decision's flag is a latch, open while that decision's gated clock
+  // is low, that takes the decision (its bit pair, or done for the tenth) as
+  // the clock falls. The enables therefore change only while rdy is low, and
+  // a plain nand gives glitch-free clocks. The kit's clock-gate cells are not
+  // used. Odd decisions keep the flag inverted, so that each enable is one
+  // nor or and of two flags.
   for (genvar k = 1; k <= 10; k++) begin : decision
+    if (k == 1)
+      assign enable[k] = flag[k];
+    else if (k % 2 == 0)
+      assign enable[k] = ~(flag[k - 1] | flag[k]);
+    else
+      assign enable[k] = flag[k - 1] & flag[k];
+
+    // each flag closes a loop through its own gate, which Verilator reports
+    // verilator lint_off UNOPTFLAT
+    logic gated_n, next, kept;
+    // verilator lint_on UNOPTFLAT
+
     sar_logic_gate gate (
-      .clock  (rdy),
-      .enable (decisions == 4'(k - 1)),
-      .gated  (strobe[k])
+      .clock   (rdy),
+      .enable  (enable[k]),
+      .gated_n (gated_n)
     );
+
+    assign strobe_n[k] = gated_n;
+    assign strobe[k]   = ~gated_n;
+    assign next        = (k % 2 == 0) ? taken[k] : ~taken[k];
+
+    always_latch
+      if (gated_n)
+        kept = next;
+
+    assign flag[k] = kept;
   end
 
   // comparator result of decisions 1 to 9, both zero until taken
+  // q reaches the data pins only while the decision is enabled, so that the
+  // flops of the other decisions spend no internal power each time q moves.
   for (genvar k = 1; k <= 9; k++) begin : result
     logic p, n;
 
@@ -48,13 +73,14 @@ module sar_logic (
         p <= 1'b0;
         n <= 1'b0;
       end else begin
-        p <= q;
-        n <= ~q;
+        p <= q & enable[k];
+        n <= ~q & enable[k];
       end
     end
 
     assign p_higher[k] = p;
     assign n_higher[k] = n;
+    assign taken[k]    = p | n;
   end
 
   // msb groups, higher side drops a, lower side raises b, a8 and a7 start at vref
@@ -72,26 +98,29 @@ module sar_logic (
   assign ctrl_n[17:16] = 2'b00;
 
   // long settling after decisions 1 and 2
-  // Clocked on the rising edge, so long is steady while clockgen times the
-  // delay that starts when rdy falls.
-  always_ff @(posedge rdy or posedge clear) begin
-    if (clear)
-      long_settle <= 1'b1;
-    else
-      long_settle <= decisions < 4'd2;
+  // Taken from the decision-3 pair, which moves on a rising edge of rdy. The
+  // flags move as rdy falls, just when clockgen starts the delay and reads long.
+  assign long_settle = ~taken[3];
+
+  // output code on the tenth decision
+  // The code latches are open while the tenth gated clock is high, and in pd,
+  // where the cleared bits give zero. d0 is gated by the decision-9 pair,
+  // which is low in pd and steady while the latches close.
+  for (genvar k = 1; k <= 9; k++) begin : code_bit
+    assign decided[10 - k] = p_higher[k];
   end
 
-  // output code, DONE and the clock stop on the tenth decision
-  always_ff @(posedge strobe[10] or posedge pd) begin
-    if (pd)
-      d <= '0;
-    else begin
-      for (int k = 1; k <= 9; k++)
-        d[10 - k] <= p_higher[k];
-      d[0] <= q;
-    end
-  end
+  assign decided[0] = q & taken[9];
 
+  assign code_open = pd | strobe[10];
+
+  always_latch
+    if (code_open)
+      code = decided;
+
+  assign d = code;
+
+  // DONE and the clock stop
   always_ff @(posedge strobe[10] or posedge clear) begin
     if (clear)
       done <= 1'b0;
@@ -99,7 +128,8 @@ module sar_logic (
       done <= 1'b1;
   end
 
-  assign dready = done;
+  assign taken[10] = done;
+  assign dready    = done;
 
 endmodule
 
@@ -107,9 +137,9 @@ endmodule
 module sar_logic_gate (
   input  logic clock,
   input  logic enable,
-  output logic gated
+  output logic gated_n
 );
 
-  assign gated = clock & enable;
+  assign gated_n = ~(clock & enable);
 
 endmodule

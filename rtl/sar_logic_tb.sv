@@ -16,6 +16,7 @@ module sar_logic_tb;
   int   seed = 7;
   real  v;
   int   expected, previous;
+  logic long_at_fall;
 
   sar_logic dut (.*);
 
@@ -48,6 +49,12 @@ module sar_logic_tb;
     end
   endtask
 
+  // clockgen reads long while rdy is low, so it may move only while rdy is
+  // high or the register is cleared
+  always @(long_settle)
+    if (rdy === 1'b0 && smp === 1'b0 && pd === 1'b0)
+      check(0, "long moved while rdy was low");
+
   // one conversion of v, stopped after the given number of decisions
   task automatic convert(input real v, input int decisions);
     smp = 1'b1;
@@ -58,16 +65,28 @@ module sar_logic_tb;
     #300;
     for (int bit_number = 1; bit_number <= decisions; bit_number++) begin
       q = top_plate(ctrl_p, 0.5 + v / 2) > top_plate(ctrl_n, 0.5 - v / 2);
-      #100 rdy = 1'b1;
+      #100;
+
+      // long over the low time of rdy before this decision
+      if (bit_number == 1)
+        check(long_settle, "long before the first decision");
+      else begin
+        check(long_settle == long_at_fall, "long changed while rdy was low");
+        check(long_settle == (bit_number <= 3), "long after a decision");
+      end
+
+      rdy = 1'b1;
       #600;
       check(overlaps(ctrl_p) == 0 && overlaps(ctrl_n) == 0, "up and dn both set");
       check(long_settle == (bit_number <= 2), "long select");
       check(done == (bit_number == 10) && dready == done, "done flags");
       if (bit_number < 10)
         check(d == previous, "d held during conversion");
+      long_at_fall = long_settle;
       rdy = 1'b0;
       #500;
     end
+    check(long_settle == long_at_fall, "long changed after the last decision");
   endtask
 
   initial begin

@@ -30,3 +30,33 @@ A buffer on every control output
 --------------------------------
 
 The first netlist of the rework had 33 buffers, one on every output whose flop net kept its public name, because insbuf then saw two wires on one net. Half of the controls carried a buffer they did not need, about 0.14 ns at the slow view (make delays). Internal names are now hidden before insbuf, so only outputs that share a net are buffered, and the count fell to 15.
+
+Gated clocks read at the rate of rdy
+------------------------------------
+
+The first register with a flag a decision, then flip-flops on the falling edge of each gated clock, read 0.369 mW in make power, more than the 0.226 mW of the counter it replaced. Each flag closes a loop through its own gate, OpenSTA cut the loops of decisions 1 and 10 at the gate, and its activity search never reached the gated clocks behind them, so 15 register clock pins took the full rate of the clock on rdy instead of their VCD activity. The power script now uses a virtual clock, so that every pin takes its activity from the VCD, and stops with an error on any register clock pin that has none. The same flip-flop design then read 0.151 mW, and the first converter's register 0.2250 mW against 0.2256 mW before.
+
+Flip-flop flags over the power budget
+-------------------------------------
+
+At 0.151 mW the flip-flop flags missed the 0.12 mW aim. OpenSTA charged about 1.4 uW to the clock pin of every flip-flop at two edges a conversion, and about 1 uW more to each bit flop whose data pin followed q through the whole conversion. The flags are now latches without reset, cleared through the bit pairs, q reaches the bit flops only while their decision is enabled, the code register is latches, and abc uses only the smallest size of each gate. make power reads 0.117 mW.
+
+Clock gating checks lost in the loops
+-------------------------------------
+
+With the flag latches, OpenSTA cut the loops of decisions 1 and 10 at their gates' enable arcs and inferred no clock gating check at those two gates, so the low time of rdy and the enable hold margin in make delays came from the other eight gates alone. Cutting the enable arcs of all gates removed every check, and the script stopped on an empty path. The script now cuts the enable arc of every gate itself and times each enable from its arrival, with rdy's arrival at the gates bounded over the three views.
+
+Verilator and the latches
+-------------------------
+
+make rtl failed twice on Verilator warnings. It reported NOLATCH on the code latch while that latch assigned the output port d directly, and UNOPTFLAT on the loop from each flag through its gate. The code latch now holds an internal vector that drives d, and the loop nets are declared inside a lint_off for UNOPTFLAT.
+
+DONE as a latch
+---------------
+
+A DONE latch written as clear-then-set was mapped to a plain latch, open on smp, pd or the tenth gated clock, whose data was the inverted clear, so data and enable moved together when smp fell. make synth-check reported 20008 switching errors. DONE stays a flip-flop on the tenth gated clock.
+
+d0 gated by the tenth enable
+----------------------------
+
+The first code latch for d0 took q gated by the enable of decision 10, which falls as the code latches close, with a hold margin of 0.13 ns at the typical view. Gated by flag 9 instead, which OpenSTA takes to move at every falling edge of rdy, the latch hold check now in make delays gave 0.026 ns at the fast view. d0 is now gated by the decision-9 bit pair, which is steady at that edge and low in pd, and make delays gives a latch hold margin of 0.175 ns at the fast view.

@@ -63,8 +63,9 @@ module sar_logic (
   end
 
   // comparator result of decisions 1 to 9, both zero until taken
-  // q reaches the data pins only while the decision is enabled, so that the
-  // flops of the other decisions spend no internal power each time q moves.
+  // q goes straight to the data pins. Gating it with each enable saved 4 uW
+  // but tripled the load on the comparator's output latch, which slowed every
+  // decision by 0.2 ns at slow_cold.
   for (genvar k = 1; k <= 9; k++) begin : result
     logic p, n;
 
@@ -73,8 +74,8 @@ module sar_logic (
         p <= 1'b0;
         n <= 1'b0;
       end else begin
-        p <= q & enable[k];
-        n <= ~q & enable[k];
+        p <= q;
+        n <= ~q;
       end
     end
 

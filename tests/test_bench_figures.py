@@ -174,3 +174,12 @@ def test_worst_magnitude_keeps_the_sign_in_either_order():
     assert bench_timing.worst_magnitude([-0.7, 0.9]) == 0.9
     with pytest.raises(ValueError):
         bench_timing.worst_magnitude([])
+
+
+def test_q_lead_takes_the_last_change_before_rdy():
+    time = np.array([0.0, 1.0, 1.1, 1.5, 1.6, 3.0]) * 1e-9
+    q = (time, np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0]))
+    assert bench_timing.q_lead_ns(q, 0.5e-9, 2.0e-9, 0.6) == pytest.approx(0.45)
+    rising_only = (time, np.array([0.0, 0.0, 1.2, 1.2, 1.2, 1.2]))
+    assert bench_timing.q_lead_ns(rising_only, 0.5e-9, 2.0e-9, 0.6) == pytest.approx(0.95)
+    assert bench_timing.q_lead_ns(q, 1.7e-9, 2.0e-9, 0.6) == pytest.approx(0.3)

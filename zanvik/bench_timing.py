@@ -17,7 +17,7 @@ TRIM_UNIT = (1.14 ** 2 * 1.5 + 4 * 1.14 * 0.04) / (2.7 ** 2 * 1.5 + 4 * 2.7 * 0.
 PLATES = {f"{side}_trim{bit}": (2 ** bit) * TRIM_UNIT for side in "pn" for bit in range(4, -1, -1)}
 WEIGHTS = {**{f"{side}_{group}": units for side in "pn" for group, units in UNITS.items()}, **PLATES}
 DAC_ORDER = ["a8", "a7", "b8", "b7"] + GROUPS
-WAVE_NAMES = (SIGNALS + ["smp", "clkc", "rdy", "vdd", "vcm", "vref"]
+WAVE_NAMES = (SIGNALS + ["smp", "clkc", "rdy", "q", "vdd", "vcm", "vref"]
               + [f"{side}_{group}" for side in "pn" for group in DAC_ORDER]
               + [f"{side}_trim{bit}" for side in "pn" for bit in range(4, -1, -1)])
 RESIDUE_LIMIT_LSB = 0.5
@@ -49,6 +49,16 @@ def residue_lsb(waves, start, end, vref):
     return 2 * total / vref
 
 
+def q_lead_ns(q_wave, clock, ready, level):
+    """Time by which q has settled before rdy rises, from the clock that started the decision.
+
+    A decision that leaves q as it was has q settled since before the clock.
+    """
+    changes = [edge for rising in (True, False) for edge in crossings(q_wave, level, rising)
+               if clock <= edge <= ready]
+    return (ready - max(changes) if changes else ready - clock) * 1e9
+
+
 def analyse(folder, vdd):
     waves = read_wrdata(Path(folder) / "timing_wave.txt", WAVE_NAMES)
     level = vdd / 2
@@ -76,6 +86,7 @@ def analyse(folder, vdd):
                 "decision_ns": (ready[index] - clock[index]) * 1e9,
                 "settle_ns": (clock[index + 1] - ready[index]) * 1e9 if index + 1 < DECISIONS else float("nan"),
                 "vcm_error_mv": max(errors) * 1e3 if errors else 0.0,
+                "q_lead_ns": q_lead_ns(waves["q"], clock[index], ready[index], level),
                 "residue_lsb": residue_lsb(waves, clock[index], ready[index], value_at(waves["vref"], clock[index])),
             })
         inside = (waves["vdd"][0] >= start) & (waves["vdd"][0] <= end)
@@ -127,6 +138,7 @@ def main(argv):
     long_delays = [cycle["settle_ns"] for conversion in conversions for cycle in conversion["cycles"][:2]]
     short_delays = [cycle["settle_ns"] for conversion in conversions for cycle in conversion["cycles"][2:9]]
     print(f"settle_long_min_ns = {min(long_delays):.4f}")
+    print(f"q_lead_min_ns = {min(cycle['q_lead_ns'] for cycle in cycles):.4f}")
     print(f"settle_short_min_ns = {min(short_delays):.4f}")
     return 0
 

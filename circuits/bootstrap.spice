@@ -18,6 +18,9 @@ xmbase base gate vin vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.6
 xmstart lift smp base vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmfollow lift gate base vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrelease lift smp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* raises lift as soon as smpb rises, ahead of smp, so the falling switch gate
+* cannot drag lift below ground and overstress the release device
+xmraise vdd smpb lift vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * gate discharge through a cascode
 * wide because the turn-off slope sets the signal-dependent sampling instant
@@ -25,6 +28,9 @@ xmcascode gate vdd tail vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps
 xmoff tail smpb vss vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * the park device also precharges the gate from vdd, which keeps the bottom plate from going below ground
 xmpark tail smpb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 20 fF from the gate to the cascode source makes the gate follow the source down at hold start,
+* which keeps the cascode under 1.5 V without slowing the discharge
+xcouple gate tail cap_cmim w=3.6u l=3.6u
 
 * wiring
 xwgate gate vss cparasitic c=4f

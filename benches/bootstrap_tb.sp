@@ -1,5 +1,5 @@
 bootstrap switch testbench
-.include /work/main/circuits/bootstrap.spice
+.include circuits/bootstrap.spice
 
 .param fs=25meg period=40n
 .param fin={7/16*fs} amp=0.472

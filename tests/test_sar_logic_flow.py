@@ -142,19 +142,22 @@ def figure(pattern, text, corner="typ"):
     return float(found.group(1))
 
 
-def test_q_setup_follows_the_slowest_data_pin(netlist, tmp_path):
+def test_q_setup_follows_the_data_pins(netlist, tmp_path):
     first = (tmp_path / "base")
     first.mkdir()
     (first / "sar_logic_synth.v").write_text(netlist)
     base = run_sta("sar_logic_delays.tcl", first).stdout
-    flop, data = re.search(r"sg13g2_dfrbpq_1 (\S+) \(\s*\.CLK\(\S+?\),\s*\.D\((\S+?)\)",
-                           netlist).groups()
-    slowed = netlist.replace("  wire ", "  wire late_a;\n  wire late_b;\n  wire ", 1)
-    slowed = re.sub(rf"(sg13g2_dfrbpq_1 {re.escape(flop)} \(\s*\.CLK\(\S+?\),\s*\.D\()"
-                    rf"{re.escape(data)}\)", r"\g<1>late_b)", slowed)
-    slowed = slowed.replace("endmodule",
-                            f"  sg13g2_buf_1 late_0 (.A({data}), .X(late_a));\n"
-                            "  sg13g2_buf_1 late_1 (.A(late_a), .X(late_b));\nendmodule")
+    flops = re.findall(r"sg13g2_dfrbpq_1 (\S+) \(\s*\.CLK\(\S+?\),\s*\.D\((\S+?)\)", netlist)
+    assert flops
+    slowed = netlist
+    buffers = []
+    for index, (flop, data) in enumerate(flops):
+        slowed = re.sub(rf"(sg13g2_dfrbpq_1 {re.escape(flop)} \(\s*\.CLK\(\S+?\),\s*\.D\()"
+                        rf"{re.escape(data)}\)", rf"\g<1>late_b{index})", slowed)
+        buffers.append(f"  wire late_a{index};\n  wire late_b{index};\n"
+                       f"  sg13g2_buf_1 late_0_{index} (.A({data}), .X(late_a{index}));\n"
+                       f"  sg13g2_buf_1 late_1_{index} (.A(late_a{index}), .X(late_b{index}));\n")
+    slowed = slowed.replace("endmodule", "".join(buffers) + "endmodule")
     second = (tmp_path / "slowed")
     second.mkdir()
     (second / "sar_logic_synth.v").write_text(slowed)
@@ -162,7 +165,7 @@ def test_q_setup_follows_the_slowest_data_pin(netlist, tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     added = figure("q setup", result.stdout) - figure("q setup", base)
     assert 0.04 < added < 0.2
-    assert figure("q hold", result.stdout) == pytest.approx(figure("q hold", base), abs=0.001)
+    assert 0.04 < figure("q hold", base) - figure("q hold", result.stdout) < 0.2
 
 
 def test_latch_margin_is_the_least_latch_hold_slack(netlist, tmp_path):

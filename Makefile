@@ -3,7 +3,7 @@ JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build circuits sine test signoff pytest clean
+.PHONY: all build circuits sine test signoff pytest clean crossings
 
 all: build sine
 
@@ -26,6 +26,11 @@ signoff:
 	  signoff run -j $(JOBS) $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
+
+# shortest benches at the crossings of the ranges, outside CI
+crossings: build
+	@mkdir -p build; for bench in timing stress; do \
+	  signoff sim benches/crossings/crossings.toml $$bench | tee build/crossings-$$bench.log; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -3,7 +3,7 @@ JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build circuits sine test signoff pytest clean crossings
+.PHONY: all build circuits sine test signoff pytest clean crossings settled
 
 all: build sine
 
@@ -31,6 +31,11 @@ signoff:
 crossings: build
 	@mkdir -p build; for bench in timing stress; do \
 	  signoff sim benches/crossings/crossings.toml $$bench | tee build/crossings-$$bench.log; done
+
+# codes against a copy with three times longer settling delays, outside CI
+settled: build
+	@mkdir -p build; for corner in tt slow_cold; do \
+	  signoff sim benches/blocks.toml settled --corner $$corner | tee build/settled-$$corner.log; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 clockgen testbench: start delay, settling delays, clkc fall after rdy, power-down
 
-.include /work/main/circuits/comparator.spice
-.include /work/main/circuits/clockgen.spice
+.include circuits/comparator.spice
+.include circuits/clockgen.spice
 
 .param longfirst=1 longthen=1 tlong=100n tdone=100n powerdown=0
 
@@ -27,11 +27,12 @@ xplatep inp vss cap_cmim w=40u l=40u
 xplaten inn vss cap_cmim w=40u l=40u
 vtrim trimsrc 0 0
 rtrim trimsrc trimlow 100
-xcomparator inp inn clkc q rdy vdd trimlow trimlow trimlow trimlow vdd vss comparator
+vvref vref 0 {vref}
+xcomparator inp inn clkc trimen q rdy vdd trimlow trimlow trimlow trimlow vref vdd vss comparator
 xloadq q vss cparasitic c=5f
 
 vddclock vddclock 0 {vdd}
-xdut clks pd rdy done long smp smpb clkc vddclock vss clockgen
+xdut clks pd rdy done long smp smpb trimen clkc vddclock vss clockgen
 
 * switch gates, dac reset and register clear
 xloadsmp smp vss cap_cmim w=9.8u l=9.8u

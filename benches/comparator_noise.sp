@@ -1,6 +1,6 @@
 comparator input-referred noise estimate and input capacitance
 
-.include /work/main/circuits/comparator.spice
+.include circuits/comparator.spice
 
 .param clockdc=1
 
@@ -16,7 +16,8 @@ vck ck 0 dc {clockdc*vdd} pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rck ck clk 100
 vtrim trimlow 0 0
 vsense inp comparatorinp 0
-xdut comparatorinp inn clk q rdy vdd trimlow trimlow trimlow trimlow vdd vss comparator
+vvref vref 0 {vref}
+xdut comparatorinp inn clk vss q rdy vdd trimlow trimlow trimlow trimlow vref vdd vss comparator
 xloadq q vss cparasitic c=5f
 xloadrdy rdy vss cparasitic c=10f
 

@@ -1,8 +1,8 @@
-comparator testbench: decision time, offset at every trim code, energy
+comparator testbench: decision time, q ahead of rdy, energy
 
-.include /work/main/circuits/comparator.spice
+.include circuits/comparator.spice
 
-.param dv=1m code4=1 code3=0 code2=0 code1=0 code0=0 mode=0
+.param dv=1m code4=1 code3=0 code2=0 code1=0 code0=0 mode=1
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -17,8 +17,7 @@ xplatep inp vss cap_cmim w=40u l=40u
 xplaten inn vss cap_cmim w=40u l=40u
 
 * clock
-* mode 0 gives one decision at 100 ns, mode 1 decisions at 1 ns and 150 ns, mode 2 one every 4 ns.
-* The search decides after 100 ns of reset so that floating nodes have settled from their op values.
+* mode 1 gives decisions at 1 ns and 150 ns, mode 2 one every 4 ns.
 vck ck 0 pulse(0 {vdd} {mode == 0 ? 100n : 1n} 100p 100p 1.9n {mode == 1 ? 149n : 4n})
 rck ck clk 100
 
@@ -34,7 +33,9 @@ rtrim2 trimsrc2 trim2 100
 rtrim1 trimsrc1 trim1 100
 rtrim0 trimsrc0 trim0 100
 
-xdut inp inn clk q rdy trim4 trim3 trim2 trim1 trim0 vdd vss comparator
+* trimen stays low: the inputs are driven, so the trim plates would only load them
+vvref vref 0 {vref}
+xdut inp inn clk vss q rdy trim4 trim3 trim2 trim1 trim0 vref vdd vss comparator
 
 * register d pin and clockgen input
 xloadq q vss cparasitic c=5f
@@ -43,7 +44,7 @@ xloadrdy rdy vss cparasitic c=10f
 .option method=gear reltol=1e-4
 
 * the output latch has no defined state at the operating point, so it starts with q low
-.ic v(xdut.q)=0
+.ic v(q)=0
 
 .control
 save clk q rdy inp inn vdd#branch
@@ -66,7 +67,7 @@ foreach d 1m -1m 0.1m -0.1m
   meas tran qend find v(q) at=152n
   let decision = (trdy - tclk)*1e9
   let margin = (trdy - tq)*1e9
-  let high_q = qend > vsupply/2
+  let high_q = qend gt vsupply/2
   if $d < 0
     let q_errors = $q_errors + (1 - high_q)
   else
@@ -104,63 +105,6 @@ echo "energy_per_decision_fj = $&energy"
 echo "power_250m_decisions_uw = $&power"
 destroy all
 
-* offset at every trim code, binary search on the input
-alterparam mode=0
-set step_max = 0
-set reversals = 0
-set offset_previous = 0
-set offset_previous2 = 0
-let code = 0
-while code < 32
-  set code = $&code
-  let bit4 = floor(code/16)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit0 = code - 2*floor(code/2)
-  alterparam code4=$&bit4
-  alterparam code3=$&bit3
-  alterparam code2=$&bit2
-  alterparam code1=$&bit1
-  alterparam code0=$&bit0
-  set low = -60e-3
-  set high = 60e-3
-  set count = 0
-  while $count < 12
-    let middle = ($low + $high)/2
-    set middle = $&middle
-    alterparam dv=$middle
-    reset
-    tran 20p 102.5n 0 0.2n
-    meas tran qend find v(q) at=102.4n
-    meas tran vsupply find v(clk) at=101.5n
-    if qend > vsupply/2
-      set high = $middle
-    else
-      set low = $middle
-    end
-    let count = $count + 1
-    set count = $&count
-    destroy all
-  end
-  let offset = ($low + $high)/2*1e3
-  echo "offset_mv_code_$code = $&offset"
-  if $code > 0
-    let step = max($step_max, abs(offset - $offset_previous))
-    set step_max = $&step
-  end
-  if $code > 1
-    if (offset - $offset_previous)*($offset_previous - $offset_previous2) < 0
-      let reversals = $reversals + 1
-      set reversals = $&reversals
-    end
-  end
-  set offset_previous2 = $offset_previous
-  set offset_previous = $&offset
-  let code = $code + 1
-end
-echo "trim_step_max_mv = $step_max"
-echo "trim_reversals = $reversals"
 .endc
 
 .end

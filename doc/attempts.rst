@@ -23,11 +23,35 @@ The specification's 30 ns for the last decision is also the end of the hold, and
    * - 3
      - Comparator output latch and its set and clear inverters widened, so a flip of q costs less
      - ``signoff sim`` timing at slow_cold with inputs at the edges of codes 512, 682 and 341: nine decisions only before, 28.90 ns after. CI run: 28.90 ns at slow_cold, sine fit error 0.66 LSB at slow_cold with every DONE in time, PD recovery by the second conversion at every corner.
+   * - 4
+     - Input-referred trim with a 1 ns start delay, VCM gates of 4 um a unit, settling delays of 2.25 and 1.57 ns, long delay after steps 1 to 3, reference bank on the pin
+     - ``signoff sim`` timing at every corner on the schematic: 27.91 ns at slow_cold, which meets the 28.0 ns aim before drawing. The register with q gated into each bit flop had slowed every decision (28.92 ns), see the register's power below.
+
+Register power (aim of 0.12 mW at tt)
+-------------------------------------
+
+The plan aims at 0.12 mW of OpenSTA power for the register, so that the total stays under 0.45 mW at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure and run
+   * - 1
+     - Binary decision counter and a long flop on every rdy edge
+     - make power: 0.226 mW.
+   * - 2
+     - A flag latch a decision behind its own gated clock, q gated into each bit flop by its enable, code held in latches
+     - make power: 0.117 mW. The register's q pin then loaded the comparator's output latch with 53.5 fF instead of 17.9 fF, and the slow_cold timing bench rose from 27.85 to 28.92 ns.
+   * - 3
+     - As attempt 2, with q straight to the bit flops (16.4 fF)
+     - make power: 0.126 mW, over the aim by 6 uW, with the timing bench back at 27.91 ns at slow_cold. The total power at tt is judged by the power bench.
 
 Comparator trim (trim_step, offset_trimmed)
 -------------------------------------------
 
-The capacitive trim on the integrating nodes moves the offset by dC/C times the input pair's I_D/g_m, which is 2.7 times larger at fast_hot than at slow_cold for the NMOS pair chosen for speed. The offset sigma before trim, measured over 16 fixed-seed samples in the CI run, is 3.2 to 3.9 mV. Covering five sigma at slow_cold (about 18 mV) with 15 steps needs 1.2 mV a step there, which becomes 3.2 mV at fast_hot, over the 2 mV limit. With a 5-bit trim of this kind the two rows cannot both be met. A trim whose strength does not follow I_D/g_m, or a sixth bit, is needed.
+The capacitive trim on the integrating nodes moved the offset by dC/C times the input pair's I_D/g_m, which is 2.7 times larger at fast_hot than at slow_cold for the NMOS pair chosen for speed. Covering five sigma at slow_cold with 15 steps needed 1.2 mV a step there, which became 3.2 mV at fast_hot, over the 2 mV limit. The third attempt refers the trim to the input, as a ratio of MIM capacitances, and meets both rows on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -40,4 +64,40 @@ The capacitive trim on the integrating nodes moves the offset by dC/C times the 
      - benches/comparator_tb.sp at tt: bits far from binary (bit 1 was 1.47 times bit 0), step 2.4 mV.
    * - 2
      - Every bit built from identical minimum PMOS switches with open drains, repeated 2^k times
-     - benches/comparator_tb.sp: largest step 0.85 mV at slow_cold and 2.11 mV at fast_hot, range +9.3 and -10.2 mV at slow_cold. CI run: trim_step up to 1.52 mV at tt and 8.96 mV in one fast_hot sample, offset after trim up to 3.17 mV in one slow_cold sample.
+     - benches/comparator_tb.sp: largest step 0.85 mV at slow_cold and 2.11 mV at fast_hot, range +9.3 and -10.2 mV at slow_cold. CI run of the first converter: trim_step up to 1.52 mV at tt and 8.96 mV in one fast_hot sample, offset after trim up to 3.17 mV in one slow_cold sample.
+   * - 3
+     - Binary arrays of 1.14 um cap_cmim units on both top plates, bottom plates stepped from VSS to VREF by trimen, P with the code and N with its complement
+     - ``signoff sim`` offset on the schematic, 16 samples at each corner: trim_step 1.41 to 1.48 mV at tt, 1.41 to 1.47 mV at slow_cold and 1.45 to 1.55 mV at fast_hot; offset after trim within -1.0 and +0.8 mV; sigma before trim 4.0 to 4.7 mV. Met.
+
+Top-plate residue (the project's own row, 0.5 LSB)
+--------------------------------------------------
+
+The timing bench prints the change of the top-plate difference between every comparator clock and its decision, from the bottom plates' charge. At the slow corners the groups held at VCM set it. At the fast corners VREF, which reaches the DAC through 1 nH of bond wire, still rings during the short settling delays (0.67 ns at fast_hot), and the extra units at VREF on one side turn its swing into a differential error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure and run
+   * - 1
+     - First input-referred trim converter, 15 pF reference bank behind 8 ohm
+     - ``signoff sim`` timing at tt: 1.37 LSB, from 9 mV of VREF swing inside the decision.
+   * - 2
+     - 60 pF bank behind 4 ohm, then 7.5 ohm, long delay after step 3 too, VREF switches 2.0 um a unit
+     - ``signoff sim`` timing at every corner: 0.53 LSB at tt and 0.49 LSB at fast_hot.
+   * - 3
+     - 9.5 pF of the bank moved onto the pin, 50 pF behind the damping resistor
+     - ``signoff sim`` timing: 0.28 LSB at tt, 0.39 at slow_cold, 0.49 at slow_hot, 0.55 at fast_hot.
+   * - 4
+     - 100 pF bank (16 pF on the pin) behind 6.3 ohm
+     - ``signoff sim`` timing: 0.74 LSB at fast_hot, so the bank went back to attempt 3.
+   * - 5
+     - Attempt 3 with the register of a flag a decision, then VREF switches back to 1.2 um a unit
+     - ``signoff sim`` timing at fast_hot: 0.83 LSB with 2.0 um, 1.27 LSB with 1.2 um, because the narrower switches leave group 5 short of VREF.
+   * - 6
+     - 27 pF of the 60 pF bank on the pin, 33 pF behind the damping resistor
+     - ``signoff sim`` timing at fast_hot: 1.64 LSB. Less of the bank behind the resistor damps the bond wire less.
+
+The row stays pending at 0.83 LSB (fast_hot), its best figure with the present register. A residue under 1 LSB still leaves every code within the 2 LSB of validity, but the 0.5 LSB margin the plan asks for is not reached at the fast corners, where the settling delays are shortest and the bond wire's ringing does not scale with the corner. A settling delay with a floor set by the bond wire, rather than one that shrinks with the process, is the next step.
+

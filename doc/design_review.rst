@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn, by hand calculation from the kit's model, Liberty, mismatch and rule files. A second reading of the plan added four cases (C1 to C4). Each fault below was fixed in the plan or in the design, and each has the test or run that covers it. Figures name the run that made them. The CI run is one whole ``signoff run -j 8 signoff/zanvik.toml`` on a clean clone, on the schematic.
+The plan was reviewed against the requirements before any circuit was drawn, by hand calculation from the kit's model, Liberty, mismatch and rule files. A second reading of the plan added four cases (C1 to C4), and the review of the revised plan after the first converter added R12 to R16. Each fault below was fixed in the plan or in the design, and each has the test or run that covers it. Figures name the run that made them. The CI run is one whole ``signoff run -j 8 signoff/zanvik.toml`` on a clean clone, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,28 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - minor
      - The datasheet states that D is captured on the falling edge of DONE, where it has been stable since the conversion ended. The benches read D there.
      - sine, dc and pd benches read D at the falling edge of DONE.
+   * - R12
+     - The trim injection on the top plates settles like a DAC step. With 64 units a side held at VCM, the plate first moves 1.31 times its final shift (12.2 LSB at code 0 or 31) and recovers through the VCM gates, so a 0.3 ns start delay leaves most of it at the first decision.
+     - serious
+     - clockgen raises trimen one gate after the sampling clock falls (NOR of smp and PD) and the first comparator clock follows the sampling clock by 1.40 ns at slow_cold. The plate drivers settle bit 4 to 99 % of VREF 0.63 ns after trimen.
+     - timing bench prints the injection residue at the first comparator clock for codes 0, 16 and 31 at every corner: at most 0.39 LSB, at code 0 at slow_cold (``signoff sim`` timing, schematic).
+   * - R13
+     - With 0.7 ns more start delay the first converter's 28.90 ns became 29.6 ns at slow_cold, and DONE followed after CLKS had risen.
+     - serious
+     - VCM gates of 4 um a unit, VREF switches of 2 um a unit, settling delays of 2.25 ns after steps 1 to 3 and 1.57 ns after steps 4 to 9 at slow_cold.
+     - timing bench at every corner: 27.91 ns at slow_cold on the schematic (``signoff sim`` timing), under the 28.0 ns aim before drawing.
+   * - R14
+     - Each 31-unit trim array adds about 60 fF to a top plate, so the span falls to 1.921 V with the 2.5 um unit. A 3 um unit would cut the trim range under 4.5 sigma.
+     - serious
+     - DAC unit of 2.7 um (11.4 fF), switches and VCM gates scaled with it.
+     - dc bench prints the span: 1.924 V at tt (``signoff sim`` dc). The offset bench prints the range: about -21 to +21 mV around each sample's offset, 4.5 sigma of the largest sigma (4.7 mV at fast_hot), at every corner with 16 samples.
+   * - R15
+     - Inputs placed beside code edges from the endpoint line are only as close as the INL lets them be, so a settling error of several LSB at step 2 could pass the dc row.
+     - serious
+     - The timing bench prints the top-plate residue at every comparator clock, held to 0.5 LSB by a row of the project's own (residue).
+     - residue row: 0.28 to 0.39 LSB at tt and slow_cold, 0.52 LSB at slow_hot and 0.83 LSB at fast_hot, where VREF still rings through the 0.67 ns settling delays. Pending with its attempts. The settled-code comparison outside CI is described in the document Attempts at missed limits.
+   * - R16
+     - With a flag a decision, long decoded from flag 2 would fall 0.4 ns into the step-2 delay, which clockgen starts and reads on that same edge of rdy.
+     - serious
+     - long is not (p4 or n4), the decision-4 bit pair, which moves on a rising edge of rdy. Step 3 takes the long delay too (the short delay left 1.1 LSB of residue after step 3 at slow_cold).
+     - rtl/sar_logic_tb.sv checks that long holds through every low time of rdy and is 1 after decisions 1 to 3 (make rtl-check, switching_errors = 0; a trial copy with long from flag 2 gave 6006 errors). The timing bench prints both settling delays: 2.23 and 1.57 ns at slow_cold.

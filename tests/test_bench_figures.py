@@ -183,3 +183,31 @@ def test_q_lead_takes_the_last_change_before_rdy():
     rising_only = (time, np.array([0.0, 0.0, 1.2, 1.2, 1.2, 1.2]))
     assert bench_timing.q_lead_ns(rising_only, 0.5e-9, 2.0e-9, 0.6) == pytest.approx(0.95)
     assert bench_timing.q_lead_ns(q, 1.7e-9, 2.0e-9, 0.6) == pytest.approx(0.3)
+
+
+def test_settled_edge_inputs_straddle_the_step_edges():
+    from zanvik import bench_settled
+    placed = bench_settled.edge_inputs(520.0, 512.0)
+    codes = [512.0 + 520.0 * value for value in placed]
+    assert len(placed) == 2 * len(bench_settled.STEP_EDGES)
+    for edge, below, above in zip(bench_settled.STEP_EDGES, codes[0::2], codes[1::2]):
+        assert below == pytest.approx(edge - 1.5)
+        assert above == pytest.approx(edge + 1.5)
+
+
+def test_settled_difference_takes_the_largest_in_either_order():
+    from zanvik import bench_settled
+    assert bench_settled.worst_difference([10, 20, 30], [10, 23, 29]) == 3
+    assert bench_settled.worst_difference([10, 23, 29], [10, 20, 30]) == 3
+    with pytest.raises(ValueError):
+        bench_settled.worst_difference([10, 20], [10])
+    with pytest.raises(ValueError):
+        bench_settled.worst_difference([], [])
+
+
+def test_settled_copy_lengthens_only_the_ramp(tmp_path):
+    from zanvik import bench_settled
+    text = bench_settled.settled_top(tmp_path).read_text()
+    assert bench_settled.SETTLED_RAMP in text and bench_settled.RAMP not in text
+    assert ".subckt clockgen_settled " in text and " clockgen_settled\n" in text
+    assert ".subckt clockgen " not in text

@@ -15,12 +15,12 @@ EDGE_DISTANCE_LSB = 3
 SPREAD_V = (-0.95, -0.3, 0.3, 0.95)
 
 
-def staircase(inputs, vcm_name="vcm"):
+def staircase(inputs, vcm_name="vcm", period_ns=PERIOD_NS):
     """PWL sources: input k is tracked by conversion k, and changes 2 ns after the previous sample."""
     points_p, points_n = [], []
     for index, value in enumerate(inputs):
-        start = 0.0 if index == 0 else (index - 1) * PERIOD_NS + 12.0
-        end = index * PERIOD_NS + 11.0
+        start = 0.0 if index == 0 else (index - 1) * period_ns + 12.0
+        end = index * period_ns + 11.0
         points_p += [f"{start}n {{{vcm_name}+{value / 2:.7f}}}", f"{end}n {{{vcm_name}+{value / 2:.7f}}}"]
         points_n += [f"{start}n {{{vcm_name}-{value / 2:.7f}}}", f"{end}n {{{vcm_name}-{value / 2:.7f}}}"]
     return (f"vinp inp_src 0 pwl({' '.join(points_p)})\n"
@@ -37,14 +37,14 @@ def inputs_beside_edges(slope, intercept):
     return placed
 
 
-def convert(folder, header, netlist, code, inputs, tag):
+def convert(folder, header, netlist, code, inputs, tag, period_ns=PERIOD_NS, top=None):
     """Codes of the macro for a list of DC inputs, after one warm-up conversion of the first."""
     sequence = [inputs[0]] * WARM_UP + list(inputs)
-    sources = f".param trim={code} period={PERIOD_NS}n\n" + staircase(sequence)
-    stop = (len(sequence) + 0.0) * PERIOD_NS + 1.0
+    sources = f".param trim={code} period={period_ns}n\n" + staircase(sequence, period_ns=period_ns)
+    stop = (len(sequence) + 0.0) * period_ns + 1.0
     saves = [f"v({name})" for name in SIGNALS]
     spice.run(folder, tag, spice.converter_deck(header, netlist, f"dc conversions {tag}", sources, stop,
-                                                saves, f"{tag}_wave.txt"))
+                                                saves, f"{tag}_wave.txt", top=top))
     vdd = float(os.environ["SIGNOFF_VDD"])
     conversions = Record(folder / f"{tag}_wave.txt", vdd).conversions()
     codes = [code for _, code, _ in conversions[WARM_UP:WARM_UP + len(inputs)]]

@@ -17,15 +17,15 @@ LEAD_CYCLES = 1
 # codes after the first start from the previous code's offset, about one trim step away;
 # the new code is set while the plates are sampled, so no cycle is lost
 TRACK_MOVE_MV = 1.5
-TRACK_STEPS = 6
+TRACK_STEPS = 5
 TRACK_LEAD_CYCLES = 0
-PERIOD_NS = 5.0
+PERIOD_NS = 4.0
 # cycle: sampling switch closed to SAMPLE_END, trimen high, comparator clock, integrator window;
 # the clock follows trimen by the converter's start delay
-SAMPLE_END = 1.0
-TRIMEN = (1.05, 4.7)
-CLOCK = (2.0, 3.95)
-WINDOW = (4.05, 4.8)
+SAMPLE_END = 0.8
+TRIMEN = (0.85, 3.8)
+CLOCK = (1.75, 3.35)
+WINDOW = (3.4, 3.85)
 INTEGRATOR_PF = 1.0
 # one side of the dac: 256 units of 2.7 um and the rest of the top plate (switch, clamp, wiring)
 PLATE = "cap_cmim w=43.2u l=44.9u mm_ok=0"
@@ -50,7 +50,7 @@ class Segment:
 
     def read_ns(self):
         """After the last window has closed, before the next code is set."""
-        return self.end_ns - 0.1
+        return self.end_ns - 0.05
 
 
 def plan(codes):
@@ -132,8 +132,8 @@ def _moves(segments):
         for step in range(segment.steps):
             start = begin + step * PERIOD_NS
             size = segment.first_move_mv / 1000 / 2 ** step
-            points += [f"{start + WINDOW[0] - 0.3:.2f}n {size:.9g}", f"{start + WINDOW[1] + 0.05:.2f}n {size:.9g}"]
-        points += [f"{segment.end_ns - 0.1:.2f}n 0"]
+            points += [f"{start + WINDOW[0] - 0.3:.2f}n {size:.9g}", f"{start + WINDOW[1] + 0.07:.2f}n {size:.9g}"]
+        points += [f"{segment.end_ns - 0.04:.2f}n 0"]
     return " ".join(points)
 
 

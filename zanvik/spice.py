@@ -32,15 +32,26 @@ def run(folder, name, text):
     return output
 
 
-def converter_deck(header, netlist, title, sources, tstop_ns, saves, wave_file):
-    """A deck of the macro in the shared harness, writing the saved vectors to wave_file."""
+def converter_deck(header, netlist, title, sources, tstop_ns, saves, wave_file, top=None):
+    """A deck of the macro in the shared harness, writing the saved vectors to wave_file.
+
+    top, where given, is the path of a variant of the top level, a subcircuit named zanvik
+    that replaces circuits/zanvik.spice in the harness.
+    """
     vectors = " ".join(saves)
+    harness = f'.include "{ROOT}/benches/harness.inc"'
+    if top is not None:
+        text = (ROOT / "benches" / "harness.inc").read_text()
+        if ".include circuits/zanvik.spice" not in text:
+            raise SimulationError("the harness no longer includes circuits/zanvik.spice")
+        harness = text.replace(".include circuits/zanvik.spice", f'.include "{top}"')
+        harness = harness.replace(".include circuits/", f'.include {ROOT}/circuits/')
     return "\n".join([
         f"* {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         sources,
-        f'.include "{ROOT}/benches/harness.inc"',
+        harness,
         f'.include "{ROOT}/benches/trim_static.inc"',
         f".tran 50p {tstop_ns}n",
         f".save {vectors}",

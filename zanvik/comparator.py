@@ -70,6 +70,8 @@ DECK = """* comparator offset at trim codes {codes}
 vdd vdd 0 {{vdd}}
 vref vref_src 0 {{vref}}
 rref vref_src vref 0.5
+* the converter's reference bank, so the plate drivers do not switch into a bare node
+cvref vref 0 60p
 bip inp_src 0 v={{vcm}}+v(acc)/2+{{planted}}/2
 bin inn_src 0 v={{vcm}}-v(acc)/2-{{planted}}/2
 rip inp_src inp_sw 50

@@ -179,3 +179,34 @@ def test_line_search_refuses_a_failed_or_folded_measurement():
     folded = {0: 10.0, 31: -10.0, 15: -1.0, 16: 1.0}
     with pytest.raises((ValueError, KeyError)):
         trim.search_by_line(batch(lambda code: folded.get(code, -5.0 if code < 15 else 5.0), []))
+
+
+def make_run(folder, start, seconds):
+    import os
+    folder.mkdir(parents=True)
+    for name, stamp in (("run.sp", start), ("run.log", start + seconds)):
+        (folder / name).write_text("x")
+        os.utime(folder / name, (stamp, stamp))
+
+
+def test_benchmark_reads_each_run_and_groups_samples(tmp_path):
+    from zanvik import benchmark
+    make_run(tmp_path / "sine" / "tt", 1000.0, 500.0)
+    make_run(tmp_path / "offset" / "tt_sample_1", 1000.0, 40.0)
+    make_run(tmp_path / "offset" / "tt_sample_2", 2000.0, 60.0)
+    table = benchmark.collect(tmp_path)
+    assert table["sine"]["tt"] == [pytest.approx(500.0)]
+    assert sorted(table["offset"]["tt"]) == [pytest.approx(40.0), pytest.approx(60.0)]
+    text = benchmark.rst({"zanvik": table})
+    assert "50 (60), 2 runs" in text and "| " not in text
+    assert "Sum of the run times: 10.0 minutes." in text
+
+
+def test_benchmark_refuses_an_empty_or_missing_folder(tmp_path):
+    from zanvik import benchmark
+    with pytest.raises(ValueError):
+        benchmark.collect(tmp_path / "missing")
+    (tmp_path / "sine" / "tt").mkdir(parents=True)
+    (tmp_path / "sine" / "tt" / "run.sp").write_text("x")
+    with pytest.raises(ValueError):
+        benchmark.collect(tmp_path)

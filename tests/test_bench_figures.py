@@ -113,7 +113,7 @@ def test_record_shows_a_conversion_that_never_ended(tmp_path):
 def pwl_value(text, instant_ns):
     words = text.split("pwl(")[1].split(")")[0].split()
     times = [float(word[:-1]) for word in words[0::2]]
-    values = [float(word.strip("{}").replace("vcm+", "")) for word in words[1::2]]
+    values = [float(word.strip("{}").replace("vcm+", "").replace("vcm", "0")) for word in words[1::2]]
     return float(np.interp(instant_ns, times, values))
 
 
@@ -121,6 +121,7 @@ def test_dc_staircase_holds_each_input_through_its_own_sampling():
     from zanvik.bench_dc import staircase
     inputs = [0.9, -0.4, 0.2, -0.8]
     positive = staircase(inputs).splitlines()[0]
+    assert pwl_value(positive, 0.0) == pytest.approx(0.0)
     for index, value in enumerate(inputs):
         assert pwl_value(positive, 10.0 + 40.0 * index) == pytest.approx(value / 2)
         assert pwl_value(positive, 0.5 + 40.0 * index) == pytest.approx(value / 2)

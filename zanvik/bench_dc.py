@@ -17,9 +17,11 @@ SPREAD_V = (-0.95, -0.3, 0.3, 0.95)
 
 def staircase(inputs, vcm_name="vcm", period_ns=PERIOD_NS):
     """PWL sources: input k is tracked by conversion k, and changes 2 ns after the previous sample."""
-    points_p, points_n = [], []
+    # both inputs start at the common mode and reach the first input 0.3 ns into the first
+    # tracking phase, because the operating point with an input near either rail fails at slow_cold
+    points_p, points_n = [f"0n {{{vcm_name}}}"], [f"0n {{{vcm_name}}}"]
     for index, value in enumerate(inputs):
-        start = 0.0 if index == 0 else (index - 1) * period_ns + 12.0
+        start = 0.3 if index == 0 else (index - 1) * period_ns + 12.0
         end = index * period_ns + 11.0
         points_p += [f"{start}n {{{vcm_name}+{value / 2:.7f}}}", f"{end}n {{{vcm_name}+{value / 2:.7f}}}"]
         points_n += [f"{start}n {{{vcm_name}-{value / 2:.7f}}}", f"{end}n {{{vcm_name}-{value / 2:.7f}}}"]

@@ -35,3 +35,8 @@ Trim code changed inside a conversion
 -------------------------------------
 
 The first timing bench with conversions at codes 0 and 31 changed TRIM 2 ns after sampling had ended, and the first-clock residue of those conversions read 23 LSB at slow_cold. TRIM is static in use, so the bench now changes it while the input is tracked.
+
+Operating point with an input near the rails
+--------------------------------------------
+
+The dc conversions of the ends (inputs of -0.95 and +0.95 V, 0.025 and 0.975 V on the pins) failed their operating point at slow_cold, through gmin and source stepping and the transient operating point, first seen in the slow_cold run of the settled-code bench. The same deck with inputs of +-0.3 V solved at once, and the bootstrap switch of the first converter failed the same way, so the extreme input at time zero is the cause rather than a block. The staircase now starts both inputs at the common mode and reaches the first input 0.3 ns into the first tracking phase, which is the warm-up conversion.

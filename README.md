@@ -2,7 +2,7 @@
 
 Zanvik is a 10-bit, 25 MS/s asynchronous SAR ADC hard macro for IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 °C). It is the monitoring channel of an optical-link transceiver and digitises photodiode and laser-bias sense voltages between power-down intervals.
 
-The input is sampled on the top plates of two 256-unit cap_cmim arrays through bootstrapped switches. The DAC uses the modified split-capacitor V_CM-based switching of Ma et al. (A 10-bit 100-MS/s 5.23-mW SAR ADC in 0.18-µm CMOS, Microelectronics Journal 2018, section 3): the MSB and second-MSB groups switch only between VREF and ground, the middle bits switch away from VCM, and the last bit comes from the LSB capacitor of the main sub-array. A StrongARM comparator with a 5-bit capacitive offset trim resolves one bit a cycle, and a ready detector and an RC delay loop clock it. The SAR register is SystemVerilog on sg13g2_stdcell, run inside ngspice through d_cosim with Verilator, with the register's OpenSTA delays at each corner.
+The input is sampled on the top plates of two 256-unit cap_cmim arrays through bootstrapped switches. The DAC uses the modified split-capacitor V_CM-based switching of Ma et al. (A 10-bit 100-MS/s 5.23-mW SAR ADC in 0.18-µm CMOS, Microelectronics Journal 2018, section 3): the MSB and second-MSB groups switch only between VREF and ground, the middle bits switch away from VCM, and the last bit comes from the LSB capacitor of the main sub-array. A StrongARM comparator resolves one bit a cycle, and a ready detector and an RC delay loop clock it. Its offset is trimmed at the input: each top plate carries a binary array of 31 minimum MIM units whose bottom plates step from VSS to VREF once the sampling switches open, the P array by the code and the N array by its complement, so the trim step is a ratio of capacitances and holds over process, supply and temperature. The SAR register is SystemVerilog on sg13g2_stdcell, run inside ngspice through d_cosim with Verilator, with the register's OpenSTA delays at each corner.
 
 ```
  VINP --> bootstrap --- topp ---+
@@ -25,7 +25,7 @@ The input is sampled on the top plates of two 256-unit cap_cmim arrays through b
 | VCM | reference | 0.5 V |
 | CLKS | input | Sampling clock, 40 ns period, tracks while high (10 ns) |
 | PD | input | Power-down, active high |
-| TRIM[4:0] | input | Comparator offset trim code, static, 16 is the middle |
+| TRIM[4:0] | input | Comparator offset trim code, static; one step moves the input-referred offset by about 1.4 mV, and the code found at 1.2 V and 27 C is held over supply and temperature |
 | D[9:0] | output | Result, offset binary, held until the next conversion ends |
 | DONE | output | Rises when D is updated and falls when sampling starts. Capture D on the falling edge of DONE, where it has been stable since the conversion ended |
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -62,15 +62,16 @@ The 16 codes of the typical sine run, against the fitted sine:
 
 The project needs the machine's ngspice (with XSPICE and d_cosim), Verilator, Yosys with read_slang, OpenSTA, Icarus Verilog, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy and pytest, and the `signoff` command, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
-`make` builds the register (verilated for d_cosim, synthesised, timed and its power estimated) and the generated DAC netlist, then runs the typical sine conversion and prints its codes and fit error. `make test` runs what CI runs: every configuration in signoff/, whole, then pytest.
+`make` builds the register (verilated for d_cosim, synthesised, timed and its power estimated), the generated DAC netlist and the comparator's layout, then runs the typical sine conversion and prints its codes and fit error. `make test` runs what CI runs: every configuration in signoff/ (zanvik.toml for the converter and comparator.toml for the drawn comparator), whole, then pytest. Outside CI, `make crossings` runs the shortest benches at the crossings of the supply, temperature and passive ranges, and `make settled` compares codes with a copy of the converter whose settling delays are about three times longer.
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One subcircuit a file, zanvik.spice (the top level) and the generator of cdac.spice |
+| layout/ | The comparator's KLayout script, its picture script and the project's own check of two of the kit's rules |
 | rtl/ | sar_logic.sv, its cosim wrapper and its testbenches |
 | flow/ | Synthesis, delay and power scripts for sar_logic |
 | zanvik/ | Python measurements, trim search and datasheet plots |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks, and the configurations of the block benches, the crossings and the settled-code comparison |
 | signoff/ | Configuration, the locked limits and the pending list |
 | tests/ | pytest, faults/ |
 | doc/ | Design review, design failure notes, benchmark |

@@ -186,11 +186,4 @@ xreadyn4 ready3 qbar vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=
 xrdyp rdy readyb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrdyn rdy readyb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wiring estimate
-xwintp intp vss cparasitic c=1f
-xwintn intn vss cparasitic c=1f
-xwoutp outp vss cparasitic c=1f
-xwoutn outn vss cparasitic c=1f
-xwplates inp vss cparasitic c=3f
-xwplaten inn vss cparasitic c=3f
 .ends comparator

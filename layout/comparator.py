@@ -34,7 +34,9 @@ ROW_SEPARATION = 0.5
 PAIR_ROWS = ("ABBAAB", "BAABBA")
 TAIL_UNITS = 2
 
-# trim array, columns of four units; bit 0 shares the last column with bit 1
+# trim array by column, nearest the core first: bit 4 at the sides and the small bits in the middle
+CAP_COLUMNS = [(4, 4, 4, 4), (4, 4, 4, 4), (3, 3, 3, 3), (2, 2, 2, 2), (1, 1, 0, None), (3, 3, 3, 3),
+               (4, 4, 4, 4), (4, 4, 4, 4)]
 CAP_ROWS = 4
 CAP_RIM = 0.6
 MIM_AREA = 1.30
@@ -102,6 +104,14 @@ class Ring:
     pass
 
 
+class Align:
+    """Rows that share an alignment start what follows it at the same x."""
+
+    def __init__(self, key, space=0.0):
+        self.key = key
+        self.space = space
+
+
 class Layout:
     def __init__(self):
         self.layout = pya.Layout()
@@ -149,18 +159,24 @@ class Row:
         self.height = max(item.finger for item in items if isinstance(item, Unit))
         self.tracks = {"sd": {}, "gate": {}}
         self.terminals = {"sd": [], "gate": []}
-        self.placed = []
-        self.rings = []
-        x = 0.0
-        for item in items:
-            if isinstance(item, Ring):
-                self.rings.append(x + RING_GAP - GAP)
-                x += 2 * RING_GAP + TAP - GAP
-                continue
-            self.placed.append((x, item))
-            x += self.footprint(item) + GAP
-        self.start, self.end = -0.6, x - GAP + 0.6
         self.y = 0.0
+        self.place({})
+
+    def place(self, anchors):
+        """Places the items from the left; returns the x reached at each alignment."""
+        self.placed, self.rings, reached = [], [], {}
+        x = 0.0
+        for item in self.items:
+            if isinstance(item, Align):
+                x = reached[item.key] = max(x + item.space, anchors.get(item.key, x + item.space))
+            elif isinstance(item, Ring):
+                self.rings.append(snap(x + RING_GAP - GAP))
+                x += 2 * RING_GAP + TAP - GAP
+            else:
+                self.placed.append((snap(x), item))
+                x += self.footprint(item) + GAP
+        self.start, self.end = -0.6, snap(x - GAP + 0.6)
+        return reached
 
     @staticmethod
     def footprint(unit):
@@ -222,45 +238,70 @@ def floorplan(devices):
     drive_p = lambda side: [u for k in bits for u in units(f"xdrive{side}{k}pa", f"xdrive{side}{k}pb")]
     drive_n = lambda side: [u for k in bits for u in units(f"xdrive{side}{k}na", f"xdrive{side}{k}nb")]
     pair_low, pair_high = pair_rows(devices)
-    ring = Ring()
-    return [
+    # the logic keeps its columns clear of the latch nodes' tracks
+    ring, core = Ring(), Align("core", 2.0)
+    rows = [
         Row("drivers_p_pmos", "pmos", False, units(*(f"xtrimb{k}p" for k in bits)) + drive_p("p")),
         Row("drivers_p_nmos", "nmos", True, units(*(f"xtrimb{k}n" for k in bits)) + drive_n("p")),
-        Row("core_p_pmos", "pmos", False, [ring] + units("xlatchpp") + [ring] +
-            units("xresetop", "xresetip", "xsetp", "xqbarp1", "xqbarp2", "xreadyp1", "xreadyp2")),
-        Row("core_p_nmos", "nmos", True, [ring] + units("xlatchnp") + [ring] + pair_low + [ring] +
-            units("xsetn", "xqbarn1", "xqbarn2", "xreadyn1", "xreadyn2")),
-        Row("core_n_nmos", "nmos", False, [ring] + units("xlatchnn") + [ring] + pair_high + [ring] +
-            units("xclearn", "xqn1", "xqn2", "xreadyn3", "xreadyn4", "xrdyn")),
-        Row("core_n_pmos", "pmos", True, [ring] + units("xlatchpn") + [ring] +
-            units("xreseton", "xresetin", "xclearp", "xqp1", "xqp2", "xreadyp3", "xreadyp4", "xrdyp")),
+        Row("core_p_pmos", "pmos", False, units("xqbarp1", "xqbarp2", "xreadyp1", "xreadyp2") +
+            [core] + units("xsetp") + [ring] + units("xlatchpp") + [ring] + units("xresetop", "xresetip")),
+        Row("core_p_nmos", "nmos", True, units("xqbarn1", "xqbarn2", "xreadyn1", "xreadyn2") +
+            [core] + units("xsetn") + [ring] + units("xlatchnp") + [ring] + pair_low + [ring]),
+        Row("core_n_nmos", "nmos", False, units("xqn1", "xqn2", "xreadyn3", "xreadyn4", "xrdyn") +
+            [core] + units("xclearn") + [ring] + units("xlatchnn") + [ring] + pair_high + [ring]),
+        Row("core_n_pmos", "pmos", True, units("xqp1", "xqp2", "xreadyp3", "xreadyp4", "xrdyp") +
+            [core] + units("xclearp") + [ring] + units("xlatchpn") + [ring] + units("xreseton", "xresetin")),
         Row("drivers_n_nmos", "nmos", False, units("xtrimenn") + drive_n("n")),
         Row("drivers_n_pmos", "pmos", True, units("xtrimenp") + drive_p("n")),
     ]
+    anchors = {}
+    for row in rows:
+        for key, x in row.place({}).items():
+            anchors[key] = max(anchors.get(key, x), x)
+    for row in rows:
+        row.place(anchors)
+    return rows
 
 
 def mirrored_pairs(rows):
     return [(rows[index], rows[len(rows) - 1 - index]) for index in range(len(rows) // 2)]
 
 
-# tracks of the core that keep intp/intn and outp/outn mirror images of each other
+# tracks of the core halves, nearest the row first; the other half takes the mirror images in the same order
 TRACK_ORDER = {
-    ("core_p_nmos", "sd"): ["tail", "intp", "intn", "outp"],
-    ("core_n_nmos", "sd"): ["tail", "intn", "intp", "outn"],
-    ("core_p_nmos", "gate"): ["inp", "inn", "clk", "outn", "outp"],
-    ("core_n_nmos", "gate"): ["inn", "inp", "clk", "outp", "outn"],
-    ("core_p_pmos", "sd"): ["outp", "intp"],
-    ("core_n_pmos", "sd"): ["outn", "intn"],
-    ("core_p_pmos", "gate"): ["outn", "clk", "outp"],
-    ("core_n_pmos", "gate"): ["outp", "clk", "outn"],
+    ("core_p_nmos", "sd"): ["tail", "intp", "intn", "outp", "vss", "set"],
+    ("core_p_nmos", "gate"): ["inp", "inn", "clk", "outn", "outp", "vss"],
+    ("core_p_pmos", "sd"): ["outp", "intp", "vdd", "set"],
+    ("core_p_pmos", "gate"): ["outn", "clk", "outp", "vdd"],
+}
+
+
+CRITICAL = {"intp", "intn", "outp", "outn"}
+MIRRORED = {"intp": "intn", "outp": "outn", "inp": "inn", "set": "clear", "qbar": "q"}
+PARTNER = {**MIRRORED, **{n: p for p, n in MIRRORED.items()}}
+TRACK_ORDER.update({(name.replace("_p_", "_n_"), side): [PARTNER.get(net, net) for net in nets]
+                    for (name, side), nets in list(TRACK_ORDER.items())})
+FIRST = {"tail", "clk", "set", "clear"}
+# The columns across the middle stand beside the rows, where only tracks pass, in an order that the mirror
+# maps onto its reverse, so that each sees the image of its partner's surroundings. The gap takes the top
+# plates' columns, which are mirror images at one x.
+CROSSING = ["outp", "inp", "intp", None, "intn", "inn", "outn"]
+
+# each latch node gets a column on its own side and one across the middle, so that the two sides are mirror images
+SPLITS = {
+    "intp": [("core_p_pmos.sd", "core_p_nmos.sd"), ("core_p_nmos.sd", "core_n_nmos.sd")],
+    "intn": [("core_n_nmos.sd", "core_n_pmos.sd"), ("core_p_nmos.sd", "core_n_nmos.sd")],
+    "outp": [("core_p_pmos.sd", "core_p_nmos.sd"), ("core_p_nmos.sd", "core_n_pmos.gate")],
+    "outn": [("core_n_nmos.sd", "core_n_pmos.sd"), ("core_p_pmos.gate", "core_n_nmos.sd")],
+    "inp": [("array_p", "core_p_nmos.gate"), ("core_p_nmos.gate", "core_n_nmos.gate")],
+    "inn": [("core_n_nmos.gate", "array_n"), ("core_p_nmos.gate", "core_n_nmos.gate")],
 }
 
 
 class Array:
-    """One side's trim capacitors: bit k has 2^k units, top plates under one TopMetal1 plate."""
+    """One side's trim capacitors under one TopMetal1 plate, bit k in 2^k units with a plate each."""
 
     def __init__(self, side, devices, x0):
-        self.side = side
         self.x0 = x0
         plates = {}
         for name, device in devices.items():
@@ -269,98 +310,103 @@ class Array:
                 self.top_net = device.nets[0]
                 plates.setdefault(int(match[1]), []).append(device)
         counts = {bit: len(units) for bit, units in plates.items()}
-        if sorted(counts) != list(range(5)) or any(counts[bit] != 2 ** bit for bit in counts):
-            raise SystemExit(f"trim array {side}: expected 2^k units for bits 0 to 4, found {counts}")
-        self.device = plates[0][0]
-        self.w = self.device.w
+        wanted = {bit: sum(1 for column in CAP_COLUMNS for slot in column if slot == bit) for bit in counts}
+        if counts != wanted:
+            raise SystemExit(f"trim array {side}: {counts} units by bit, the floorplan has {wanted}")
+        self.nets = {bit: units[0].nets[1] for bit, units in plates.items()}
+        self.w = plates[0][0].w
         # the smallest square of the kit is a hair under the minimum MIM area, so the drawn unit is one grid step longer
-        self.l = max(self.device.l, math.ceil(MIM_AREA / self.w / GRID - 1e-6) * GRID)
+        self.l = max(plates[0][0].l, math.ceil(MIM_AREA / self.w / GRID - 1e-6) * GRID)
         self.pitch_x = snap(self.w + 2 * CAP_RIM + GAP)
         self.pitch_y = snap(self.l + 2 * CAP_RIM + GAP)
-        self.nets = {bit: units[0].nets[1] for bit, units in plates.items()}
-        # bit by column and row, nearest the core first
-        self.slots = {}
-        column = 0
-        for bit in (4, 3, 2):
-            for _ in range(2 ** bit // CAP_ROWS):
-                self.slots.update({(column, row): bit for row in range(CAP_ROWS)})
-                column += 1
-        self.slots.update({(column, 0): 1, (column, 1): 1, (column, 2): 0})
-        self.columns = column + 1
-        self.width = self.columns * self.pitch_x - GAP
-        self.tab_x = x0 + self.width + 1.1 + (2 * PITCH if side == "n" else 0)
+        self.width = len(CAP_COLUMNS) * self.pitch_x - GAP
+        self.tab_x = snap(x0 + self.width + 1.1)
         self.bus_x = {}
-        for (column, row), bit in self.slots.items():
+        for column, slots in enumerate(CAP_COLUMNS):
             centre = x0 + column * self.pitch_x + CAP_RIM + self.w / 2
-            left, right = snap(centre - self.w / 2 - CAP_RIM / 2), snap(centre + self.w / 2 + CAP_RIM / 2)
-            shared = sum(1 for (c, _), b in self.slots.items() if c == column and b != bit)
-            self.bus_x.setdefault(bit, {})[column] = right if shared and bit == 0 else left
-
-    def column_x(self):
-        columns = {self.nets[bit]: max(xs.values()) for bit, xs in self.bus_x.items()}
-        columns[self.top_net] = self.tab_x
-        return columns
+            for bit in set(slots) - {None}:
+                rim = 1 if bit == min(set(slots) - {None}) and len(set(slots) - {None}) > 1 else -1
+                self.bus_x.setdefault(bit, {})[column] = snap(centre + rim * (self.w + CAP_RIM) / 2)
+        middle = x0 + self.width / 2
+        self.column_x = {self.nets[bit]: min(xs.values(), key=lambda x: (abs(x - middle), x))
+                         for bit, xs in self.bus_x.items()}
+        self.column_x[self.top_net] = self.tab_x
 
     def draw(self, lay, edge, sign):
-        """edge is the plate edge nearest the core; sign is -1 for an array below it."""
+        """edge is the plate edge nearest the core; sign is -1 for an array below it. Returns where each net's
+        column starts."""
         cell = lay.pcell("cmim", {"model": "cap_cmim", "w": f"{self.w:g}u", "l": f"{self.l:g}u"})
-        join = edge - sign * 0.5
-        def corner(column, row):
-            near = edge + sign * (CAP_RIM + row * self.pitch_y)
-            return snap(self.x0 + column * self.pitch_x + CAP_RIM), snap(near if sign > 0 else near - self.l)
+        start = edge - sign * 0.5
+        joins = [bit for bit in sorted(self.bus_x, reverse=True) if len(self.bus_x[bit]) > 1]
 
-        centre = lambda column, row: (0.0, snap(corner(column, row)[1] + self.l / 2))
-        for (column, row), bit in self.slots.items():
-            x, y = corner(column, row)
-            lay.place(cell, x, y)
-            y = centre(column, row)[1]
-            bus = self.bus_x[bit][column]
-            lay.square("via4", bus, y, VIA / 2)
+        def lower(row):
+            near = edge + sign * (CAP_RIM + row * self.pitch_y)
+            return snap(near if sign > 0 else near - self.l)
+
+        for column, slots in enumerate(CAP_COLUMNS):
+            for row, bit in enumerate(slots):
+                if bit is None:
+                    continue
+                lay.place(cell, snap(self.x0 + column * self.pitch_x + CAP_RIM), lower(row))
+                lay.square("via4", self.bus_x[bit][column], snap(lower(row) + self.l / 2), VIA / 2)
         for bit, xs in self.bus_x.items():
+            level = start - sign * PITCH * joins.index(bit) if bit in joins else start
             for column, bus in xs.items():
-                rows = [row for (c, row), b in self.slots.items() if c == column and b == bit]
-                far = centre(column, max(rows))[1]
-                lay.box("m4", bus - WIRE / 2, far + sign * 0.145, bus + WIRE / 2, join - sign * 0.1)
-            lay.box("m4", min(xs.values()) - WIRE / 2, join - 0.1, max(xs.values()) + WIRE / 2, join + 0.1)
-        far_edge = edge + sign * self.extent()
-        lay.box("tm1", self.x0, edge, self.x0 + self.width, far_edge)
+                far = max(row for row, slot in enumerate(CAP_COLUMNS[column]) if slot == bit)
+                lay.box("m4", bus - WIRE / 2, snap(lower(far) + self.l / 2) + sign * 0.145, bus + WIRE / 2,
+                        level - sign * 0.145)
+                if bit in joins:
+                    lay.square("via3", bus, level, VIA / 2)
+            if bit in joins:
+                lay.box("m3", min(xs.values()) - 0.15, level - WIRE / 2, max(xs.values()) + 0.15, level + WIRE / 2)
+        lay.box("tm1", self.x0, edge, self.x0 + self.width, edge + sign * self.extent())
         tab_y = edge + sign * 1.0
         lay.box("tm1", self.x0 + self.width, tab_y - 0.85, self.tab_x + 0.85, tab_y + 0.85)
         lay.square("topvia1", self.tab_x, tab_y, 0.21)
         lay.square("m5", self.tab_x, tab_y, 0.31)
         lay.square("via4", self.tab_x, tab_y, VIA / 2)
-        lay.box("m4", self.tab_x - WIRE / 2, tab_y + sign * 0.145, self.tab_x + WIRE / 2, join - sign * 0.1)
-        return {net: join for net in self.column_x()}
+        lay.box("m4", self.tab_x - WIRE / 2, tab_y + sign * 0.145, self.tab_x + WIRE / 2, start)
+        return {net: start for net in self.column_x}
 
     def extent(self):
         return CAP_ROWS * self.pitch_y - GAP
 
 
-def allocate_columns(nets, fixed, ordinals):
-    """One Metal4 column per net that leaves its half-channel; columns whose spans overlap keep a pitch apart."""
-    columns = dict(fixed)
-    spans = {net: (min(ordinals[net]), max(ordinals[net])) for net in ordinals}
+class Column:
+    def __init__(self, net, low, high, x=None):
+        self.net, self.low, self.high, self.x = net, low, high, x
 
-    def free(net, x):
-        low, high = spans[net]
-        for other, position in columns.items():
-            other_low, other_high = spans[other]
-            if low <= other_high and other_low <= high and abs(position - x) < PITCH - 1e-6:
+    def serves(self, ordinal):
+        return self.low <= ordinal <= self.high
+
+
+def allocate_columns(columns, wanted, partners, mirror):
+    """Metal4 columns: those whose spans overlap keep a pitch apart, and two beside the integrating and output
+    nodes; a net's mirror image takes the same place where their spans allow."""
+
+    def free(column, x):
+        for other in columns:
+            apart = 2 * PITCH if column.net in CRITICAL or other.net in CRITICAL else PITCH
+            if column.low <= other.high and other.low <= column.high and abs(other.x - x) < apart - 1e-6:
                 return False
         return True
 
-    wanted = sorted((net for net in ordinals if len(set(ordinals[net])) > 1 and net not in columns),
-                    key=lambda net: (-(spans[net][1] - spans[net][0]), net))
-    for net in wanted:
-        xs = sorted(nets[net])
-        centre = PITCH / 2 + round((xs[len(xs) // 2] - PITCH / 2) / PITCH) * PITCH
-        for step in range(400):
-            x = centre + (step + 1) // 2 * PITCH * (1 if step % 2 else -1)
-            if free(net, x):
-                columns[net] = snap(x)
-                break
+    for column in wanted:
+        partner = next((other for other in columns if other.net == partners.get(column.net)
+                        and (other.low, other.high) == mirror(column.low, column.high)), None)
+        if partner is not None and free(column, partner.x):
+            column.x = partner.x
         else:
-            raise SystemExit(f"no free Metal4 column for {net}")
+            near = sorted(column.near)
+            centre = PITCH / 2 + round((near[len(near) // 2] - PITCH / 2) / PITCH) * PITCH
+            for step in range(400):
+                x = snap(centre + (step + 1) // 2 * PITCH * (1 if step % 2 else -1))
+                if free(column, x):
+                    column.x = x
+                    break
+            else:
+                raise SystemExit(f"no free Metal4 column for {column.net}")
+        columns.append(column)
     return columns
 
 
@@ -368,9 +414,10 @@ def assign_tracks(row, side, columns):
     intervals = {}
     for net, x, _ in row.terminals[side]:
         intervals.setdefault(net, []).append(x)
+    for column in columns:
+        if column.net in intervals and column.serves(row.ordinal[side]):
+            intervals[column.net].append(column.x)
     for net in intervals:
-        if net in columns:
-            intervals[net].append(columns[net])
         low, high = min(intervals[net]) - 0.15, max(intervals[net]) + 0.15
         # a track with one via still needs the minimum Metal3 area
         grow = max(0.0, 0.75 - (high - low)) / 2
@@ -451,8 +498,10 @@ def draw_wiring(lay, row, columns):
         for net, (low, high) in row.intervals[side].items():
             y = g(row.track_y(side, row.tracks[side][net]))
             lay.box("m3", low, y - WIRE / 2, high, y + WIRE / 2)
-            if net in columns:
-                lay.square("via3", columns[net], y, VIA / 2)
+            for column in columns:
+                if column.net == net and column.serves(row.ordinal[side]):
+                    lay.square("via3", column.x, y, VIA / 2)
+                    column.reach.append(y)
 
 
 def build():
@@ -464,27 +513,75 @@ def build():
     for row in rows:
         row.collect()
 
-    arrays = {"p": Array("p", devices, 0.0), "n": Array("n", devices, 0.0)}
+    dummies = [(x, unit) for row in rows if row.name == "core_p_nmos" for x, unit in row.placed if unit.label == "dummy"]
+    centre = (dummies[0][0] + dummies[-1][0] + Row.footprint(dummies[-1][1])) / 2
+    width = Array("p", devices, 0.0).width
+    arrays = {side: Array(side, devices, snap(centre - width / 2)) for side in ("p", "n")}
+    zone = snap(max(row.end for row in rows) + 0.6)
+    crossing = {net: snap(zone + index * 2 * PITCH) for index, net in enumerate(CROSSING) if net}
+    for array in arrays.values():
+        array.tab_x = max(array.tab_x, snap(zone + CROSSING.index(None) * 2 * PITCH))
+        array.column_x[array.top_net] = array.tab_x
     top = 2 * len(rows) + 1
+    place = {"array_p": 0, "array_n": top}
     ordinals, xs = {}, {}
     for index, row in enumerate(rows):
+        row.ordinal = {side: 2 * index + (1 if side == row.bottom_side() else 2) for side in ("sd", "gate")}
         for side in ("sd", "gate"):
-            ordinal = 2 * index + (1 if side == row.bottom_side() else 2)
+            place[f"{row.name}.{side}"] = row.ordinal[side]
             for net, x, _ in row.terminals[side]:
-                ordinals.setdefault(net, []).append(ordinal)
-                xs.setdefault(net, []).append(x)
-    fixed = {}
+                ordinals.setdefault(net, set()).add(row.ordinal[side])
+                xs.setdefault(net, {}).setdefault(row.ordinal[side], []).append(x)
     for ordinal, array in ((0, arrays["p"]), (top, arrays["n"])):
-        for net, x in array.column_x().items():
-            ordinals.setdefault(net, []).append(ordinal)
-            fixed[net] = x
-    fixed["vss"], fixed["vdd"] = -1.6, -2.1
-    columns = allocate_columns(xs, fixed, ordinals)
+        for net in array.column_x:
+            ordinals.setdefault(net, set()).add(ordinal)
+
+    def span(net, low=None, high=None):
+        column = Column(net, place[low] if low else min(ordinals[net]), place[high] if high else max(ordinals[net]))
+        column.near = [x for ordinal, found in xs.get(net, {}).items() if column.serves(ordinal) for x in found]
+        return column
+
+    columns = []
+    for ordinal, array in ((0, arrays["p"]), (top, arrays["n"])):
+        for net, x in array.column_x.items():
+            plan = SPLITS.get(net, [(None, None)])[0]
+            columns.append(span(net, *plan))
+            columns[-1].x = x
+    bus = ["vss", "vdd"] + sorted(net for net in ordinals if net not in arrays["p"].column_x
+                                  and net not in arrays["n"].column_x and net not in ("vss", "vdd")
+                                  and min(ordinals[net]) <= 4 and max(ordinals[net]) >= top - 4)
+    for net in crossing:
+        column = span(net, *SPLITS[net][1])
+        column.x = crossing[net]
+        columns.append(column)
+    left = min(row.start for row in rows) - 1.0
+    for index, net in enumerate(bus):
+        column = span(net)
+        column.x = snap(min([left] + [other.x for other in columns]) - (PITCH if index else 0))
+        columns.append(column)
+    wanted = [span(net, low, high) for net, plans in SPLITS.items() for low, high in plans
+              if not any(column.net == net and (column.low, column.high) == (place[low], place[high])
+                         for column in columns)]
+    planned = {column.net for column in columns} | set(SPLITS)
+    rest = [span(net) for net in ordinals if net not in planned and len(ordinals[net]) > 1]
+    wanted += sorted(rest, key=lambda column: (column.net not in FIRST, column.low - column.high, column.net))
+    columns = allocate_columns(columns, wanted, PARTNER, lambda low, high: (top - high, top - low))
+    for column in columns:
+        column.reach = []
+    if globals().get("report"):
+        for column in sorted(columns, key=lambda column: column.x):
+            print(f"column {column.net:10s} x {column.x:7.3f} ordinals {column.low}..{column.high}")
 
     for row in rows:
         row.intervals = {side: assign_tracks(row, side, columns) for side in ("sd", "gate")}
     for low, high in mirrored_pairs(rows):
         for low_side, high_side in ((low.bottom_side(), high.top_side()), (low.top_side(), high.bottom_side())):
+            # ordered tracks span the same x as their images, whatever their columns
+            for net in TRACK_ORDER.get((low.name, low_side), []):
+                image = PARTNER.get(net, net)
+                if net in low.intervals[low_side] and image in high.intervals[high_side]:
+                    (a1, b1), (a2, b2) = low.intervals[low_side][net], high.intervals[high_side][image]
+                    low.intervals[low_side][net] = high.intervals[high_side][image] = (min(a1, a2), max(b1, b2))
             count = max(max(row.tracks[side].values(), default=-1) for row, side in ((low, low_side), (high, high_side)))
             low.reserved = getattr(low, "reserved", {})
             high.reserved = getattr(high, "reserved", {})
@@ -507,30 +604,32 @@ def build():
                          + ROW_SEPARATION + reach(rows[index], rows[index].bottom_side()))
     for row in rows:
         row.y = snap(row.y)
+        if globals().get("report"):
+            print(f"row {row.name:15s} y {row.y:7.2f} height {row.height:.2f} x {row.start:.2f}..{row.end:.2f} "
+                  f"tracks sd {row.reserved['sd']} gate {row.reserved['gate']}")
+            for side in ("sd", "gate"):
+                print("   ", side, sorted(row.tracks[side].items(), key=lambda item: item[1]))
 
-    edge = snap(rows[0].y - reach(rows[0], rows[0].bottom_side()) - 1.2)
-    reaches = {}
-    for net, y in arrays["p"].draw(lay, edge, -1).items():
-        reaches.setdefault(net, []).append(y)
-    for net, y in arrays["n"].draw(lay, -edge, 1).items():
-        reaches.setdefault(net, []).append(y)
+    edge = snap(rows[0].y - reach(rows[0], rows[0].bottom_side()) - 1.6)
+    for ordinal, array, start in ((0, arrays["p"], edge), (top, arrays["n"], -edge)):
+        for net, y in array.draw(lay, start, 1 if ordinal else -1).items():
+            next(column for column in columns if column.net == net and column.serves(ordinal)).reach.append(y)
 
     for row in rows:
         draw_taps(lay, row)
         for x, unit in row.placed:
             draw_unit(lay, row, x, unit)
         draw_wiring(lay, row, columns)
-        for side in ("sd", "gate"):
-            for net, index in row.tracks[side].items():
-                reaches.setdefault(net, []).append(row.global_y(row.track_y(side, index)))
-    for net, x in columns.items():
-        ys = reaches[net]
-        lay.box("m4", x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(ys) + 0.145)
+    for column in columns:
+        if len(column.reach) < 2:
+            raise SystemExit(f"the column of {column.net} at {column.x} reaches only {column.reach}")
+        lay.box("m4", column.x - WIRE / 2, min(column.reach) - 0.145, column.x + WIRE / 2, max(column.reach) + 0.145)
 
     for port in ports:
-        if port in columns:
-            ys = sorted(reaches[port])
-            lay.label("m4", port, columns[port], ys[len(ys) // 2])
+        column = next((column for column in columns if column.net == port), None)
+        if column is not None:
+            ys = sorted(column.reach)
+            lay.label("m4", port, column.x, ys[len(ys) // 2])
             continue
         for row in rows:
             for side in ("sd", "gate"):

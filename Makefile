@@ -8,8 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: build sine
 
 include mk/rtl.mk
+include mk/layout.mk
 
-build: circuits rtl synth delays power
+build: circuits rtl synth delays power layout
 
 circuits: circuits/cdac.spice
 

@@ -39,7 +39,13 @@ CAP_COLUMNS = [(4, 4, 4, 4), (4, 4, 4, 4), (3, 3, 3, 3), (2, 2, 2, 2), (1, 1, 0,
                (4, 4, 4, 4), (4, 4, 4, 4)]
 CAP_ROWS = 4
 CAP_RIM = 0.6
+# plates are wide lines, which need more than the plain Metal5 space beside them
+WIDE_GAP = 0.24
 MIM_AREA = 1.30
+
+
+class LayoutError(Exception):
+    """Raised rather than SystemExit, which KLayout's -zz ends with status 0."""
 
 
 def snap(value):
@@ -69,7 +75,7 @@ def read_schematic(path):
     text = path.read_text()
     match = re.search(r"(?ms)^\.subckt comparator (.*?)$(.*?)^\.ends", text)
     if not match:
-        raise SystemExit(f"{path}: no comparator subcircuit")
+        raise LayoutError(f"{path}: no comparator subcircuit")
     devices = {}
     for line in match[2].splitlines():
         words = line.split()
@@ -133,7 +139,7 @@ class Layout:
         if key not in self.pcells:
             cell = self.layout.create_cell(name, "SG13_dev", params)
             if cell is None:
-                raise SystemExit(f"the kit's PCell {name} is not available: set KLAYOUT_PATH")
+                raise LayoutError(f"the kit's PCell {name} is not available: set KLAYOUT_PATH")
             self.pcells[key] = cell
         return self.pcells[key]
 
@@ -146,6 +152,11 @@ class Layout:
         half = WIRE / 2
         self.top.shapes(self.layout.layer(number, 2)).insert(pya.DBox(x - half, y - half, x + half, y + half))
         self.top.shapes(self.layout.layer(number, 25)).insert(pya.DText(name, pya.DTrans(pya.DVector(x, y))))
+
+
+class Space:
+    def __init__(self, width):
+        self.width = width
 
 
 class Row:
@@ -169,6 +180,10 @@ class Row:
         for item in self.items:
             if isinstance(item, Align):
                 x = reached[item.key] = max(x + item.space, anchors.get(item.key, x + item.space))
+                if item.key == "zone":
+                    self.zone = x
+            elif isinstance(item, Space):
+                x += item.width
             elif isinstance(item, Ring):
                 self.rings.append(snap(x + RING_GAP - GAP))
                 x += 2 * RING_GAP + TAP - GAP
@@ -177,6 +192,11 @@ class Row:
                 x += self.footprint(item) + GAP
         self.start, self.end = -0.6, snap(x - GAP + 0.6)
         return reached
+
+    def shift(self, distance):
+        self.placed = [(snap(x + distance), unit) for x, unit in self.placed]
+        self.rings = [snap(x + distance) for x in self.rings]
+        self.start, self.end = snap(self.start + distance), snap(self.end + distance)
 
     @staticmethod
     def footprint(unit):
@@ -217,7 +237,7 @@ def pair_rows(devices):
     side_a = [device for name, device in devices.items() if name.startswith("xinp")]
     side_b = [device for name, device in devices.items() if name.startswith("xinn")]
     if not side_a or len(side_a) != len(side_b):
-        raise SystemExit("the input pair devices xinp* and xinn* are missing or unequal")
+        raise LayoutError("the input pair devices xinp* and xinn* are missing or unequal")
     per_side = sum(row.count("A") for row in PAIR_ROWS)
     length = side_a[0].l
     width = sum(device.w for device in side_a) / per_side
@@ -230,27 +250,31 @@ def pair_rows(devices):
     return [[dummy] + [units[letter] for letter in row] + [dummy, tail] for row in PAIR_ROWS]
 
 
-def floorplan(devices):
+def floorplan(devices, bits):
+    """Rows from the bottom; bits lists the trim bits in the order of their plates' columns."""
     def units(*names):
         return [unit_of(devices[name]) for name in names]
 
-    bits = range(4, -1, -1)
-    drive_p = lambda side: [u for k in bits for u in units(f"xdrive{side}{k}pa", f"xdrive{side}{k}pb")]
-    drive_n = lambda side: [u for k in bits for u in units(f"xdrive{side}{k}na", f"xdrive{side}{k}nb")]
+    drive_p = lambda side: [u for k in bits for u in units(f"xtrimb{k}p", f"xdrive{side}{k}pa", f"xdrive{side}{k}pb")
+                            if side == "p" or u.label != f"xtrimb{k}p"]
+    drive_n = lambda side: [u for k in bits for u in units(f"xtrimb{k}n", f"xdrive{side}{k}na", f"xdrive{side}{k}nb")
+                            if side == "p" or u.label != f"xtrimb{k}n"]
     pair_low, pair_high = pair_rows(devices)
-    # the logic keeps its columns clear of the latch nodes' tracks
-    ring, core = Ring(), Align("core", 2.0)
+    # the logic keeps its columns clear of the latch nodes' tracks, and the gap beside the latch takes the
+    # columns that cross the middle
+    ring, core, zone = Ring(), Align("core", 2.0), Align("zone")
+    gap = Space(len(CROSSING) * 2 * PITCH)
     rows = [
-        Row("drivers_p_pmos", "pmos", False, units(*(f"xtrimb{k}p" for k in bits)) + drive_p("p")),
-        Row("drivers_p_nmos", "nmos", True, units(*(f"xtrimb{k}n" for k in bits)) + drive_n("p")),
-        Row("core_p_pmos", "pmos", False, units("xqbarp1", "xqbarp2", "xreadyp1", "xreadyp2") +
-            [core] + units("xsetp") + [ring] + units("xlatchpp") + [ring] + units("xresetop", "xresetip")),
-        Row("core_p_nmos", "nmos", True, units("xqbarn1", "xqbarn2", "xreadyn1", "xreadyn2") +
-            [core] + units("xsetn") + [ring] + units("xlatchnp") + [ring] + pair_low + [ring]),
-        Row("core_n_nmos", "nmos", False, units("xqn1", "xqn2", "xreadyn3", "xreadyn4", "xrdyn") +
-            [core] + units("xclearn") + [ring] + units("xlatchnn") + [ring] + pair_high + [ring]),
-        Row("core_n_pmos", "pmos", True, units("xqp1", "xqp2", "xreadyp3", "xreadyp4", "xrdyp") +
-            [core] + units("xclearp") + [ring] + units("xlatchpn") + [ring] + units("xreseton", "xresetin")),
+        Row("drivers_p_pmos", "pmos", False, drive_p("p")),
+        Row("drivers_p_nmos", "nmos", True, drive_n("p")),
+        Row("core_p_pmos", "pmos", False, units("xqbarp1", "xqbarp2", "xreadyp1", "xreadyp2") + [core] +
+            units("xsetp") + [ring] + units("xlatchpp") + [ring, zone, gap] + units("xresetop", "xresetip")),
+        Row("core_p_nmos", "nmos", True, units("xqbarn1", "xqbarn2", "xreadyn1", "xreadyn2") + [core] +
+            units("xsetn") + [ring] + units("xlatchnp") + [ring, zone, gap, ring] + pair_low + [ring]),
+        Row("core_n_nmos", "nmos", False, units("xqn1", "xqn2", "xreadyn3", "xreadyn4", "xrdyn") + [core] +
+            units("xclearn") + [ring] + units("xlatchnn") + [ring, zone, gap, ring] + pair_high + [ring]),
+        Row("core_n_pmos", "pmos", True, units("xqp1", "xqp2", "xreadyp3", "xreadyp4", "xrdyp") + [core] +
+            units("xclearp") + [ring] + units("xlatchpn") + [ring, zone, gap] + units("xreseton", "xresetin")),
         Row("drivers_n_nmos", "nmos", False, units("xtrimenn") + drive_n("n")),
         Row("drivers_n_pmos", "pmos", True, units("xtrimenp") + drive_p("n")),
     ]
@@ -267,12 +291,13 @@ def mirrored_pairs(rows):
     return [(rows[index], rows[len(rows) - 1 - index]) for index in range(len(rows) // 2)]
 
 
-# tracks of the core halves, nearest the row first; the other half takes the mirror images in the same order
+# tracks of the core halves, nearest the row first, with the latch nodes outermost; the other half takes the
+# mirror images in the same order
 TRACK_ORDER = {
-    ("core_p_nmos", "sd"): ["tail", "intp", "intn", "outp", "vss", "set"],
-    ("core_p_nmos", "gate"): ["inp", "inn", "clk", "outn", "outp", "vss"],
-    ("core_p_pmos", "sd"): ["outp", "intp", "vdd", "set"],
-    ("core_p_pmos", "gate"): ["outn", "clk", "outp", "vdd"],
+    ("core_p_nmos", "sd"): ["vss", "tail", "set", "intp", "intn", "outp"],
+    ("core_p_nmos", "gate"): ["vss", "clk", "inp", "inn", "outn", "outp"],
+    ("core_p_pmos", "sd"): ["vdd", "set", "intp", "outp"],
+    ("core_p_pmos", "gate"): ["vdd", "clk", "outn", "outp"],
 }
 
 
@@ -282,10 +307,9 @@ PARTNER = {**MIRRORED, **{n: p for p, n in MIRRORED.items()}}
 TRACK_ORDER.update({(name.replace("_p_", "_n_"), side): [PARTNER.get(net, net) for net in nets]
                     for (name, side), nets in list(TRACK_ORDER.items())})
 FIRST = {"tail", "clk", "set", "clear"}
-# The columns across the middle stand beside the rows, where only tracks pass, in an order that the mirror
-# maps onto its reverse, so that each sees the image of its partner's surroundings. The gap takes the top
-# plates' columns, which are mirror images at one x.
-CROSSING = ["outp", "inp", "intp", None, "intn", "inn", "outn"]
+# The columns across the middle stand in a gap of the core rows, where only tracks pass, in an order that the
+# mirror maps onto its reverse, so that each sees the image of its partner's surroundings.
+CROSSING = ["outp", "inp", "intp", "intn", "inn", "outn"]
 
 # each latch node gets a column on its own side and one across the middle, so that the two sides are mirror images
 SPLITS = {
@@ -312,14 +336,14 @@ class Array:
         counts = {bit: len(units) for bit, units in plates.items()}
         wanted = {bit: sum(1 for column in CAP_COLUMNS for slot in column if slot == bit) for bit in counts}
         if counts != wanted:
-            raise SystemExit(f"trim array {side}: {counts} units by bit, the floorplan has {wanted}")
+            raise LayoutError(f"trim array {side}: {counts} units by bit, the floorplan has {wanted}")
         self.nets = {bit: units[0].nets[1] for bit, units in plates.items()}
         self.w = plates[0][0].w
         # the smallest square of the kit is a hair under the minimum MIM area, so the drawn unit is one grid step longer
         self.l = max(plates[0][0].l, math.ceil(MIM_AREA / self.w / GRID - 1e-6) * GRID)
-        self.pitch_x = snap(self.w + 2 * CAP_RIM + GAP)
-        self.pitch_y = snap(self.l + 2 * CAP_RIM + GAP)
-        self.width = len(CAP_COLUMNS) * self.pitch_x - GAP
+        self.pitch_x = snap(self.w + 2 * CAP_RIM + WIDE_GAP)
+        self.pitch_y = snap(self.l + 2 * CAP_RIM + WIDE_GAP)
+        self.width = len(CAP_COLUMNS) * self.pitch_x - WIDE_GAP
         self.tab_x = snap(x0 + self.width + 1.1)
         self.bus_x = {}
         for column, slots in enumerate(CAP_COLUMNS):
@@ -369,7 +393,7 @@ class Array:
         return {net: start for net in self.column_x}
 
     def extent(self):
-        return CAP_ROWS * self.pitch_y - GAP
+        return CAP_ROWS * self.pitch_y - WIDE_GAP
 
 
 class Column:
@@ -405,12 +429,13 @@ def allocate_columns(columns, wanted, partners, mirror):
                     column.x = x
                     break
             else:
-                raise SystemExit(f"no free Metal4 column for {column.net}")
+                raise LayoutError(f"no free Metal4 column for {column.net}")
         columns.append(column)
     return columns
 
 
-def assign_tracks(row, side, columns):
+def track_spans(row, side, columns):
+    """x extent of each net's track: its stubs and the columns it meets here."""
     intervals = {}
     for net, x, _ in row.terminals[side]:
         intervals.setdefault(net, []).append(x)
@@ -422,6 +447,12 @@ def assign_tracks(row, side, columns):
         # a track with one via still needs the minimum Metal3 area
         grow = max(0.0, 0.75 - (high - low)) / 2
         intervals[net] = (snap(low - grow), snap(high + grow))
+    return intervals
+
+
+def assign_tracks(row, side):
+    """Ordered nets take their tracks; the others fill any track where they fit, from the row outwards."""
+    intervals = row.intervals[side]
     used = {}
     order = [net for net in TRACK_ORDER.get((row.name, side), []) if net in intervals]
     for index, net in enumerate(order):
@@ -429,12 +460,11 @@ def assign_tracks(row, side, columns):
         used.setdefault(index, []).append(intervals[net])
     for net in sorted(set(intervals) - set(order), key=lambda net: intervals[net]):
         low, high = intervals[net]
-        index = len(order)
+        index = 0
         while any(low < other_high + 0.3 and other_low < high + 0.3 for other_low, other_high in used.get(index, [])):
             index += 1
         row.tracks[side][net] = index
         used.setdefault(index, []).append(intervals[net])
-    return intervals
 
 
 def draw_taps(lay, row):
@@ -507,21 +537,23 @@ def draw_wiring(lay, row, columns):
 def build():
     ports, devices = read_schematic(SCHEMATIC)
     lay = Layout()
-    rows = floorplan(devices)
+    local = Array("p", devices, 0.0)
+    bits = sorted(local.nets, key=lambda bit: local.column_x[local.nets[bit]])
+    rows = floorplan(devices, bits)
+    dummies = [(x, unit) for row in rows if row.name == "core_p_nmos" for x, unit in row.placed if unit.label == "dummy"]
+    centre = (dummies[0][0] + dummies[-1][0] + Row.footprint(dummies[-1][1])) / 2
+    arrays = {side: Array(side, devices, snap(centre - local.width / 2)) for side in ("p", "n")}
+    # the plate drivers stand over their array
+    for row in rows:
+        if row.name.startswith("drivers"):
+            row.shift(snap(centre - (row.start + row.end) / 2))
     for low, high in mirrored_pairs(rows):
         low.height = high.height = max(low.height, high.height)
     for row in rows:
         row.collect()
 
-    dummies = [(x, unit) for row in rows if row.name == "core_p_nmos" for x, unit in row.placed if unit.label == "dummy"]
-    centre = (dummies[0][0] + dummies[-1][0] + Row.footprint(dummies[-1][1])) / 2
-    width = Array("p", devices, 0.0).width
-    arrays = {side: Array(side, devices, snap(centre - width / 2)) for side in ("p", "n")}
-    zone = snap(max(row.end for row in rows) + 0.6)
-    crossing = {net: snap(zone + index * 2 * PITCH) for index, net in enumerate(CROSSING) if net}
-    for array in arrays.values():
-        array.tab_x = max(array.tab_x, snap(zone + CROSSING.index(None) * 2 * PITCH))
-        array.column_x[array.top_net] = array.tab_x
+    zone = rows[len(rows) // 2].zone + 2 * PITCH
+    crossing = {net: snap(zone + index * 2 * PITCH) for index, net in enumerate(CROSSING)}
     top = 2 * len(rows) + 1
     place = {"array_p": 0, "array_n": top}
     ordinals, xs = {}, {}
@@ -547,9 +579,7 @@ def build():
             plan = SPLITS.get(net, [(None, None)])[0]
             columns.append(span(net, *plan))
             columns[-1].x = x
-    bus = ["vss", "vdd"] + sorted(net for net in ordinals if net not in arrays["p"].column_x
-                                  and net not in arrays["n"].column_x and net not in ("vss", "vdd")
-                                  and min(ordinals[net]) <= 4 and max(ordinals[net]) >= top - 4)
+    bus = ["vss", "vdd"]
     for net in crossing:
         column = span(net, *SPLITS[net][1])
         column.x = crossing[net]
@@ -573,15 +603,22 @@ def build():
             print(f"column {column.net:10s} x {column.x:7.3f} ordinals {column.low}..{column.high}")
 
     for row in rows:
-        row.intervals = {side: assign_tracks(row, side, columns) for side in ("sd", "gate")}
+        row.intervals = {side: track_spans(row, side, columns) for side in ("sd", "gate")}
+    halves = [pair for low, high in mirrored_pairs(rows)
+              for pair in (((low, low.bottom_side()), (high, high.top_side())),
+                           ((low, low.top_side()), (high, high.bottom_side())))]
+    for (low, low_side), (high, high_side) in halves:
+        # ordered tracks span the same x as their images, whatever their columns
+        for net in TRACK_ORDER.get((low.name, low_side), []):
+            image = PARTNER.get(net, net)
+            if net in low.intervals[low_side] and image in high.intervals[high_side]:
+                (a1, b1), (a2, b2) = low.intervals[low_side][net], high.intervals[high_side][image]
+                low.intervals[low_side][net] = high.intervals[high_side][image] = (min(a1, a2), max(b1, b2))
+    for row in rows:
+        for side in ("sd", "gate"):
+            assign_tracks(row, side)
     for low, high in mirrored_pairs(rows):
         for low_side, high_side in ((low.bottom_side(), high.top_side()), (low.top_side(), high.bottom_side())):
-            # ordered tracks span the same x as their images, whatever their columns
-            for net in TRACK_ORDER.get((low.name, low_side), []):
-                image = PARTNER.get(net, net)
-                if net in low.intervals[low_side] and image in high.intervals[high_side]:
-                    (a1, b1), (a2, b2) = low.intervals[low_side][net], high.intervals[high_side][image]
-                    low.intervals[low_side][net] = high.intervals[high_side][image] = (min(a1, a2), max(b1, b2))
             count = max(max(row.tracks[side].values(), default=-1) for row, side in ((low, low_side), (high, high_side)))
             low.reserved = getattr(low, "reserved", {})
             high.reserved = getattr(high, "reserved", {})
@@ -622,7 +659,7 @@ def build():
         draw_wiring(lay, row, columns)
     for column in columns:
         if len(column.reach) < 2:
-            raise SystemExit(f"the column of {column.net} at {column.x} reaches only {column.reach}")
+            raise LayoutError(f"the column of {column.net} at {column.x} reaches only {column.reach}")
         lay.box("m4", column.x - WIRE / 2, min(column.reach) - 0.145, column.x + WIRE / 2, max(column.reach) + 0.145)
 
     for port in ports:
@@ -641,7 +678,7 @@ def build():
                 continue
             break
         else:
-            raise SystemExit(f"port {port} is not wired")
+            raise LayoutError(f"port {port} is not wired")
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     lay.layout.write(str(OUTPUT))

@@ -190,7 +190,8 @@ class Row:
             else:
                 self.placed.append((snap(x), item))
                 x += self.footprint(item) + GAP
-        self.start, self.end = -0.6, snap(x - GAP + 0.6)
+        first = min([x for x, _ in self.placed] + [x - RING_GAP + GAP for x in self.rings])
+        self.start, self.end = snap(first - 0.6), snap(x - GAP + 0.6)
         return reached
 
     def shift(self, distance):
@@ -255,18 +256,21 @@ def floorplan(devices, bits):
     def units(*names):
         return [unit_of(devices[name]) for name in names]
 
-    drive_p = lambda side: [u for k in bits for u in units(f"xtrimb{k}p", f"xdrive{side}{k}pa", f"xdrive{side}{k}pb")
-                            if side == "p" or u.label != f"xtrimb{k}p"]
-    drive_n = lambda side: [u for k in bits for u in units(f"xtrimb{k}n", f"xdrive{side}{k}na", f"xdrive{side}{k}nb")
-                            if side == "p" or u.label != f"xtrimb{k}n"]
+    def drivers(side, kind):
+        """Each bit's group, with its inverter on the p side, behind an alignment to its plate's column."""
+        items = []
+        for k in bits:
+            names = ([f"xtrimb{k}{kind[0]}"] if side == "p" else []) + [f"xdrive{side}{k}{kind[0]}{x}" for x in "ab"]
+            items += [Align(f"bit{k}")] + units(*names)
+        return items
     pair_low, pair_high = pair_rows(devices)
     # the logic keeps its columns clear of the latch nodes' tracks, and the gap beside the latch takes the
     # columns that cross the middle
     ring, core, zone = Ring(), Align("core", 2.0), Align("zone")
-    gap = Space(len(CROSSING) * 2 * PITCH)
+    gap = Space((len(CROSSING) - 1) * 2 * PITCH + 2 * ZONE_MARGIN)
     rows = [
-        Row("drivers_p_pmos", "pmos", False, drive_p("p")),
-        Row("drivers_p_nmos", "nmos", True, drive_n("p")),
+        Row("drivers_p_pmos", "pmos", False, drivers("p", "pmos")),
+        Row("drivers_p_nmos", "nmos", True, drivers("p", "nmos")),
         Row("core_p_pmos", "pmos", False, units("xqbarp1", "xqbarp2", "xreadyp1", "xreadyp2") + [core] +
             units("xsetp") + [ring] + units("xlatchpp") + [ring, zone, gap] + units("xresetop", "xresetip")),
         Row("core_p_nmos", "nmos", True, units("xqbarn1", "xqbarn2", "xreadyn1", "xreadyn2") + [core] +
@@ -275,8 +279,8 @@ def floorplan(devices, bits):
             units("xclearn") + [ring] + units("xlatchnn") + [ring, zone, gap, ring] + pair_high + [ring]),
         Row("core_n_pmos", "pmos", True, units("xqp1", "xqp2", "xreadyp3", "xreadyp4", "xrdyp") + [core] +
             units("xclearp") + [ring] + units("xlatchpn") + [ring, zone, gap] + units("xreseton", "xresetin")),
-        Row("drivers_n_nmos", "nmos", False, units("xtrimenn") + drive_n("n")),
-        Row("drivers_n_pmos", "pmos", True, units("xtrimenp") + drive_p("n")),
+        Row("drivers_n_nmos", "nmos", False, units("xtrimenn") + drivers("n", "nmos")),
+        Row("drivers_n_pmos", "pmos", True, units("xtrimenp") + drivers("n", "pmos")),
     ]
     anchors = {}
     for row in rows:
@@ -307,9 +311,14 @@ PARTNER = {**MIRRORED, **{n: p for p, n in MIRRORED.items()}}
 TRACK_ORDER.update({(name.replace("_p_", "_n_"), side): [PARTNER.get(net, net) for net in nets]
                     for (name, side), nets in list(TRACK_ORDER.items())})
 FIRST = {"tail", "clk", "set", "clear"}
+# supplies take the outer tracks, so that the short local tracks sit nearest the rows
+LONG = {"vdd", "vss", "vref", "trimenb"}
 # The columns across the middle stand in a gap of the core rows, where only tracks pass, in an order that the
 # mirror maps onto its reverse, so that each sees the image of its partner's surroundings.
 CROSSING = ["outp", "inp", "intp", "intn", "inn", "outn"]
+# the gap keeps its columns this far from the rings on either side, and other columns keep off the gap
+ZONE_MARGIN = 1.5
+ZONE_CLEARANCE = 3.0
 
 # each latch node gets a column on its own side and one across the middle, so that the two sides are mirror images
 SPLITS = {
@@ -404,11 +413,14 @@ class Column:
         return self.low <= ordinal <= self.high
 
 
-def allocate_columns(columns, wanted, partners, mirror):
+def allocate_columns(columns, wanted, partners, mirror, keep_out, core):
     """Metal4 columns: those whose spans overlap keep a pitch apart, and two beside the integrating and output
-    nodes; a net's mirror image takes the same place where their spans allow."""
+    nodes; a net's mirror image takes the same place where their spans allow; none but the crossing columns
+    stand near the gap in the core rows."""
 
     def free(column, x):
+        if keep_out[0] < x < keep_out[1] and column.low <= core[1] and core[0] <= column.high:
+            return False
         for other in columns:
             apart = 2 * PITCH if column.net in CRITICAL or other.net in CRITICAL else PITCH
             if column.low <= other.high and other.low <= column.high and abs(other.x - x) < apart - 1e-6:
@@ -458,7 +470,7 @@ def assign_tracks(row, side):
     for index, net in enumerate(order):
         row.tracks[side][net] = index
         used.setdefault(index, []).append(intervals[net])
-    for net in sorted(set(intervals) - set(order), key=lambda net: intervals[net]):
+    for net in sorted(set(intervals) - set(order), key=lambda net: (net in LONG, intervals[net])):
         low, high = intervals[net]
         index = 0
         while any(low < other_high + 0.3 and other_low < high + 0.3 for other_low, other_high in used.get(index, [])):
@@ -543,17 +555,33 @@ def build():
     dummies = [(x, unit) for row in rows if row.name == "core_p_nmos" for x, unit in row.placed if unit.label == "dummy"]
     centre = (dummies[0][0] + dummies[-1][0] + Row.footprint(dummies[-1][1])) / 2
     arrays = {side: Array(side, devices, snap(centre - local.width / 2)) for side in ("p", "n")}
-    # the plate drivers stand over their array
-    for row in rows:
-        if row.name.startswith("drivers"):
-            row.shift(snap(centre - (row.start + row.end) / 2))
+    # each bit's drivers stand over the column of its plate
+    for side in ("p", "n"):
+        group = [row for row in rows if row.name.startswith(f"drivers_{side}")]
+        widths = {}
+        for row in group:
+            key = None
+            for item in row.items:
+                if isinstance(item, Align):
+                    key = item.key
+                elif isinstance(item, Unit) and key:
+                    widths[(row.name, key)] = widths.get((row.name, key), -GAP) + Row.footprint(item) + GAP
+        anchors = {}
+        for bit, net in arrays[side].nets.items():
+            wide = max(widths.get((row.name, f"bit{bit}"), 0) for row in group)
+            anchors[f"bit{bit}"] = snap(arrays[side].column_x[net] - wide / 2)
+        for _ in range(2):
+            for row in group:
+                for key, x in row.place(anchors).items():
+                    anchors[key] = max(anchors[key], x)
     for low, high in mirrored_pairs(rows):
         low.height = high.height = max(low.height, high.height)
     for row in rows:
         row.collect()
 
-    zone = rows[len(rows) // 2].zone + 2 * PITCH
+    zone = rows[len(rows) // 2].zone + ZONE_MARGIN
     crossing = {net: snap(zone + index * 2 * PITCH) for index, net in enumerate(CROSSING)}
+    keep_out = (min(crossing.values()) - ZONE_CLEARANCE, max(crossing.values()) + ZONE_CLEARANCE)
     top = 2 * len(rows) + 1
     place = {"array_p": 0, "array_n": top}
     ordinals, xs = {}, {}
@@ -595,7 +623,8 @@ def build():
     planned = {column.net for column in columns} | set(SPLITS)
     rest = [span(net) for net in ordinals if net not in planned and len(ordinals[net]) > 1]
     wanted += sorted(rest, key=lambda column: (column.net not in FIRST, column.low - column.high, column.net))
-    columns = allocate_columns(columns, wanted, PARTNER, lambda low, high: (top - high, top - low))
+    core = (place["core_p_pmos.sd"], place["core_n_pmos.sd"])
+    columns = allocate_columns(columns, wanted, PARTNER, lambda low, high: (top - high, top - low), keep_out, core)
     for column in columns:
         column.reach = []
     if globals().get("report"):

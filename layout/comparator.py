@@ -279,8 +279,8 @@ def floorplan(devices, bits):
             units("xclearn") + [ring] + units("xlatchnn") + [ring, zone, gap, ring] + pair_high + [ring]),
         Row("core_n_pmos", "pmos", True, units("xqp1", "xqp2", "xreadyp3", "xreadyp4", "xrdyp") + [core] +
             units("xclearp") + [ring] + units("xlatchpn") + [ring, zone, gap] + units("xreseton", "xresetin")),
-        Row("drivers_n_nmos", "nmos", False, units("xtrimenn") + drivers("n", "nmos")),
-        Row("drivers_n_pmos", "pmos", True, units("xtrimenp") + drivers("n", "pmos")),
+        Row("drivers_n_nmos", "nmos", False, drivers("n", "nmos") + units("xtrimenn")),
+        Row("drivers_n_pmos", "pmos", True, drivers("n", "pmos") + units("xtrimenp")),
     ]
     anchors = {}
     for row in rows:

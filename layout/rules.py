@@ -1,7 +1,8 @@
 """The project's check of latch-up ties and wide-line spacing on a GDS.
-python3 layout/rules.py LAYOUT.gds"""
+python3 layout/rules.py LAYOUT.gds [NETLIST]"""
 import math
 import os
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -96,7 +97,28 @@ def narrow_spaces(regions, dbu, rule):
     return found
 
 
-def check(path, table):
+def subcircuit_name(netlist):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SetupError(f"cannot read {netlist}: {error}") from None
+    match = re.search(r"(?mi)^\.subckt\s+(\S+)", text)
+    if not match:
+        raise SetupError(f"{netlist} has no subcircuit")
+    return match[1]
+
+
+def check(path, table, netlist=None):
+    """(N+ areas out of reach, {rule: narrow spaces}); a netlist's subcircuit must be the layout's top cell."""
+    if netlist is not None:
+        layout = db.Layout()
+        try:
+            layout.read(str(path))
+        except RuntimeError as error:
+            raise SetupError(f"cannot read {path}: {error}") from None
+        name, tops = subcircuit_name(netlist), [cell.name for cell in layout.top_cells()]
+        if tops != [name]:
+            raise SetupError(f"{path} has top cells {tops}, not the subcircuit {name} of {netlist}")
     regions, dbu = read_layout(path, layer_numbers(table))
     unreached = unreached_n_plus(regions, dbu)
     spaces = {rule[0]: narrow_spaces(regions, dbu, rule).count() for rule in WIDE_LINES}
@@ -104,14 +126,15 @@ def check(path, table):
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 layout/rules.py LAYOUT.gds", file=sys.stderr)
+    if len(argv) not in (1, 2):
+        print("usage: python3 layout/rules.py LAYOUT.gds [NETLIST]", file=sys.stderr)
         return 2
     if "PDK_ROOT" not in os.environ:
         print("PDK_ROOT is not set, so the kit's layer table cannot be found", file=sys.stderr)
         return 2
     try:
-        unreached, spaces = check(Path(argv[0]), Path(os.environ["PDK_ROOT"]) / LAYER_TABLE)
+        unreached, spaces = check(Path(argv[0]), Path(os.environ["PDK_ROOT"]) / LAYER_TABLE,
+                                  argv[1] if len(argv) > 1 else None)
     except SetupError as error:
         print(error, file=sys.stderr)
         return 2

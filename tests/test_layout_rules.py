@@ -10,8 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 import rules  # noqa: E402
 
-pytestmark = pytest.mark.skipif("PDK_ROOT" not in os.environ, reason="needs the kit's layer table")
-
 ACTIV, PSD, NWELL, CONT = (1, 0), (14, 0), (31, 0), (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), "top2": (134, 0)}
 
@@ -159,3 +157,15 @@ def test_a_layer_table_without_the_layers_fails(tmp_path):
                      "</properties></layer-properties>")
     with pytest.raises(rules.SetupError, match="lacks"):
         rules.layer_numbers(table)
+
+
+def test_a_netlist_of_another_cell_fails(tmp_path):
+    path = n_plus_at(5, tmp_path)
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other a b\n.ends other\n")
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(path), str(netlist)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and " = " not in done.stdout
+    netlist.write_text(".subckt case a b\n.ends case\n")
+    assert subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(path), str(netlist)],
+                          capture_output=True, text=True).returncode == 0

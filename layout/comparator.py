@@ -29,6 +29,8 @@ SD_FIRST = 1.1
 GATE_TAP = (0.70, 1.06)
 GATE_FIRST = 1.45
 ROW_SEPARATION = 0.5
+# the drivers' tracks keep off the outer tracks of the latch nodes
+CORE_SEPARATION = 2.0
 
 # input pair rows, A on inp and B on inn, with a dummy at each end
 PAIR_ROWS = ("ABBAAB", "BAABBA")
@@ -266,19 +268,19 @@ def floorplan(devices, bits):
     pair_low, pair_high = pair_rows(devices)
     # the logic keeps its columns clear of the latch nodes' tracks, and the gap beside the latch takes the
     # columns that cross the middle
-    ring, core, zone = Ring(), Align("core", 2.0), Align("zone")
+    ring, core, zone = Ring(), Align("core", 3.0), Align("zone")
     gap = Space((len(CROSSING) - 1) * 2 * PITCH + 2 * ZONE_MARGIN)
     rows = [
         Row("drivers_p_pmos", "pmos", False, drivers("p", "pmos")),
         Row("drivers_p_nmos", "nmos", True, drivers("p", "nmos")),
         Row("core_p_pmos", "pmos", False, units("xqbarp1", "xqbarp2", "xreadyp1", "xreadyp2") + [core] +
-            units("xsetp") + [ring] + units("xlatchpp") + [ring, zone, gap] + units("xresetop", "xresetip")),
+            units("xsetp") + [ring] + units("xlatchpp") + [ring, zone, gap, ring] + units("xresetop", "xresetip")),
         Row("core_p_nmos", "nmos", True, units("xqbarn1", "xqbarn2", "xreadyn1", "xreadyn2") + [core] +
             units("xsetn") + [ring] + units("xlatchnp") + [ring, zone, gap, ring] + pair_low + [ring]),
         Row("core_n_nmos", "nmos", False, units("xqn1", "xqn2", "xreadyn3", "xreadyn4", "xrdyn") + [core] +
             units("xclearn") + [ring] + units("xlatchnn") + [ring, zone, gap, ring] + pair_high + [ring]),
         Row("core_n_pmos", "pmos", True, units("xqp1", "xqp2", "xreadyp3", "xreadyp4", "xrdyp") + [core] +
-            units("xclearp") + [ring] + units("xlatchpn") + [ring, zone, gap] + units("xreseton", "xresetin")),
+            units("xclearp") + [ring] + units("xlatchpn") + [ring, zone, gap, ring] + units("xreseton", "xresetin")),
         Row("drivers_n_nmos", "nmos", False, drivers("n", "nmos") + units("xtrimenn")),
         Row("drivers_n_pmos", "pmos", True, drivers("n", "pmos") + units("xtrimenp")),
     ]
@@ -298,7 +300,7 @@ def mirrored_pairs(rows):
 # tracks of the core halves, nearest the row first, with the latch nodes outermost; the other half takes the
 # mirror images in the same order
 TRACK_ORDER = {
-    ("core_p_nmos", "sd"): ["vss", "tail", "set", "intp", "intn", "outp"],
+    ("core_p_nmos", "sd"): ["vss", "set", "intp", "tail", "intn", "outp"],
     ("core_p_nmos", "gate"): ["vss", "clk", "inp", "inn", "outn", "outp"],
     ("core_p_pmos", "sd"): ["vdd", "set", "intp", "outp"],
     ("core_p_pmos", "gate"): ["vdd", "clk", "outn", "outp"],
@@ -658,16 +660,19 @@ def build():
         base = SD_FIRST if side == "sd" else row.height + GATE_FIRST
         return base + max(count - 1, 0) * PITCH + 0.15
 
+    def separation(one, other):
+        return CORE_SEPARATION if one.name.startswith("drivers") != other.name.startswith("drivers") else ROW_SEPARATION
+
     middle = len(rows) // 2
     below, above = rows[middle - 1], rows[middle]
     below.y = -(reach(below, below.top_side()) + ROW_SEPARATION / 2)
     above.y = reach(above, above.bottom_side()) + ROW_SEPARATION / 2
     for index in range(middle - 2, -1, -1):
         rows[index].y = (rows[index + 1].y - reach(rows[index + 1], rows[index + 1].bottom_side())
-                         - ROW_SEPARATION - reach(rows[index], rows[index].top_side()))
+                         - separation(rows[index], rows[index + 1]) - reach(rows[index], rows[index].top_side()))
     for index in range(middle + 1, len(rows)):
         rows[index].y = (rows[index - 1].y + reach(rows[index - 1], rows[index - 1].top_side())
-                         + ROW_SEPARATION + reach(rows[index], rows[index].bottom_side()))
+                         + separation(rows[index - 1], rows[index]) + reach(rows[index], rows[index].bottom_side()))
     for row in rows:
         row.y = snap(row.y)
         if globals().get("report"):

@@ -220,12 +220,6 @@ class Row:
             return -(SD_FIRST + index * PITCH)
         return self.height + GATE_FIRST + index * PITCH
 
-    def extent(self, side):
-        count = max(len(set(self.tracks[side].values())) and max(self.tracks[side].values()) + 1, 0)
-        if side == "sd":
-            return SD_FIRST + max(count - 1, 0) * PITCH + 0.15
-        return self.height + GATE_FIRST + max(count - 1, 0) * PITCH + 0.15
-
     def global_y(self, local):
         return self.y - local if self.flipped else self.y + local
 
@@ -629,9 +623,6 @@ def build():
     columns = allocate_columns(columns, wanted, PARTNER, lambda low, high: (top - high, top - low), keep_out, core)
     for column in columns:
         column.reach = []
-    if globals().get("report"):
-        for column in sorted(columns, key=lambda column: column.x):
-            print(f"column {column.net:10s} x {column.x:7.3f} ordinals {column.low}..{column.high}")
 
     for row in rows:
         row.intervals = {side: track_spans(row, side, columns) for side in ("sd", "gate")}
@@ -675,11 +666,6 @@ def build():
                          + separation(rows[index - 1], rows[index]) + reach(rows[index], rows[index].bottom_side()))
     for row in rows:
         row.y = snap(row.y)
-        if globals().get("report"):
-            print(f"row {row.name:15s} y {row.y:7.2f} height {row.height:.2f} x {row.start:.2f}..{row.end:.2f} "
-                  f"tracks sd {row.reserved['sd']} gate {row.reserved['gate']}")
-            for side in ("sd", "gate"):
-                print("   ", side, sorted(row.tracks[side].items(), key=lambda item: item[1]))
 
     edge = snap(rows[0].y - reach(rows[0], rows[0].bottom_side()) - 1.6)
     for ordinal, array, start in ((0, arrays["p"], edge), (top, arrays["n"], -edge)):

@@ -34,9 +34,19 @@ xcsupply28 supply_bank vss cap_cmim w=30u l=30u
 xcsupply29 supply_bank vss cap_cmim w=30u l=30u
 xcsupply30 supply_bank vss cap_cmim w=30u l=30u
 
-* reference bank, 11 x 1.35 pF
-* about 8 ohm, near sqrt(1 nH / 15 pF)
-xrref vref ref_bank vss rsil w=3u l=2u
+* reference bank, 7 x 1.35 pF on the pin and 37 x 1.35 pF behind damping
+* a step of 32 units from vcm draws about 0.2 pC, and the bank must hold vref within 3 mV of it
+* through the decision that follows, because 64 more units sit at vref on one side than the other.
+* the direct part takes each step's charge at once, and about 7.5 ohm, twice sqrt(1 nH / 60 pF),
+* damps the whole bank with the bond wire.
+xrref vref ref_bank vss rsil w=3.2u l=2u
+xcrefpin1 vref vss cap_cmim w=30u l=30u
+xcrefpin2 vref vss cap_cmim w=30u l=30u
+xcrefpin3 vref vss cap_cmim w=30u l=30u
+xcrefpin4 vref vss cap_cmim w=30u l=30u
+xcrefpin5 vref vss cap_cmim w=30u l=30u
+xcrefpin6 vref vss cap_cmim w=30u l=30u
+xcrefpin7 vref vss cap_cmim w=30u l=30u
 xcref1 ref_bank vss cap_cmim w=30u l=30u
 xcref2 ref_bank vss cap_cmim w=30u l=30u
 xcref3 ref_bank vss cap_cmim w=30u l=30u
@@ -48,6 +58,32 @@ xcref8 ref_bank vss cap_cmim w=30u l=30u
 xcref9 ref_bank vss cap_cmim w=30u l=30u
 xcref10 ref_bank vss cap_cmim w=30u l=30u
 xcref11 ref_bank vss cap_cmim w=30u l=30u
+xcref12 ref_bank vss cap_cmim w=30u l=30u
+xcref13 ref_bank vss cap_cmim w=30u l=30u
+xcref14 ref_bank vss cap_cmim w=30u l=30u
+xcref15 ref_bank vss cap_cmim w=30u l=30u
+xcref16 ref_bank vss cap_cmim w=30u l=30u
+xcref17 ref_bank vss cap_cmim w=30u l=30u
+xcref18 ref_bank vss cap_cmim w=30u l=30u
+xcref19 ref_bank vss cap_cmim w=30u l=30u
+xcref20 ref_bank vss cap_cmim w=30u l=30u
+xcref21 ref_bank vss cap_cmim w=30u l=30u
+xcref22 ref_bank vss cap_cmim w=30u l=30u
+xcref23 ref_bank vss cap_cmim w=30u l=30u
+xcref24 ref_bank vss cap_cmim w=30u l=30u
+xcref25 ref_bank vss cap_cmim w=30u l=30u
+xcref26 ref_bank vss cap_cmim w=30u l=30u
+xcref27 ref_bank vss cap_cmim w=30u l=30u
+xcref28 ref_bank vss cap_cmim w=30u l=30u
+xcref29 ref_bank vss cap_cmim w=30u l=30u
+xcref30 ref_bank vss cap_cmim w=30u l=30u
+xcref31 ref_bank vss cap_cmim w=30u l=30u
+xcref32 ref_bank vss cap_cmim w=30u l=30u
+xcref33 ref_bank vss cap_cmim w=30u l=30u
+xcref34 ref_bank vss cap_cmim w=30u l=30u
+xcref35 ref_bank vss cap_cmim w=30u l=30u
+xcref36 ref_bank vss cap_cmim w=30u l=30u
+xcref37 ref_bank vss cap_cmim w=30u l=30u
 
 * common-mode bank, 11 x 1.35 pF
 xrcm vcm cm_bank vss rsil w=3u l=2u

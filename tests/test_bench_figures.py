@@ -24,8 +24,10 @@ def test_vcm_groups_still_held_at_each_decision():
 def test_power_adds_the_register():
     log = "vdd_uw = 250.0\nvref_uw = 40.5\nvcm_uw = -0.5\n"
     total, register = bench_power.total_mw(log, "sar_power_mw = 0.06\n")
-    assert total == pytest.approx(0.35)
+    assert total == pytest.approx(0.351)
     assert register == pytest.approx(0.06)
+    total, _ = bench_power.total_mw("vdd_uw = 250.0\nvref_uw = -40.5\nvcm_uw = 0.5\n", "sar_power_mw = 0.06\n")
+    assert total == pytest.approx(0.351)
 
 
 def test_power_refuses_a_missing_term():
@@ -36,8 +38,8 @@ def test_power_refuses_a_missing_term():
 
 
 def test_offset_parse_reads_volts_as_millivolts():
-    text = "offset_code_3 = 1.5e-03\noffset_code_4 = -2.0e-03\n"
-    assert comparator.parse_offsets(text, [3, 4]) == {3: pytest.approx(1.5), 4: pytest.approx(-2.0)}
+    text = "offset_code_3 = 1.5e-03\noffset_code_4 = 0.2e-03\n"
+    assert comparator.parse_offsets(text, [3, 4]) == {3: pytest.approx(1.5), 4: pytest.approx(0.2)}
     with pytest.raises(ValueError):
         comparator.parse_offsets(text, [3, 5])
 
@@ -59,8 +61,11 @@ def test_offset_deck_bisects_with_halving_moves():
     assert float(words[1]) == 0
     assert moves[0] == pytest.approx(0.02)
     assert moves[2] == pytest.approx(0.01)
-    assert moves[2 * comparator.STEPS] == pytest.approx(comparator.TRACK_MOVE_MV / 1000)
-    assert moves[-1] == pytest.approx(comparator.TRACK_MOVE_MV / 1000 / 2 ** (comparator.TRACK_STEPS - 1))
+    assert moves[2 * comparator.STEPS] == pytest.approx(0.02)
+    tracking = comparator.deck([16, 17], "/h.spice", "/n.spice").split("vmove move 0 pwl(")[1].split(")")[0].split()
+    tracking = [float(value) for value in tracking[1::2] if float(value) != 0]
+    assert tracking[2 * comparator.STEPS] == pytest.approx(comparator.TRACK_MOVE_MV / 1000)
+    assert tracking[-1] == pytest.approx(comparator.TRACK_MOVE_MV / 1000 / 2 ** (comparator.TRACK_STEPS - 1))
     assert ".temp 27" not in text
     assert ".temp 27" in comparator.deck([16], "/h.spice", "/n.spice", search_conditions=True)
     with pytest.raises(ValueError):
@@ -108,7 +113,7 @@ def test_record_shows_a_conversion_that_never_ended(tmp_path):
 def pwl_value(text, instant_ns):
     words = text.split("pwl(")[1].split(")")[0].split()
     times = [float(word[:-1]) for word in words[0::2]]
-    values = [float(word.strip("{}").replace("vcm+", "")) for word in words[1::2]]
+    values = [float(word.strip("{}").replace("vcm+", "").replace("vcm", "0")) for word in words[1::2]]
     return float(np.interp(instant_ns, times, values))
 
 
@@ -116,6 +121,7 @@ def test_dc_staircase_holds_each_input_through_its_own_sampling():
     from zanvik.bench_dc import staircase
     inputs = [0.9, -0.4, 0.2, -0.8]
     positive = staircase(inputs).splitlines()[0]
+    assert pwl_value(positive, 0.0) == pytest.approx(0.0)
     for index, value in enumerate(inputs):
         assert pwl_value(positive, 10.0 + 40.0 * index) == pytest.approx(value / 2)
         assert pwl_value(positive, 0.5 + 40.0 * index) == pytest.approx(value / 2)
@@ -130,3 +136,79 @@ def test_dc_inputs_straddle_each_edge():
     for edge, below, above in zip(EDGE_CODES, codes[0::2], codes[1::2]):
         assert below == pytest.approx(edge - 3)
         assert above == pytest.approx(edge + 3)
+
+
+def flat_waves(names, changes, start=1e-9, end=2e-9):
+    """Waves that hold 0.5 V and move by changes[name] volts between start and end."""
+    time = np.array([0.0, start, end, 3e-9])
+    return {name: (time, 0.5 + np.array([0.0, 0.0, 1.0, 1.0]) * changes.get(name, 0.0)) for name in names}
+
+
+def test_residue_weighs_each_plate_by_its_units():
+    names = list(bench_timing.WEIGHTS)
+    waves = flat_waves(names, {"p_a8": 1e-3})
+    assert bench_timing.residue_lsb(waves, 1e-9, 2e-9, 1.0) == pytest.approx(2 * 64 * 1e-3)
+    waves = flat_waves(names, {"n_b1": 1e-3})
+    assert bench_timing.residue_lsb(waves, 1e-9, 2e-9, 1.0) == pytest.approx(-2e-3)
+    waves = flat_waves(names, {"p_trim4": 1e-3, "n_trim4": 1e-3, "p_a6": -1e-3, "n_a6": -1e-3})
+    assert bench_timing.residue_lsb(waves, 1e-9, 2e-9, 1.0) == pytest.approx(0.0)
+
+
+def test_residue_is_zero_before_the_move_and_needs_every_plate():
+    names = list(bench_timing.WEIGHTS)
+    waves = flat_waves(names, {"p_a7": 5e-3})
+    assert bench_timing.residue_lsb(waves, 0.2e-9, 0.9e-9, 1.0) == pytest.approx(0.0)
+    del waves["n_trim0"]
+    with pytest.raises(KeyError):
+        bench_timing.residue_lsb(waves, 1e-9, 2e-9, 1.0)
+
+
+def test_trim_unit_weight_follows_the_mim_areas():
+    assert 0.17 < bench_timing.TRIM_UNIT < 0.20
+    assert bench_timing.WEIGHTS["p_trim4"] == pytest.approx(16 * bench_timing.TRIM_UNIT)
+
+
+def test_worst_magnitude_keeps_the_sign_in_either_order():
+    assert bench_timing.worst_magnitude([0.2, -0.7, 0.5]) == -0.7
+    assert bench_timing.worst_magnitude([0.5, -0.7, 0.2][::-1]) == -0.7
+    assert bench_timing.worst_magnitude([0.9, -0.7]) == 0.9
+    assert bench_timing.worst_magnitude([-0.7, 0.9]) == 0.9
+    with pytest.raises(ValueError):
+        bench_timing.worst_magnitude([])
+
+
+def test_q_lead_takes_the_last_change_before_rdy():
+    time = np.array([0.0, 1.0, 1.1, 1.5, 1.6, 3.0]) * 1e-9
+    q = (time, np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0]))
+    assert bench_timing.q_lead_ns(q, 0.5e-9, 2.0e-9, 0.6) == pytest.approx(0.45)
+    rising_only = (time, np.array([0.0, 0.0, 1.2, 1.2, 1.2, 1.2]))
+    assert bench_timing.q_lead_ns(rising_only, 0.5e-9, 2.0e-9, 0.6) == pytest.approx(0.95)
+    assert bench_timing.q_lead_ns(q, 1.7e-9, 2.0e-9, 0.6) == pytest.approx(0.3)
+
+
+def test_settled_edge_inputs_straddle_the_step_edges():
+    from zanvik import bench_settled
+    placed = bench_settled.edge_inputs(520.0, 512.0)
+    codes = [512.0 + 520.0 * value for value in placed]
+    assert len(placed) == 2 * len(bench_settled.STEP_EDGES)
+    for edge, below, above in zip(bench_settled.STEP_EDGES, codes[0::2], codes[1::2]):
+        assert below == pytest.approx(edge - 1.5)
+        assert above == pytest.approx(edge + 1.5)
+
+
+def test_settled_difference_takes_the_largest_in_either_order():
+    from zanvik import bench_settled
+    assert bench_settled.worst_difference([10, 20, 30], [10, 23, 29]) == 3
+    assert bench_settled.worst_difference([10, 23, 29], [10, 20, 30]) == 3
+    with pytest.raises(ValueError):
+        bench_settled.worst_difference([10, 20], [10])
+    with pytest.raises(ValueError):
+        bench_settled.worst_difference([], [])
+
+
+def test_settled_copy_lengthens_only_the_ramp(tmp_path):
+    from zanvik import bench_settled
+    text = bench_settled.settled_top(tmp_path).read_text()
+    assert bench_settled.SETTLED_RAMP in text and bench_settled.RAMP not in text
+    assert ".subckt clockgen_settled " in text and " clockgen_settled\n" in text
+    assert ".subckt clockgen " not in text

@@ -139,3 +139,74 @@ def test_post_scripts_need_the_corner_supply(monkeypatch, tmp_path):
         waves.run_folder_and_supply(["post", str(tmp_path)])
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     assert waves.run_folder_and_supply(["post", str(tmp_path)]) == (tmp_path, 1.08)
+
+
+def batch(offset_of, runs):
+    def measure(codes):
+        runs.append(list(codes))
+        return {code: offset_of(code) for code in codes}
+    return measure
+
+
+@pytest.mark.parametrize("planted, step, expected", [(8.0, 1.2, 9), (-8.0, 1.2, 23), (0.3, 1.0, 16), (-2.6, -1.3, 14),
+                                                      (8.0, -1.4, 22), (-8.0, -1.4, 10)])
+def test_line_search_recovers_a_planted_offset_in_two_runs(planted, step, expected):
+    runs = []
+    code, tried = trim.search_by_line(batch(lambda code: planted + step * (code - trim.MIDDLE), runs))
+    assert code == expected
+    assert runs[0] == [0, 31]
+    assert len(runs) == 2 and all(len(run) <= 2 for run in runs)
+
+
+def test_line_search_agrees_with_bisection_on_a_bowed_trim():
+    def bowed(code):
+        return 9.0 - 1.1 * code + 0.02 * code ** 2
+    runs = []
+    assert trim.search_by_line(batch(bowed, runs))[0] == trim.search(bowed)[0]
+    assert all(len(run) <= 2 for run in runs)
+
+
+def test_line_search_out_of_range_takes_the_nearer_end():
+    assert trim.search_by_line(batch(lambda code: 40.0 + 1.0 * code, []))[0] == 0
+    assert trim.search_by_line(batch(lambda code: -40.0 + 1.0 * code, []))[0] == 31
+    assert trim.search_by_line(batch(lambda code: 40.0 - 1.0 * code, []))[0] == 31
+    assert trim.search_by_line(batch(lambda code: -40.0 - 1.0 * code, []))[0] == 0
+
+
+def test_line_search_refuses_a_failed_or_folded_measurement():
+    with pytest.raises(ValueError):
+        trim.search_by_line(batch(lambda code: float("nan"), []))
+    folded = {0: 10.0, 31: -10.0, 15: -1.0, 16: 1.0}
+    with pytest.raises((ValueError, KeyError)):
+        trim.search_by_line(batch(lambda code: folded.get(code, -5.0 if code < 15 else 5.0), []))
+
+
+def make_run(folder, start, seconds):
+    import os
+    folder.mkdir(parents=True)
+    for name, stamp in (("run.sp", start), ("run.log", start + seconds)):
+        (folder / name).write_text("x")
+        os.utime(folder / name, (stamp, stamp))
+
+
+def test_benchmark_reads_each_run_and_groups_samples(tmp_path):
+    from zanvik import benchmark
+    make_run(tmp_path / "sine" / "tt", 1000.0, 500.0)
+    make_run(tmp_path / "offset" / "tt_sample_1", 1000.0, 40.0)
+    make_run(tmp_path / "offset" / "tt_sample_2", 2000.0, 60.0)
+    table = benchmark.collect(tmp_path)
+    assert table["sine"]["tt"] == [pytest.approx(500.0)]
+    assert sorted(table["offset"]["tt"]) == [pytest.approx(40.0), pytest.approx(60.0)]
+    text = benchmark.rst({"zanvik": table})
+    assert "50 (60), 2 runs" in text and "| " not in text
+    assert "Sum of the run times: 10.0 minutes." in text
+
+
+def test_benchmark_refuses_an_empty_or_missing_folder(tmp_path):
+    from zanvik import benchmark
+    with pytest.raises(ValueError):
+        benchmark.collect(tmp_path / "missing")
+    (tmp_path / "sine" / "tt").mkdir(parents=True)
+    (tmp_path / "sine" / "tt" / "run.sp").write_text("x")
+    with pytest.raises(ValueError):
+        benchmark.collect(tmp_path)

@@ -28,10 +28,11 @@ xresetin intn clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 * bit k has 2^k minimum mim units on each input. p takes the units of the code and n those
 * of 31 - code, and the bottom plates step from vss to vref when trimen rises, so the shift is
 * a ratio of mim capacitances and does not follow the pair's id/gm.
-xtrimenp trimenb trimen vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtrimenn trimenb trimen vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrimenp trimenb trimen vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtrimenn trimenb trimen vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* plate drivers sized so that bit 4 settles within the start delay at slow_cold
+* plate drivers sized for each plate's units and its 8 to 11 fF of drawn wiring, so that every bit
+* settles within the start delay at slow_cold
 * bit 4, 16 units a side
 xtrimb4p trimb4 trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xtrimb4n trimb4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -39,42 +40,42 @@ xdrivep4pa drivep4 trimenb vref vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p 
 xdrivep4pb platep4 trimb4 drivep4 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdrivep4na platep4 trimenb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdrivep4nb platep4 trimb4 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrimp4_0 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_1 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_2 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_3 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_4 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_5 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_6 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_7 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_8 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_9 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_10 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_11 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_12 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_13 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_14 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp4_15 inp platep4 cap_cmim w=1.14u l=1.14u mm_ok=1
+xtrimp4_0 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_1 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_2 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_3 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_4 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_5 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_6 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_7 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_8 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_9 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_10 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_11 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_12 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_13 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_14 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp4_15 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
 xdriven4pa driven4 trimenb vref vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdriven4pb platen4 trim4 driven4 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdriven4na platen4 trimenb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdriven4nb platen4 trim4 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrimn4_0 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_1 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_2 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_3 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_4 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_5 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_6 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_7 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_8 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_9 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_10 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_11 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_12 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_13 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_14 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn4_15 inn platen4 cap_cmim w=1.14u l=1.14u mm_ok=1
+xtrimn4_0 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_1 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_2 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_3 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_4 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_5 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_6 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_7 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_8 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_9 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_10 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_11 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_12 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_13 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_14 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn4_15 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
 
 * bit 3, 8 units a side
 xtrimb3p trimb3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -83,76 +84,76 @@ xdrivep3pa drivep3 trimenb vref vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p 
 xdrivep3pb platep3 trimb3 drivep3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdrivep3na platep3 trimenb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdrivep3nb platep3 trimb3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtrimp3_0 inp platep3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp3_1 inp platep3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp3_2 inp platep3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp3_3 inp platep3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp3_4 inp platep3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp3_5 inp platep3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp3_6 inp platep3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp3_7 inp platep3 cap_cmim w=1.14u l=1.14u mm_ok=1
+xtrimp3_0 inp platep3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp3_1 inp platep3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp3_2 inp platep3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp3_3 inp platep3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp3_4 inp platep3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp3_5 inp platep3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp3_6 inp platep3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp3_7 inp platep3 cap_cmim w=1.14u l=1.145u mm_ok=1
 xdriven3pa driven3 trimenb vref vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdriven3pb platen3 trim3 driven3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdriven3na platen3 trimenb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdriven3nb platen3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtrimn3_0 inn platen3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn3_1 inn platen3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn3_2 inn platen3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn3_3 inn platen3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn3_4 inn platen3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn3_5 inn platen3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn3_6 inn platen3 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn3_7 inn platen3 cap_cmim w=1.14u l=1.14u mm_ok=1
+xtrimn3_0 inn platen3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn3_1 inn platen3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn3_2 inn platen3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn3_3 inn platen3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn3_4 inn platen3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn3_5 inn platen3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn3_6 inn platen3 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn3_7 inn platen3 cap_cmim w=1.14u l=1.145u mm_ok=1
 
 * bit 2, 4 units a side
 xtrimb2p trimb2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xtrimb2n trimb2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdrivep2pa drivep2 trimenb vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdrivep2pb platep2 trimb2 drivep2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrivep2pa drivep2 trimenb vref vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdrivep2pb platep2 trimb2 drivep2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xdrivep2na platep2 trimenb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdrivep2nb platep2 trimb2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrimp2_0 inp platep2 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp2_1 inp platep2 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp2_2 inp platep2 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp2_3 inp platep2 cap_cmim w=1.14u l=1.14u mm_ok=1
-xdriven2pa driven2 trimenb vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdriven2pb platen2 trim2 driven2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrimp2_0 inp platep2 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp2_1 inp platep2 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp2_2 inp platep2 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp2_3 inp platep2 cap_cmim w=1.14u l=1.145u mm_ok=1
+xdriven2pa driven2 trimenb vref vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdriven2pb platen2 trim2 driven2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xdriven2na platen2 trimenb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdriven2nb platen2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrimn2_0 inn platen2 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn2_1 inn platen2 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn2_2 inn platen2 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn2_3 inn platen2 cap_cmim w=1.14u l=1.14u mm_ok=1
+xtrimn2_0 inn platen2 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn2_1 inn platen2 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn2_2 inn platen2 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn2_3 inn platen2 cap_cmim w=1.14u l=1.145u mm_ok=1
 
 * bit 1, 2 units a side
 xtrimb1p trimb1 trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xtrimb1n trimb1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdrivep1pa drivep1 trimenb vref vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdrivep1pb platep1 trimb1 drivep1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdrivep1pa drivep1 trimenb vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrivep1pb platep1 trimb1 drivep1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdrivep1na platep1 trimenb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdrivep1nb platep1 trimb1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrimp1_0 inp platep1 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimp1_1 inp platep1 cap_cmim w=1.14u l=1.14u mm_ok=1
-xdriven1pa driven1 trimenb vref vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdriven1pb platen1 trim1 driven1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtrimp1_0 inp platep1 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimp1_1 inp platep1 cap_cmim w=1.14u l=1.145u mm_ok=1
+xdriven1pa driven1 trimenb vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdriven1pb platen1 trim1 driven1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdriven1na platen1 trimenb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdriven1nb platen1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrimn1_0 inn platen1 cap_cmim w=1.14u l=1.14u mm_ok=1
-xtrimn1_1 inn platen1 cap_cmim w=1.14u l=1.14u mm_ok=1
+xtrimn1_0 inn platen1 cap_cmim w=1.14u l=1.145u mm_ok=1
+xtrimn1_1 inn platen1 cap_cmim w=1.14u l=1.145u mm_ok=1
 
 * bit 0, 1 units a side
 xtrimb0p trimb0 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xtrimb0n trimb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdrivep0pa drivep0 trimenb vref vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdrivep0pb platep0 trimb0 drivep0 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdrivep0pa drivep0 trimenb vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrivep0pb platep0 trimb0 drivep0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdrivep0na platep0 trimenb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdrivep0nb platep0 trimb0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrimp0_0 inp platep0 cap_cmim w=1.14u l=1.14u mm_ok=1
-xdriven0pa driven0 trimenb vref vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdriven0pb platen0 trim0 driven0 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtrimp0_0 inp platep0 cap_cmim w=1.14u l=1.145u mm_ok=1
+xdriven0pa driven0 trimenb vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdriven0pb platen0 trim0 driven0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdriven0na platen0 trimenb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdriven0nb platen0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrimn0_0 inn platen0 cap_cmim w=1.14u l=1.14u mm_ok=1
+xtrimn0_0 inn platen0 cap_cmim w=1.14u l=1.145u mm_ok=1
 * output inverters
 * Identical inverters isolate outp and outn from the latch, whose load would otherwise depend on
 * the stored q and its floating stack nodes and give a state-dependent offset of 1 to 5 mV.

@@ -12,8 +12,8 @@ BOTTOMS = [f"{side}_{group}" for side in "pn" for group in GROUPS]
 BINARY = {"a8": 64, "a7": 32, "b8": 64, "b7": 32}
 UNITS = {**BINARY, "a6": 16, "b6": 16, "a5": 8, "b5": 8, "a4": 4, "b4": 4, "a3": 2, "b3": 2,
          "a2": 1, "b2": 1, "a1": 1, "b1": 1}
-# trim unit against the dac unit, 1.14 um and 2.7 um cap_cmim with their fringe
-TRIM_UNIT = (1.14 ** 2 * 1.5 + 4 * 1.14 * 0.04) / (2.7 ** 2 * 1.5 + 4 * 2.7 * 0.04)
+# trim unit against the dac unit, 1.14 by 1.145 um and 2.7 um cap_cmim with their fringe
+TRIM_UNIT = (1.14 * 1.145 * 1.5 + 2 * (1.14 + 1.145) * 0.04) / (2.7 ** 2 * 1.5 + 4 * 2.7 * 0.04)
 PLATES = {f"{side}_trim{bit}": (2 ** bit) * TRIM_UNIT for side in "pn" for bit in range(4, -1, -1)}
 WEIGHTS = {**{f"{side}_{group}": units for side in "pn" for group, units in UNITS.items()}, **PLATES}
 DAC_ORDER = ["a8", "a7", "b8", "b7"] + GROUPS

@@ -40,28 +40,28 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
    * - R6
      - A capacitive trim on the integrating nodes scales with the pair's I_D/g_m, so a step designed at tt grows past 2 mV at fast_hot.
      - serious
-     - Step designed at fast_hot.
-     - offset bench prints the offset at every code at every corner. Largest step on 16 samples 0.84 mV at slow_cold and 1.52 mV at tt, and at fast_hot over 2 mV, so trim_step is pending (CI run).
+     - The first converter designed the step at fast_hot and still missed it. The trim now sits on the comparator's inputs as a ratio of MIM capacitances (R12 to R14), so its strength does not follow I_D/g_m.
+     - offset bench prints the offset at every code at every corner with 16 samples. The first converter's steps reached 8.96 mV at fast_hot (its CI run). The input-referred trim gives 1.41 to 1.59 mV on the schematic (``signoff sim`` offset at tt, slow_cold and fast_hot) and 1.59 to 1.78 mV on the extracted comparator alone (signoff run of comparator.toml).
    * - R7
      - A code found at 1.2 V and 27 C loses part of its worth at fast_hot, so a 4 mV sigma passes only with a probability near 2 %.
      - serious
      - Offset sigma and trim strength chosen together (C3 below). The offset bench holds the code found at 1.2 V and 27 C for each process.
-     - offset bench at every corner with 16 fixed-seed samples: worst offset after trim 3.17 mV at slow_cold, pending. trim_planted with ±8 mV planted: -2.29 and +2.31 mV at slow_cold, +2.00 and -2.70 mV at fast_hot (CI run).
+     - offset bench at every corner with 16 fixed-seed samples: the first converter's worst offset after trim was 3.17 mV at slow_cold (its CI run); with the input-referred trim it is -1.13 to +0.74 mV on the schematic (``signoff sim`` offset at tt, slow_cold and fast_hot). trim_planted plants ±8 mV at slow_cold and fast_hot.
    * - R8
      - VDD through 1 nH and 0.5 ohm rings by ±50 to 150 mV a bit cycle with no decoupling, and MOS decoupling would leak past the power-down limit.
      - serious
-     - decap block of cap_cmim behind rsil damping resistors: 40.6 pF on VDD, 14.9 pF each on VREF and VCM.
-     - timing bench prints the VDD swing: 13.5 mV at slow_cold. pdcurrent at fast_hot: 2.42 µA (CI run).
+     - decap block of cap_cmim behind rsil damping resistors: 40.6 pF on VDD, 14.9 pF on VCM, and 59.4 pF on VREF, 9.5 pF of it on the pin and the rest behind about 7.5 ohm (the first converter's 15 pF let VREF ring through the decisions, see the decoupling failure notes).
+     - timing bench prints the VDD swing: 20 mV at slow_cold and 51 mV at fast_hot, and the residue row shows VREF's share (``signoff sim`` timing, schematic).
    * - R9
      - With the boost capacitor at 10 times the gate load the cascode's Vds reaches about 1.47 V at slow_cold.
      - minor
      - A PMOS parks the cascode source at VDD while tracking.
-     - benches/bootstrap_stress.sp, run outside signoff: the cascode still sees 1.59 V at slow_cold and 1.63 V at ss, 1.32 V, -20 C for about 30 ps at the start of hold. Listed as open.
+     - The stress bench is a signoff bench with a row of the project's own (bootstrap_stress, at most 1.5 V at every corner at both 1.08 and 1.32 V). The first converter's cascode saw 1.59 V at slow_cold and 1.63 V at ss, 1.32 V, -20 C. A 20 fF capacitor from the switch gate to the cascode source and a device that raises the lift node before hold bring the worst to 1.44 V (``signoff sim`` stress at every corner and at ss, 1.32 V, -20 C).
    * - R10
      - At 45 s a conversion CI would take 40 to 55 minutes.
      - minor
      - Trim searches on the comparator alone with all 32 codes in one transient, faults on the shortest bench, reltol of 1e-3.
-     - Wall time of the whole CI run and CPU time of every bench, in the benchmark record.
+     - The time of every bench at every corner of the CI run, in the benchmark record.
    * - R11
      - Charge from VREF is 42 to 44 µW at tt against a 40 µW budget.
      - minor
@@ -70,8 +70,8 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
    * - C1
      - The comparator resets its output a few gate delays after RDY, so a slow register clock tree could store the wrong bit, and the cosim cannot show it.
      - serious
-     - The comparator holds its decision in a latch until the next decision, so q is stable from before RDY rises until the following decision. The register's q hold time at the slow view (0.235 ns) is far inside that.
-     - make delays prints q setup and hold against rdy at each Liberty view. The flow's SDC constraint of q against rdy is not written yet (the flow is pending).
+     - The comparator holds its decision in a latch until the next decision, so q is stable from before RDY rises until the following decision. The register with a flag a decision needs 0.177 ns of q setup and 0.147 ns of hold at the slow view.
+     - make delays prints q setup and hold against rdy at each Liberty view. The timing bench prints how long q has settled before rdy rises: 0.36 ns at slow_cold and 0.15 ns at fast_hot against setups of 0.177 and 0.06 ns (``signoff sim`` timing, schematic). The flow's SDC constraint of q against rdy is not written yet (the flow is pending).
    * - C2
      - No judged input lies near the code edges decided after steps 1 and 2, so poor settling there would pass.
      - serious
@@ -80,8 +80,8 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
    * - C3
      - Both comparator sizings in the plan give half a step plus 2.5 sigma (k - 1) of 2.75 to 2.85 mV at fast_hot, over the plan's 2.5 mV.
      - serious
-     - Neither bound is met yet: the NMOS pair chosen for speed at slow_cold gives 3.2 to 3.9 mV. The rows it moves stand in signoff/pending.
-     - offset bench, offset_sigma row: 3.2 to 3.9 mV over 16 samples (CI run), above both bounds. Still open, and listed with the trim rows.
+     - Neither bound on sigma is met, and the input-referred trim no longer needs one: its step does not grow with the corner, so the code held from 1.2 V and 27 C keeps its worth, and the residue is half a step plus the drift of the comparator's own offset.
+     - offset bench, offset_sigma row: 4.0 to 4.7 mV over 16 samples (``signoff sim`` offset, schematic), with every sample within ±1.2 mV after trim.
    * - C4
      - A user who captures D on the rising edge of DONE has no setup time.
      - minor

@@ -69,7 +69,7 @@ DECK = """* comparator offset at trim codes {codes}
 .param planted={planted}
 vdd vdd 0 {{vdd}}
 vref vref_src 0 {{vref}}
-rref vref_src vref 0.5
+rref vref_src vref 5
 * the converter's reference bank, so the plate drivers do not switch into a bare node
 cvref vref 0 60p
 bip inp_src 0 v={{vcm}}+v(acc)/2+{{planted}}/2

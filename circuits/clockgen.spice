@@ -24,10 +24,10 @@ xbuf3p smp smpb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd
 xbuf3n smp smpb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * trim injection once the sampling switches are open, held low in power-down
-xtrimenp1 trimen1 smp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrimenp2 trimen pd trimen1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtrimenn1 trimen smp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrimenn2 trimen pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrimenp1 trimen1 smp vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xtrimenp2 trimen pd trimen1 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xtrimenn1 trimen smp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtrimenn2 trimen pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * start delay after smp falls
 * long enough for the trim injection at code 0 or 31 to settle through the vcm gates
@@ -48,8 +48,8 @@ xrdybn rdyb rdy vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u
 xprecharge ramp rdyb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrampc ramp vss cap_cmim w=5u l=5u
 * resistors sized at slow_cold, where the loop around them (clkc fall, comparator reset, detection) is slowest
-xrampshort ramp rampmid vss rppd w=0.5u l=2u
-xramplong rampmid rampend vss rppd w=0.5u l=26u
+xrampshort ramp rampmid vss rppd w=0.5u l=1.7u
+xramplong rampmid rampend vss rppd w=0.5u l=23u
 xbypass rampmid longb rampend vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdischarge rampend rdyb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xexpiredp expired ramp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -2,7 +2,7 @@
 
 * tail and input pair
 * tail wide enough that the pair, not the switch, sets the current at slow_cold
-xtail tail clk vss vss sg13_lv_nmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xtail tail clk vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * nmos pair decided 1 mV in 0.76 ns against 1.35 ns for the same pmos pair at slow_cold.
 * 3.1 um2 a side for a pelgrom sigma near 3.1 mV, more would pass the input capacitance budget
 xinp1 intp inp tail vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -13,10 +13,10 @@ xinn2 intn inn tail vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=
 xinn3 intn inn tail vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * latch, nmos wider for regeneration under vthn + vthp
-xlatchnp outp outn intp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xlatchnn outn outp intn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xlatchpp outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlatchpn outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlatchnp outp outn intp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlatchnn outn outp intn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlatchpp outp outn vdd vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xlatchpn outn outp vdd vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * precharge, small on the integrating nodes to keep their load down
 xresetop outp clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -36,8 +36,8 @@ xtrimenn trimenb trimen vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4
 * bit 4, 16 units a side
 xtrimb4p trimb4 trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xtrimb4n trimb4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdrivep4pa drivep4 trimenb vref vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdrivep4pb platep4 trimb4 drivep4 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdrivep4pa drivep4 trimenb vref vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xdrivep4pb platep4 trimb4 drivep4 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xdrivep4na platep4 trimenb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdrivep4nb platep4 trimb4 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtrimp4_0 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
@@ -56,8 +56,8 @@ xtrimp4_12 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
 xtrimp4_13 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
 xtrimp4_14 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
 xtrimp4_15 inp platep4 cap_cmim w=1.14u l=1.145u mm_ok=1
-xdriven4pa driven4 trimenb vref vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdriven4pb platen4 trim4 driven4 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdriven4pa driven4 trimenb vref vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xdriven4pb platen4 trim4 driven4 vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xdriven4na platen4 trimenb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdriven4nb platen4 trim4 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtrimn4_0 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
@@ -80,8 +80,8 @@ xtrimn4_15 inn platen4 cap_cmim w=1.14u l=1.145u mm_ok=1
 * bit 3, 8 units a side
 xtrimb3p trimb3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xtrimb3n trimb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdrivep3pa drivep3 trimenb vref vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdrivep3pb platep3 trimb3 drivep3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdrivep3pa drivep3 trimenb vref vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdrivep3pb platep3 trimb3 drivep3 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xdrivep3na platep3 trimenb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdrivep3nb platep3 trimb3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtrimp3_0 inp platep3 cap_cmim w=1.14u l=1.145u mm_ok=1
@@ -92,8 +92,8 @@ xtrimp3_4 inp platep3 cap_cmim w=1.14u l=1.145u mm_ok=1
 xtrimp3_5 inp platep3 cap_cmim w=1.14u l=1.145u mm_ok=1
 xtrimp3_6 inp platep3 cap_cmim w=1.14u l=1.145u mm_ok=1
 xtrimp3_7 inp platep3 cap_cmim w=1.14u l=1.145u mm_ok=1
-xdriven3pa driven3 trimenb vref vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdriven3pb platen3 trim3 driven3 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdriven3pa driven3 trimenb vref vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdriven3pb platen3 trim3 driven3 vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xdriven3na platen3 trimenb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdriven3nb platen3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtrimn3_0 inn platen3 cap_cmim w=1.14u l=1.145u mm_ok=1

@@ -26,6 +26,15 @@ The specification's 30 ns for the last decision is also the end of the hold, and
    * - 4
      - Input-referred trim with a 1 ns start delay, VCM gates of 4 um a unit, settling delays of 2.25 and 1.57 ns, long delay after steps 1 to 3, reference bank on the pin
      - ``signoff sim`` timing at every corner on the schematic: 27.91 ns at slow_cold, which meets the 28.0 ns aim before drawing. The register with q gated into each bit flop had slowed every decision (28.92 ns), see the register's power below.
+   * - 5
+     - Extracted comparator in the converter, as first drawn
+     - ``signoff sim`` timing: 35.6 ns at slow_hot, 21.9 ns at tt, because every latch node carries 10 to 17 fF of drawn wiring.
+   * - 6
+     - Latch, resets, output stages and ready detector widened 1.5 to 2 times, tail 9 um
+     - ``signoff sim`` timing, extracted: 31.6 ns at slow_cold, 29.0 ns at slow_hot.
+   * - 7
+     - Tail 12 um, latch 4 and 2.5 um, settling ramps shortened to 1.7 and 23 um of rppd
+     - ``signoff sim`` timing, extracted: 31.7 ns at slow_cold, 28.9 ns at slow_hot, 18.3 ns at tt, with the residue at slow_cold at 0.42 LSB. Wider devices add as much capacitance as they add current, so the decisions stay at 1.0 to 1.7 ns at slow_cold. The limit is missed on the extracted comparator after three attempts; the analysis points at the drawn wiring of the latch and its output stages.
 
 Register power (aim of 0.12 mW at tt)
 -------------------------------------

@@ -13,6 +13,15 @@ def test_recovery_counts_from_the_first_conversion():
         bench_pd.recovery([5])
 
 
+def test_recovery_needs_finished_conversions():
+    assert bench_pd.recovery([0, 0, 0, 0], [False] * 4) == 5
+    assert bench_pd.recovery([0, 700, 700, 700], [False, True, True, True]) == 2
+    assert bench_pd.recovery([700, 700, 700, 700], [False, True, True, True]) == 2
+    assert bench_pd.recovery([700, 700, 700, 700], [True, True, True, False]) == 5
+    with pytest.raises(ValueError):
+        bench_pd.recovery([700, 700], [True])
+
+
 def test_vcm_groups_still_held_at_each_decision():
     assert bench_timing.still_at_vcm("p_a6", 3)
     assert not bench_timing.still_at_vcm("p_a6", 4)

@@ -9,13 +9,22 @@ VALID_LSB = 2
 CONVERSIONS = 4
 
 
-def recovery(codes):
-    """1-based index of the first code within VALID_LSB of the settled (last) code."""
+def recovery(codes, finished=None):
+    """1-based index of the first finished code within VALID_LSB of the settled (last) code.
+
+    finished[k] says whether conversion k raised DONE. A record whose last conversion never
+    finished has no settled code, and its recovery is one past the record.
+    """
     if len(codes) < 2:
         raise ValueError("recovery needs at least two conversions")
+    finished = [True] * len(codes) if finished is None else list(finished)
+    if len(finished) != len(codes):
+        raise ValueError("each conversion needs its DONE count")
+    if not finished[-1]:
+        return len(codes) + 1
     settled = codes[-1]
-    for index, code in enumerate(codes, 1):
-        if abs(code - settled) <= VALID_LSB:
+    for index, (code, done) in enumerate(zip(codes, finished), 1):
+        if done and abs(code - settled) <= VALID_LSB:
             return index
     raise AssertionError("the last code always matches itself")
 
@@ -40,7 +49,9 @@ def analyse(folder, vdd):
         limit = first_done[0] if first_done.size else reads[-1]
         stale = [read for read in reads if fall - 40e-9 < read < limit and code_at(bits, read, level) != 0]
         codes = [code for _, code, _ in after]
-        cases.append({"fall_ns": fall * 1e9, "codes": codes, "first_valid": recovery(codes), "stale_reads": len(stale)})
+        finished = [pulses == 1 for _, _, pulses in after]
+        cases.append({"fall_ns": fall * 1e9, "codes": codes, "finished": finished,
+                      "first_valid": recovery(codes, finished), "stale_reads": len(stale)})
     return cases
 
 
@@ -49,6 +60,7 @@ def main(argv):
     cases = analyse(folder, vdd)
     for case in cases:
         print(f"PD fell at {case['fall_ns']:.2f} ns: codes {' '.join(map(str, case['codes']))}, "
+              f"DONE in {sum(case['finished'])} of {len(case['codes'])}, "
               f"first valid {case['first_valid']}, nonzero reads before the first conversion {case['stale_reads']}")
     print(f"first_valid = {max(case['first_valid'] for case in cases)}")
     print(f"stale_reads = {sum(case['stale_reads'] for case in cases)}")

@@ -40,3 +40,8 @@ Operating point with an input near the rails
 --------------------------------------------
 
 The dc conversions of the ends (inputs of -0.95 and +0.95 V, 0.025 and 0.975 V on the pins) failed their operating point at slow_cold, through gmin and source stepping and the transient operating point, first seen in the slow_cold run of the settled-code bench. The same deck with inputs of +-0.3 V solved at once, and the bootstrap switch of the first converter failed the same way, so the extreme input at time zero is the cause rather than a block. The staircase now starts both inputs at the common mode and reaches the first input 0.3 ns into the first tracking phase, which is the warm-up conversion.
+
+PD recovery passed when no conversion finished
+----------------------------------------------
+
+With the extracted comparator at slow_cold no conversion of the pd bench raised DONE before CLKS rose, D stayed cleared, and the bench still printed first_valid = 1, because four equal codes of zero agree with the last of them (``signoff sim`` pd at slow_cold). The recovery now counts only conversions that raised DONE, and a record whose last conversion never finished reads one past its length.

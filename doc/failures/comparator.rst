@@ -25,3 +25,8 @@ Trim plates late at the first clock
 -----------------------------------
 
 The first plate drivers of the input-referred trim had 2 um PMOS in series from VREF for bit 4 and a 0.6 um trimen buffer. In a slow_cold run of the offset deck the bit-4 plate reached 90 % of VREF 0.73 ns after trimen, later than the comparator clock, and the bench read a compressed trim range (8.6 mV at code 0 against 21.4 mV afterwards). The PMOS pair of bit 4 was widened to 4 um, the smaller bits in proportion, and the trimen buffer to 2 and 1 um. The plate now reaches 99 % of VREF 0.63 ns after trimen at slow_cold, inside the start delay.
+
+Drawn node capacitance
+----------------------
+
+The schematic carried 1 fF of estimated wiring on each latch node. The drawn comparator has 16.5 fF on intp and intn, 10.6 fF on outp and outn and 11 to 14 fF on set, clear, q, qbar and the ready nodes (signoff run of comparator.toml, 385 fF of wiring in all). With the extracted netlist in the converter the timing bench gave a last decision of 35.6 ns at slow_hot and 21.9 ns at tt, against 26.7 and 16.6 ns on the schematic, and the first-clock residue at codes 0 and 31 reached 1.23 LSB, because the trim plates also carry 8 to 11 fF of wiring each. The latch, resets, set and clear inverters, output latch, ready detector and rdy driver were widened by 1.5 to 2, the tail to 12 um, the plate drivers and the trimen gate in clockgen made stronger, and the settling ramps shortened. The timing bench then gives 31.7 ns at slow_cold, 28.9 ns at slow_hot and 18.3 ns at tt, with every first-clock residue under 0.41 LSB. The last decision at slow_cold is still over the limit, and a tighter layout of the latch and its output stages, whose nodes are routed over long channel tracks, is the fix at the cause.

@@ -102,7 +102,7 @@ vreset reset 0 pwl({resets})
 sreset acc 0 reset 0 resetswitch
 .model resetswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-.options method=trap reltol=1e-4
+.options method=gear reltol=1e-4
 .tran 0.1n {stop}n 0 0.3n
 .control
 run

@@ -110,3 +110,8 @@ The timing bench prints the change of the top-plate difference between every com
 
 The row stays pending at 0.83 LSB (fast_hot), its best figure with the present register. A residue under 1 LSB still leaves every code within the 2 LSB of validity, but the 0.5 LSB margin the plan asks for is not reached at the fast corners, where the settling delays are shortest and the bond wire's ringing does not scale with the corner. A settling delay with a floor set by the bond wire, rather than one that shrinks with the process, is the next step.
 
+
+Total power (aim of 0.45 mW at tt)
+----------------------------------
+
+The limit is 0.5 mW at tt; the plan aims at 0.45 mW for margin. The first converter measured 0.487 mW (its CI run). The CI run of commit ec1a7c1 measured 0.494 mW: VDD 277 uW, VREF 85 uW, VCM 5.8 uW by its magnitude, and the register's 0.126 mW. The register's rework saved 0.100 mW, but the DAC unit grew 17 %, the VREF switches widened to 2 um a unit, and the comparator's latch, output stages and plate drivers grew for the drawn wiring. The limit is met with 1 % of margin, and the aim is missed.

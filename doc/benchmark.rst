@@ -1,50 +1,10 @@
 Benchmark
 =========
 
-CPU time was read once from the whole run ``signoff run -j 8 signoff/zanvik.toml`` of the first complete configuration, on the 8-core session machine with eight runs sharing it. Each figure is the wall time of one run of one bench at one corner, from its netlist being written to its last file, with one ngspice thread a run, so it is close to the CPU time of that run. The spec check of that run took 2219 s, and the one planted fault reran the typical sine bench after it.
+The figures come from the CI run of commit ec1a7c1: ``bash .ci/run`` on a clean clone with shared/ beside it and an empty HOME, on the 8-core session machine, with ``signoff run -j 8`` for each configuration. Each entry is the wall time of one run of one bench at one corner, from the first file the run wrote to its last, with one ngspice thread a run and eight runs sharing the machine, so it is close to, and somewhat above, the CPU time of that run. The whole CI's CPU time is the user and system time of ``bash .ci/run`` as ``/usr/bin/time`` reported it.
 
-.. list-table::
-   :header-rows: 1
+.. include:: benchmark_table.rst
 
-   * - Bench
-     - tt (s)
-     - slow_cold (s)
-     - slow_hot (s)
-     - fast_hot (s)
-   * - sine (17 conversions)
-     - 642
-     - 642
-     - 674
-     - 629
-   * - timing (4 conversions)
-     - 156
-     - 145
-     - 192
-     - 156
-   * - pd (10 conversions)
-     - 320
-     - 330
-     - 317
-     - 334
-   * - power (4 conversions)
-     - 166
-     -
-     -
-     -
-   * - pdcurrent (7 periods in power-down)
-     -
-     -
-     -
-     - 125
-   * - offset, mean of 16 samples (maximum)
-     - 168 (177)
-     - 180 (191)
-     - 168 (179)
-     - 237 (598)
-   * - trim_planted
-     -
-     - 78
-     -
-     - 85
+The table is written by ``python3 -m zanvik.benchmark`` from the CI run's spec folders of zanvik and comparator. The stress bench's columns are its runs at both supply ends of each corner. The faults' reruns (the sine bench at tt for swapped_step3, and the layout rule check for tie_without_implant) are not in the table.
 
-One conversion of the whole converter at tt costs about 38 s, from the sine bench. The dc bench of that run stopped early on a bench fault and is not in the table; it runs a trim search and 19 conversions, about 13 minutes a corner (a tt run alone with ``signoff sim``). The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, `signoff run -j 8`) took 2945 s of wall time: 2384 s for the spec check, 547 s for the planted fault, and the rest for building the register and pytest.
+The sum of the run times is 289 minutes against the 150 CPU-minutes that the whole CI is held to. Eight runs shared eight cores, so a run's wall time overstates its CPU time, but not by half: the CI is over its budget. The largest parts are the 64 offset samples (about 115 s each, 2 minutes a sample against the 40 s aim), the sine bench (17 conversions, about 45 s a conversion in this run against the 20 s aim) and the dc bench (about 15 minutes a corner). Attempts so far: the trim searches run two codes a run instead of one (seven runs down to two), codes after the first are bisected from their neighbour's offset in 5 steps instead of 12, the offset cycle was cut from 6 to 4 ns, and a sine run with a 0.2 ns maximum step instead of a 50 ps print step gave the same 16 codes in 3 % less time, so it was not kept. A profile of two conversions at tt (``rusage all`` on the timing deck) gave 90 % of the time in device evaluation, with about 650 PSP transistors, 500 of them in the two capacitor arrays and their drivers; fewer driver transistors a control is the next step.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn, by hand calculation from the kit's model, Liberty, mismatch and rule files. A second reading of the plan added four cases (C1 to C4), and the review of the revised plan after the first converter added R12 to R16. Each fault below was fixed in the plan or in the design, and each has the test or run that covers it. Figures name the run that made them. The CI run is one whole ``signoff run -j 8 signoff/zanvik.toml`` on a clean clone, on the schematic.
+The plan was reviewed against the requirements before any circuit was drawn, by hand calculation from the kit's model, Liberty, mismatch and rule files. A second reading of the plan added four cases (C1 to C4), and the review of the revised plan after the first converter added R12 to R16. Each fault below was fixed in the plan or in the design, and each has the test or run that covers it. Figures name the run that made them. The CI run is the run of ``bash .ci/run`` on a clean clone of commit ec1a7c1, with the comparator extracted and the other blocks as schematics; figures marked as the first converter's come from its CI run.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - With top-plate sampling the span is 2 VREF C_T/(C_T + C_p). A 0 dBFS tone clips, and DC end points at ±1.0 V tilt the endpoint line by 10 LSB.
      - serious
      - Top-plate parasitic held near 2 % of C_T. DC inputs end at ±0.95 V and tones are at -0.5 dBFS. Gain error is reported.
-     - dc bench prints the span and the gain error: span 1.967 to 1.971 V, gain error 1.46 to 1.67 %, codes 18 and 1005 at -0.95 and +0.95 V at tt (CI run).
+     - dc bench prints the span and the gain error: span 1.902 to 1.906 V and gain error 4.95 to 5.16 % with the extracted comparator (CI run), against 1.924 V at tt on the schematic. The drawn comparator's input wiring (32 fF on each input) takes the top-plate parasitic past the 3.5 % of the plan; the ±0.95 V inputs and the -0.5 dBFS tone still lie inside the span.
    * - R2
      - Steps 1 and 2 need the longest settling, because the groups still at VCM lag their gates while the top plate jumps.
      - serious
@@ -26,12 +26,12 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - At slow_cold the comparator inputs at 0.5 V sit near threshold, so one decision takes about 1.5 ns and the budget reaches 31.5 ns.
      - serious
      - Comparator sized at slow_cold with 0.5 V inputs, NMOS input pair chosen by simulation there.
-     - timing bench at every corner: last decision 28.90 ns at slow_cold, longest single decision 1.62 ns there (CI run).
+     - timing bench at every corner: last decision 27.9 ns at slow_cold on the schematic (``signoff sim`` timing) and 31.7 ns with the extracted comparator, whose single decisions take up to 2.38 ns there (CI run). Pending, see the comparator's failure notes.
    * - R4
      - PD stops only the comparator clock and the boost recharge, so a running CLKS still clears flops and drives buffers (7.6 to 8.6 µA), and the switches keep closing onto the clamped top plates.
      - serious
      - CLKS is gated by PD in one NAND gate at the macro input, ahead of every buffer, and the internal sampling clock is held low in PD.
-     - pdcurrent at fast_hot with CLKS running: 2.42 µA with the register's cells. pd bench with PD falling 0.1 ns before a falling CLKS edge (CI run).
+     - pdcurrent at fast_hot with CLKS running: 3.11 µA with the register's cells. pd bench with PD falling 0.1 ns before a falling CLKS edge: the second conversion is valid at tt, slow_hot and fast_hot; at slow_cold no conversion ends in time with the extracted comparator (CI run).
    * - R5
      - The register has no reset, so D and DONE stay unknown with PD high from power-up and a stale code could pass the pd bench.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - Charge from VREF is 42 to 44 µW at tt against a 40 µW budget.
      - minor
      - Budget raised to 50 µW.
-     - VREF term of the power bench. Total 0.487 mW at tt with the register's 0.226 mW (CI run).
+     - VREF term of the power bench: 85 uW with the grown DAC unit. Total 0.494 mW at tt with the register's 0.126 mW (CI run).
    * - C1
      - The comparator resets its output a few gate delays after RDY, so a slow register clock tree could store the wrong bit, and the cosim cannot show it.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - No judged input lies near the code edges decided after steps 1 and 2, so poor settling there would pass.
      - serious
      - The dc bench places 12 of its 16 inputs 3 LSB either side of codes 128, 256, 384, 640, 768 and 896, from the span measured at the corner, and spreads the other four out to ±0.95 V.
-     - dc bench at every corner: worst deviation from the endpoint line +2.00 LSB at tt, ±1 LSB at the other corners (CI run).
+     - dc bench at every corner: worst deviation from the endpoint line -0.03 LSB at tt, +0.29 LSB at slow_hot and -1 LSB at fast_hot; at slow_cold no conversion ends in time with the extracted comparator (CI run). The first converter's +2.00 LSB at tt came with a VREF bank that rang through the decisions (decoupling failure notes).
    * - C3
      - Both comparator sizings in the plan give half a step plus 2.5 sigma (k - 1) of 2.75 to 2.85 mV at fast_hot, over the plan's 2.5 mV.
      - serious

@@ -91,12 +91,12 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The trim injection on the top plates settles like a DAC step. With 64 units a side held at VCM, the plate first moves 1.31 times its final shift (12.2 LSB at code 0 or 31) and recovers through the VCM gates, so a 0.3 ns start delay leaves most of it at the first decision.
      - serious
      - clockgen raises trimen one gate after the sampling clock falls (NOR of smp and PD) and the first comparator clock follows the sampling clock by 1.40 ns at slow_cold. The plate drivers settle bit 4 to 99 % of VREF 0.63 ns after trimen.
-     - timing bench prints the injection residue at the first comparator clock for codes 0, 16 and 31 at every corner: at most 0.39 LSB, at code 0 at slow_cold (``signoff sim`` timing, schematic).
+     - timing bench prints the injection residue at the first comparator clock for codes 0, 16 and 31 at every corner: at most 0.39 LSB on the schematic (``signoff sim`` timing) and 0.40 LSB, at code 31 at slow_cold, with the extracted comparator (CI run).
    * - R13
      - With 0.7 ns more start delay the first converter's 28.90 ns became 29.6 ns at slow_cold, and DONE followed after CLKS had risen.
      - serious
      - VCM gates of 4 um a unit, VREF switches of 2 um a unit, settling delays of 2.25 ns after steps 1 to 3 and 1.57 ns after steps 4 to 9 at slow_cold.
-     - timing bench at every corner: 27.91 ns at slow_cold on the schematic (``signoff sim`` timing), under the 28.0 ns aim before drawing.
+     - timing bench at every corner: 27.91 ns at slow_cold on the schematic (``signoff sim`` timing), under the 28.0 ns aim before drawing; 31.70 ns with the extracted comparator (CI run), pending.
    * - R14
      - Each 31-unit trim array adds about 60 fF to a top plate, so the span falls to 1.921 V with the 2.5 um unit. A 3 um unit would cut the trim range under 4.5 sigma.
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - Inputs placed beside code edges from the endpoint line are only as close as the INL lets them be, so a settling error of several LSB at step 2 could pass the dc row.
      - serious
      - The timing bench prints the top-plate residue at every comparator clock, held to 0.5 LSB by a row of the project's own (residue).
-     - residue row: 0.28 to 0.39 LSB at tt and slow_cold, 0.52 LSB at slow_hot and 0.83 LSB at fast_hot, where VREF still rings through the 0.67 ns settling delays. Pending with its attempts. The settled-code comparison outside CI is described in the document Attempts at missed limits.
+     - residue row with the extracted comparator: 0.31 LSB at tt, 0.42 LSB at slow_cold, 0.54 LSB at slow_hot and 1.03 LSB at fast_hot, where VREF still rings through the 0.69 ns settling delays (CI run). Pending with its attempts. make settled on the schematic: every code within 1 LSB of its settled code at tt and 2 LSB at slow_cold (document Settled codes).
    * - R16
      - With a flag a decision, long decoded from flag 2 would fall 0.4 ns into the step-2 delay, which clockgen starts and reads on that same edge of rdy.
      - serious

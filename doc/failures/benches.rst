@@ -49,4 +49,4 @@ With the extracted comparator at slow_cold no conversion of the pd bench raised 
 Offset runs stopped on the reference node
 -----------------------------------------
 
-With the extracted comparator two of the 64 offset samples of the CI run of commit ec1a7c1 (fast_hot samples 4 and 16) stopped with 'timestep too small' at node vref, in the trapezoidal method, during a decision. The offset decks now use Gear integration with the same reltol of 1e-4. Rerun by hand with Gear, fast_hot sample 4 finished, and the two samples with the largest steps of that CI run read 1.969 mV (slow_hot sample 11, 1.969 mV with the trapezoidal method) and 1.961 mV (slow_cold sample 9, 1.957 mV).
+With the extracted comparator two of the 64 offset samples of the CI run of commit ec1a7c1 (fast_hot samples 4 and 16) stopped with 'timestep too small' at node vref, in the trapezoidal method, during a decision. The offset decks now use Gear integration with the same reltol of 1e-4. Rerun by hand with Gear, fast_hot sample 4 finished, and the two samples with the largest steps of that CI run read 1.969 mV (slow_hot sample 11, 1.969 mV with the trapezoidal method) and 1.961 mV (slow_cold sample 9, 1.957 mV). A ``signoff sim`` of the offset bench at every corner with Gear then stopped on slow_cold samples 7 and 12, again at vref, so the cause is not the method and is still open.

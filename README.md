@@ -44,9 +44,9 @@ Figures come from the CI run of commit ec1a7c1 (`bash .ci/run` on a clean clone,
 | Gain error (reported) | none | 5.16 % | tt, fast_hot | measured |
 | Last decision after sampling ends | at most 30 ns | 31.70 ns (28.90 at slow_hot) | slow_cold | missed, pending |
 | Top-plate residue at each comparator clock (own row) | ±0.5 LSB | -1.03 LSB | fast_hot | missed, pending |
-| Offset after trim, 16 samples | ±3 mV | -1.23 mV (-1.23 to +1.07 over 62 samples) | slow_hot | met on 62 samples; two fast_hot samples stopped on a time step in the CI run (see below) |
+| Offset after trim, 16 samples | ±3 mV | -1.23 mV (-1.23 to +1.07 over 62 samples) | slow_hot | pending: two samples stop on a time step (see below) |
 | Offset sigma before trim (reported) | none | 3.71 mV (3.34 to 3.71) | slow_hot | measured |
-| Largest trim step, 16 samples | at most 2 mV | 1.97 mV | slow_hot | met on 62 samples, within one 0.094 mV step of the bisection of the limit |
+| Largest trim step, 16 samples | at most 2 mV | 1.97 mV | slow_hot | pending: met on 62 samples, within one 0.094 mV bisection step of the limit |
 | Trim recovering ±8 mV planted, held code | ±3 mV | -0.54 mV | slow_cold | met |
 | Power at 25 MS/s, with the register's 0.126 mW | at most 0.5 mW | 0.494 mW | tt | met |
 | First valid conversion after PD | by the 2nd | none at slow_cold, 2nd elsewhere | slow_cold | missed, pending |
@@ -59,7 +59,7 @@ Figures come from the CI run of commit ec1a7c1 (`bash .ci/run` on a clean clone,
 
 The converter met every row on the schematic (27.9 ns at slow_cold in ``signoff sim`` timing, before the layout key was set). The drawn comparator carries 10 to 17 fF of wiring on each latch node, and with its extracted netlist every decision at slow_cold takes 1.0 to 1.7 ns, so the last decision comes at 31.7 ns, after CLKS has risen, and the slow_cold rows that need a finished conversion fail with it. At slow_cold the settling delays still take 56 % of each conversion, so V_CM settling shares the bit period with the comparator there. The missed rows, their causes and the attempts at them are in the document Attempts at missed limits, and signoff/pending lists every row and part that is not met or not built.
 
-Two of the 64 offset samples (fast_hot samples 4 and 16) stopped on 'timestep too small' at the reference node in the CI run, which failed the run. The offset decks now integrate with Gear; that change was checked by rerunning fast_hot sample 4 and the two samples with the largest steps by hand, and by one ``signoff sim`` of the offset bench at every corner after it, not by a whole CI run.
+Two of the 64 offset samples (fast_hot samples 4 and 16) stopped on 'timestep too small' at the offset deck's reference node in the CI run, and with Gear integration, which the offset decks now use, two others (slow_cold samples 7 and 12, ``signoff sim`` offset) stop the same way, so offset_trimmed and trim_step stand in signoff/pending with the figures of the samples that finish.
 
 The trim code is 15 at every corner (the search at 1.2 V and 27 C on the nominal part), and the trim range is about ±21 mV around each sample's offset. The register's power is 0.126 mW at tt by its OpenSTA run.
 

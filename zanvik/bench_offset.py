@@ -14,6 +14,14 @@ def largest_step(offsets):
     return max(abs(offsets[code + 1] - offsets[code]) for code in codes[:-1])
 
 
+def print_trim(offsets):
+    """The offset at every code, the largest step and the range, in mV."""
+    print("offset at each code (mV): " + ", ".join(f"{c}: {v:.3f}" for c, v in sorted(offsets.items())))
+    print(f"trim_step_mv = {largest_step(offsets):.4f}")
+    print(f"trim_range_low_mv = {min(offsets.values()):.4f}")
+    print(f"trim_range_high_mv = {max(offsets.values()):.4f}")
+
+
 def held_code_offset(folder, header, netlist, planted):
     """Trim search at 1.2 V and 27 C, then the offset at the corner with that code held."""
     code, tried = comparator.search_code(folder, header, netlist, planted)
@@ -38,14 +46,11 @@ def main(argv):
 
     code, tried = comparator.search_code(folder, header, netlist)
     at_corner = comparator.offsets(range(trim.CODES), folder, header, netlist, tag="corner")
-    print("offset at each code (mV): " + ", ".join(f"{c}: {v:.3f}" for c, v in sorted(at_corner.items())))
+    print_trim(at_corner)
     print(f"trim_code = {code}")
     print(f"search_offset_mv = {tried[code]:.4f}")
     print(f"untrimmed_mv = {at_corner[trim.MIDDLE]:.4f}")
     print(f"trimmed_mv = {at_corner[code]:.4f}")
-    print(f"trim_step_mv = {largest_step(at_corner):.4f}")
-    print(f"trim_range_low_mv = {min(at_corner.values()):.4f}")
-    print(f"trim_range_high_mv = {max(at_corner.values()):.4f}")
     return 0
 
 

@@ -68,10 +68,8 @@ DECK = """* comparator offset at trim codes {codes}
 .include "{netlist}"
 .param planted={planted}
 vdd vdd 0 {{vdd}}
-vref vref_src 0 {{vref}}
-rref vref_src vref 5
-* the converter's reference bank, so the plate drivers do not switch into a bare node
-cvref vref 0 60p
+* ideal reference, because the trim arrays' charge moves the converter's bank by only 0.1 % of the injection
+vref vref 0 {{vref}}
 bip inp_src 0 v={{vcm}}+v(acc)/2+{{planted}}/2
 bin inn_src 0 v={{vcm}}-v(acc)/2-{{planted}}/2
 rip inp_src inp_sw 50
@@ -102,6 +100,7 @@ vreset reset 0 pwl({resets})
 sreset acc 0 reset 0 resetswitch
 .model resetswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
+* reltol of 1e-3 moved the offsets by up to 2 mV
 .options method=gear reltol=1e-4
 .tran 0.1n {stop}n 0 0.3n
 .control

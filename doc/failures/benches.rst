@@ -46,7 +46,11 @@ PD recovery passed when no conversion finished
 
 With the extracted comparator at slow_cold no conversion of the pd bench raised DONE before CLKS rose, D stayed cleared, and the bench still printed first_valid = 1, because four equal codes of zero agree with the last of them (``signoff sim`` pd at slow_cold). The recovery now counts only conversions that raised DONE, and a record whose last conversion never finished reads one past its length.
 
-Offset runs stopped on the reference node
------------------------------------------
+Offset runs stopped on a time step
+----------------------------------
 
-With the extracted comparator two of the 64 offset samples of the CI run of commit ec1a7c1 (fast_hot samples 4 and 16) stopped with 'timestep too small' at node vref, in the trapezoidal method, during a decision. The offset decks now use Gear integration with the same reltol of 1e-4. Rerun by hand with Gear, fast_hot sample 4 finished, and the two samples with the largest steps of that CI run read 1.969 mV (slow_hot sample 11, 1.969 mV with the trapezoidal method) and 1.961 mV (slow_cold sample 9, 1.957 mV). A ``signoff sim`` of the offset bench at every corner with Gear then stopped on slow_cold samples 7 and 12, again at vref, so the cause is not the method and is still open.
+With the extracted comparator two of the 64 offset samples of the CI run of commit ec1a7c1 (fast_hot samples 4 and 16) stopped with 'timestep too small' at node vref, in the trapezoidal method, during a decision. A ``signoff sim`` of the offset bench at every corner with Gear integration stopped on slow_cold samples 7 and 12, again at vref. The deck's reference was a 5 ohm source resistance into 60 pF, and the offset decks now drive vref from an ideal source instead. The trim arrays draw about 70 fF of charge from VREF at each decision, which would move the converter's 59 pF bank by 0.1 % of the injection, so the bank has no place in a bench of the comparator alone.
+
+With the ideal reference and the trapezoidal method a ``signoff sim`` of the offset bench at every corner still stopped on 2 of the 64 corner runs (slow_hot and fast_hot sample 12), now at nodes inp and inp_sw, and a second one with 1 fF on the switch nodes stopped on 5 others. Every stop came during a decision, 0.2 to 1 ns after the comparator clock, when the bisection has brought the input within a fraction of a millivolt of the trip point. Which run stops changes with any small change of the deck, and hand runs with Gear finished each of the three stopped runs tried (slow_hot and fast_hot sample 12, tt sample 3). Against trapezoidal runs of the two sample 12 decks with 1 fF on the switch nodes, which finished, Gear's offsets at codes 8 and 9 agreed within 0.001 mV at slow_hot and 0.16 mV at fast_hot, under two 0.094 mV bisection steps.
+
+A third run that repeated a stopped trapezoidal run with Gear printed ngspice's message of the stopped run, which the sign-off reads as a failed run, and an offset that rests on two integration methods is hard to review. The offset decks now use Gear alone, as the kit's notes on ngspice advise, with the ideal reference, and cost about 25 % more than with the trapezoidal method. The result is in the document Attempts at missed limits, section Comparator trim.

@@ -28,12 +28,15 @@ SD_TAP = (-0.72, -0.36)
 SD_FIRST = 1.1
 GATE_TAP = (0.70, 1.06)
 GATE_FIRST = 1.45
+# the core rows have no tie on the gate side, so their gate tracks start nearer the gates
+BARE_GATE_FIRST = 0.9
 ROW_SEPARATION = 0.5
 # the drivers' tracks keep off the outer tracks of the latch nodes
 CORE_SEPARATION = 2.0
 
-# input pair rows, A on inp and B on inn, with a dummy at each end
-PAIR_ROWS = ("ABBAAB", "BAABBA")
+# input pair rows, A on inp and B on inn, between dummies and after the tail, whose gate then meets the
+# resets' clock column without a long track
+PAIR_ROWS = ("ABBA", "BAAB")
 TAIL_UNITS = 2
 
 # trim array by column, nearest the core first: bit 4 at the sides and the small bits in the middle
@@ -164,8 +167,9 @@ class Space:
 class Row:
     """A row of transistors of one type; flipped rows face their diffusion upwards."""
 
-    def __init__(self, name, kind, flipped, items):
+    def __init__(self, name, kind, flipped, items, gate_ties=True):
         self.name = name
+        self.gate_ties = gate_ties
         self.kind = kind
         self.flipped = flipped
         self.items = items
@@ -205,20 +209,28 @@ class Row:
     def footprint(unit):
         return 0.3 + unit.fingers * (unit.length + 0.38)
 
+    @property
+    def tie(self):
+        return "vss" if self.kind == "nmos" else "vdd"
+
     def collect(self):
+        """Terminals on the row's own supply join its tie strips in Metal1 and need no track."""
         for x, unit in self.placed:
             pitch = unit.length + 0.38
             for index, net in enumerate(unit.strips):
-                self.terminals["sd"].append((net, snap(x + 0.15 + index * pitch), 0.145))
-            self.terminals["gate"].append((unit.gate, snap(x + 0.15 + unit.fingers * pitch / 2), unit.finger + 0.36))
-        tie = "vss" if self.kind == "nmos" else "vdd"
-        self.terminals["sd"].append((tie, self.start + 0.3, sum(SD_TAP) / 2))
-        self.terminals["gate"].append((tie, self.start + 0.3, self.height + sum(GATE_TAP) / 2))
+                if net != self.tie:
+                    self.terminals["sd"].append((net, snap(x + 0.15 + index * pitch), 0.145))
+            if unit.gate != self.tie:
+                self.terminals["gate"].append((unit.gate, snap(x + 0.15 + unit.fingers * pitch / 2),
+                                               unit.finger + 0.36))
+        self.terminals["sd"].append((self.tie, self.start + 0.3, sum(SD_TAP) / 2))
+        if self.gate_ties:
+            self.terminals["gate"].append((self.tie, self.start + 0.3, self.height + sum(GATE_TAP) / 2))
 
     def track_y(self, side, index):
         if side == "sd":
             return -(SD_FIRST + index * PITCH)
-        return self.height + GATE_FIRST + index * PITCH
+        return self.height + (GATE_FIRST if self.gate_ties else BARE_GATE_FIRST) + index * PITCH
 
     def global_y(self, local):
         return self.y - local if self.flipped else self.y + local
@@ -244,7 +256,7 @@ def pair_rows(devices):
         units[letter] = Unit(group[0].model, width / 2, length, 2, drain, gate, source, group[0].name)
     dummy = Unit(side_a[0].model, width / 2, length, 2, "vss", "vss", "vss", "dummy")
     tail = unit_of(devices["xtail"], TAIL_UNITS)
-    return [[dummy] + [units[letter] for letter in row] + [dummy, tail] for row in PAIR_ROWS]
+    return [[tail, dummy] + [units[letter] for letter in row] + [dummy] for row in PAIR_ROWS]
 
 
 def floorplan(devices, bits):
@@ -262,19 +274,23 @@ def floorplan(devices, bits):
     pair_low, pair_high = pair_rows(devices)
     # the logic keeps its columns clear of the latch nodes' tracks, and the gap beside the latch takes the
     # columns that cross the middle
-    ring, core, zone = Ring(), Align("core", 3.0), Align("zone")
+    ring, core, zone = Ring(), Align("core", 1.0), Align("zone")
     gap = Space((len(CROSSING) - 1) * 2 * PITCH + 2 * ZONE_MARGIN)
     rows = [
         Row("drivers_p_pmos", "pmos", False, drivers("p", "pmos")),
         Row("drivers_p_nmos", "nmos", True, drivers("p", "nmos")),
         Row("core_p_pmos", "pmos", False, units("xqbarp1", "xqbarp2", "xreadyp1", "xreadyp2") + [core] +
-            units("xsetp") + [ring] + units("xlatchpp") + [ring, zone, gap, ring] + units("xresetop", "xresetip")),
+            units("xsetp") + [ring] + units("xlatchpp") + [ring, zone, gap, ring] + units("xresetop", "xresetip"),
+            gate_ties=False),
         Row("core_p_nmos", "nmos", True, units("xqbarn1", "xqbarn2", "xreadyn1", "xreadyn2") + [core] +
-            units("xsetn") + [ring] + units("xlatchnp") + [ring, zone, gap, ring] + pair_low + [ring]),
+            units("xsetn") + [ring] + units("xlatchnp") + [ring, zone, gap, ring] + pair_low + [ring],
+            gate_ties=False),
         Row("core_n_nmos", "nmos", False, units("xqn1", "xqn2", "xreadyn3", "xreadyn4", "xrdyn") + [core] +
-            units("xclearn") + [ring] + units("xlatchnn") + [ring, zone, gap, ring] + pair_high + [ring]),
+            units("xclearn") + [ring] + units("xlatchnn") + [ring, zone, gap, ring] + pair_high + [ring],
+            gate_ties=False),
         Row("core_n_pmos", "pmos", True, units("xqp1", "xqp2", "xreadyp3", "xreadyp4", "xrdyp") + [core] +
-            units("xclearp") + [ring] + units("xlatchpn") + [ring, zone, gap, ring] + units("xreseton", "xresetin")),
+            units("xclearp") + [ring] + units("xlatchpn") + [ring, zone, gap, ring] + units("xreseton", "xresetin"),
+            gate_ties=False),
         Row("drivers_n_nmos", "nmos", False, drivers("n", "nmos") + units("xtrimenn")),
         Row("drivers_n_pmos", "pmos", True, drivers("n", "pmos") + units("xtrimenp")),
     ]
@@ -291,29 +307,33 @@ def mirrored_pairs(rows):
     return [(rows[index], rows[len(rows) - 1 - index]) for index in range(len(rows) // 2)]
 
 
-# tracks of the core halves, nearest the row first, with the latch nodes outermost; the other half takes the
-# mirror images in the same order
+# tracks of the core halves, nearest the row first; nets in one group share a track at different x, and the other
+# half takes the mirror images in the same order
 TRACK_ORDER = {
-    ("core_p_nmos", "sd"): ["vss", "set", "intp", "tail", "intn", "outp"],
-    ("core_p_nmos", "gate"): ["vss", "clk", "inp", "inn", "outn", "outp"],
-    ("core_p_pmos", "sd"): ["vdd", "set", "intp", "outp"],
-    ("core_p_pmos", "gate"): ["vdd", "clk", "outn", "outp"],
+    ("core_p_nmos", "sd"): [("set", "intp"), ("outp",), ("intn",), ("tail",)],
+    ("core_p_nmos", "gate"): [("outn", "clk"), ("outp", "inp"), ("inn",)],
+    ("core_p_pmos", "sd"): [("set", "outp", "intp")],
+    ("core_p_pmos", "gate"): [("clk", "outn"), ("outp",)],
 }
 
 
+# Metal4 columns keep two pitches from these nets' columns, and the logic's columns three pitches from each other
 CRITICAL = {"intp", "intn", "outp", "outn"}
+LOGIC = {"set", "clear", "q", "qbar", "ready1", "readyb", "rdy"}
+SPACED = CRITICAL | (LOGIC - {"rdy"}) | {"trimenb", "vref", "trim0", "trim1", "trim2", "trim3", "trim4"}
 MIRRORED = {"intp": "intn", "outp": "outn", "inp": "inn", "set": "clear", "qbar": "q"}
 PARTNER = {**MIRRORED, **{n: p for p, n in MIRRORED.items()}}
-TRACK_ORDER.update({(name.replace("_p_", "_n_"), side): [PARTNER.get(net, net) for net in nets]
-                    for (name, side), nets in list(TRACK_ORDER.items())})
+TRACK_ORDER.update({(name.replace("_p_", "_n_"), side): [tuple(PARTNER.get(net, net) for net in group)
+                                                          for group in groups]
+                    for (name, side), groups in list(TRACK_ORDER.items())})
 FIRST = {"tail", "clk", "set", "clear"}
 # supplies take the outer tracks, so that the short local tracks sit nearest the rows
 LONG = {"vdd", "vss", "vref", "trimenb"}
 # The columns across the middle stand in a gap of the core rows, where only tracks pass, in an order that the
 # mirror maps onto its reverse, so that each sees the image of its partner's surroundings.
-CROSSING = ["outp", "inp", "intp", "intn", "inn", "outn"]
+CROSSING = ["inp", "intp", "outp", "outn", "intn", "inn"]
 # the gap keeps its columns this far from the rings on either side, and other columns keep off the gap
-ZONE_MARGIN = 1.5
+ZONE_MARGIN = 0.75
 ZONE_CLEARANCE = 3.0
 
 # each latch node gets a column on its own side and one across the middle, so that the two sides are mirror images
@@ -410,15 +430,19 @@ class Column:
 
 
 def allocate_columns(columns, wanted, partners, mirror, keep_out, core):
-    """Metal4 columns: those whose spans overlap keep a pitch apart, and two beside the integrating and output
-    nodes; a net's mirror image takes the same place where their spans allow; none but the crossing columns
+    """Metal4 columns: those whose spans overlap keep a pitch apart, or more beside the spaced nets; a net's mirror
+    image takes the same place where their spans allow; none but the crossing columns
     stand near the gap in the core rows."""
 
     def free(column, x):
         if keep_out[0] < x < keep_out[1] and column.low <= core[1] and core[0] <= column.high:
             return False
         for other in columns:
-            apart = 2 * PITCH if column.net in CRITICAL or other.net in CRITICAL else PITCH
+            apart = PITCH
+            if column.net in SPACED or other.net in SPACED:
+                apart = 2 * PITCH
+            if column.net in LOGIC and other.net in LOGIC:
+                apart = 3 * PITCH
             if column.low <= other.high and other.low <= column.high and abs(other.x - x) < apart - 1e-6:
                 return False
         return True
@@ -462,10 +486,15 @@ def assign_tracks(row, side):
     """Ordered nets take their tracks; the others fill any track where they fit, from the row outwards."""
     intervals = row.intervals[side]
     used = {}
-    order = [net for net in TRACK_ORDER.get((row.name, side), []) if net in intervals]
-    for index, net in enumerate(order):
-        row.tracks[side][net] = index
-        used.setdefault(index, []).append(intervals[net])
+    groups = [[net for net in group if net in intervals] for group in TRACK_ORDER.get((row.name, side), [])]
+    order = [net for group in groups for net in group]
+    for index, group in enumerate(group for group in groups if group):
+        for net in group:
+            low, high = intervals[net]
+            if any(low < other_high + 0.3 and other_low < high + 0.3 for other_low, other_high in used.get(index, [])):
+                raise LayoutError(f"{net} overlaps another net of its group on track {index} of {row.name} {side}")
+            row.tracks[side][net] = index
+            used.setdefault(index, []).append(intervals[net])
     for net in sorted(set(intervals) - set(order), key=lambda net: (net in LONG, intervals[net])):
         low, high = intervals[net]
         index = 0
@@ -477,9 +506,10 @@ def assign_tracks(row, side):
 
 def draw_taps(lay, row):
     """Substrate or well ties along both edges of the row, closed into rings where the row has them."""
-    low, high = SD_TAP[0], row.height + GATE_TAP[1]
-    strips = [(row.start, SD_TAP[0], row.end, SD_TAP[1]),
-              (row.start, row.height + GATE_TAP[0], row.end, row.height + GATE_TAP[1])]
+    low, high = SD_TAP[0], row.height + (GATE_TAP[1] if row.gate_ties else 0.0)
+    strips = [(row.start, SD_TAP[0], row.end, SD_TAP[1])]
+    if row.gate_ties:
+        strips.append((row.start, row.height + GATE_TAP[0], row.end, row.height + GATE_TAP[1]))
     strips += [(x, low, x + TAP, high) for x in row.rings]
     g = row.global_y
     for x1, y1, x2, y2 in strips:
@@ -500,10 +530,12 @@ def draw_taps(lay, row):
                 lay.square("cont", snap(x1 + offset + index * 0.36), g((y1 + y2) / 2), 0.08)
             else:
                 lay.square("cont", (x1 + x2) / 2, g(snap(y1 - 0.15 + offset + index * 0.36)), 0.08)
-    for y in (sum(SD_TAP) / 2, row.height + sum(GATE_TAP) / 2):
-        lay.square("via1", row.start + 0.3, g(y), VIA / 2)
+    lay.square("via1", row.start + 0.3, g(sum(SD_TAP) / 2), VIA / 2)
+    if row.gate_ties:
+        lay.square("via1", row.start + 0.3, g(row.height + sum(GATE_TAP) / 2), VIA / 2)
     if row.kind == "pmos":
-        lay.box("nwell", row.start - 0.24, g(low - 0.24), row.end + 0.24, g(high + 0.24))
+        top = high if row.gate_ties else row.height + 0.55
+        lay.box("nwell", row.start - 0.24, g(low - 0.24), row.end + 0.24, g(top + 0.24))
 
 
 def draw_unit(lay, row, x, unit):
@@ -512,8 +544,11 @@ def draw_unit(lay, row, x, unit):
     lay.place(cell, x, row.y, mirror=row.flipped)
     g = row.global_y
     pitch = unit.length + 0.38
-    for index in range(unit.fingers + 1):
+    for index, net in enumerate(unit.strips):
         xs = x + 0.15 + index * pitch
+        if net == row.tie:
+            lay.box("m1", xs - 0.105, g(SD_TAP[1] - 0.1), xs + 0.105, g(0.29))
+            continue
         lay.box("m1", xs - 0.105, g(-0.16), xs + 0.105, g(0.29))
         lay.square("via1", xs, g(0.145), VIA / 2)
     xg = x + 0.15 + unit.fingers * pitch / 2
@@ -521,8 +556,17 @@ def draw_unit(lay, row, x, unit):
     first, last = x + 0.34, x + 0.34 + unit.length + (unit.fingers - 1) * pitch
     lay.box("poly", min(first, xg - 0.15), g(f + 0.18), max(last, xg + 0.15), g(f + 0.51))
     lay.box("cont", xg - 0.08, g(f + 0.28), xg + 0.08, g(f + 0.44))
-    lay.box("m1", xg - 0.145, g(f + 0.23), xg + 0.145, g(f + 0.55))
-    lay.square("via1", xg, g(f + 0.36), VIA / 2)
+    if unit.gate != row.tie:
+        lay.box("m1", xg - 0.145, g(f + 0.23), xg + 0.145, g(f + 0.55))
+        lay.square("via1", xg, g(f + 0.36), VIA / 2)
+    elif row.gate_ties:
+        lay.box("m1", xg - 0.145, g(f + 0.23), xg + 0.145, g(row.height + GATE_TAP[0] + 0.1))
+    else:
+        # a dummy's gate joins its middle strip, which is on the same supply
+        if unit.fingers % 2 or unit.strips[unit.fingers // 2] != row.tie:
+            raise LayoutError(f"{unit.label}: a gate on the supply needs a tie on the gate side")
+        lay.box("m1", xg - 0.105, g(0.0), xg + 0.105, g(f + 0.3))
+        lay.box("m1", xg - 0.145, g(f + 0.23), xg + 0.145, g(f + 0.55))
 
 
 def draw_wiring(lay, row, columns):
@@ -631,7 +675,7 @@ def build():
                            ((low, low.top_side()), (high, high.bottom_side())))]
     for (low, low_side), (high, high_side) in halves:
         # ordered tracks span the same x as their images, whatever their columns
-        for net in TRACK_ORDER.get((low.name, low_side), []):
+        for net in [net for group in TRACK_ORDER.get((low.name, low_side), []) for net in group]:
             image = PARTNER.get(net, net)
             if net in low.intervals[low_side] and image in high.intervals[high_side]:
                 (a1, b1), (a2, b2) = low.intervals[low_side][net], high.intervals[high_side][image]
@@ -648,7 +692,7 @@ def build():
 
     def reach(row, side):
         count = row.reserved[side]
-        base = SD_FIRST if side == "sd" else row.height + GATE_FIRST
+        base = -row.track_y(side, 0) if side == "sd" else row.track_y(side, 0)
         return base + max(count - 1, 0) * PITCH + 0.15
 
     def separation(one, other):

@@ -47,14 +47,84 @@ Plates not settled at the slow corners
 --------------------------------------
 
 This one is open.
-The drawn wiring adds 8 to 11 fF to each plate of bits 0 to 2, several times their own MIM units, while the plate drivers and the trimen inverter are sized for the MIM load alone.
-With the offset cycle of 0.9 ns from trimen to the clock, the steps of the full run below at slow_cold range from 0.28 mV (code 7 to 8) to 1.69 mV, and at slow_hot from 0.47 to 1.97 mV, against 1.22 to 1.78 mV at tt.
+The drawn wiring adds 7 to 10 fF to each plate of bits 0 to 2, several times their own MIM units, while the plate drivers and the trimen inverter are sized for the MIM load alone.
+With the offset cycle of 0.9 ns from trimen to the clock, the steps of the full run below at slow_cold range from 1.03 to 1.78 mV, and at slow_hot from 0.84 to 1.78 mV, against 1.41 to 1.59 mV at tt.
+Before the compact core below, with 41.7 fF on trimenb, they ranged from 0.28 to 1.69 mV at slow_cold and from 0.47 to 1.97 mV at slow_hot.
 Wider drivers for the small bits would need a schematic change.
+
+Slow last decision from spread-out wiring
+-----------------------------------------
+
+With the core drawn as above, the extracted comparator carried 12 to 27 fF of wiring on every node of the decision path, and the last decision of the timing bench came at 31.7 ns at slow_cold (``signoff sim signoff/zanvik.toml timing --corner slow_cold``), against 27.9 ns with the comparator's schematic and the 30 ns limit.
+The core stood 31 um tall and 41 um long for three reasons.
+Every source on a supply had its own stub and a supply track along the whole row, which pushed each signal track one pitch out and ran beside it.
+The core rows had ties on both edges, and each channel between them held five or six tracks, one net to a track.
+The input pair had six units in each row with the tail at the far end, so the tail, intp, intn and clk tracks ran 15 to 20 um.
+Over that height the columns of q, qbar, ready1 and readyb stood one pitch apart, and q coupled 5.2 fF to qbar and ready1 6.1 fF to readyb.
+
+The core was redrawn as follows:
+
+- Sources and dummy gates on a row's own supply join its tie strip in Metal1, so supplies take no track in the rows.
+- The core rows keep their ties on the source side only, and their gate tracks start 0.9 um above the gates.
+- Nets of one half that do not overlap share a track (TRACK_ORDER groups), so each channel holds two to four tracks.
+- The pair is drawn as ABBA over BAAB in units of two 1.5 um fingers, with the tail beside the crossing gap under the resets' clock column.
+- outp and outn cross in the middle of the gap, with intp, intn, inp and inn outside them in mirrored order, so the latch nodes' tracks end sooner.
+- The logic's columns stand three pitches apart, and the trim, trimenb and vref columns two.
+
+The core now stands 23 um tall and 34 um long, and the comparator measures 44.5 by 81.6 um against 47.8 by 92.2 um.
+The table gives the wiring of each net in fF, summed over the coupling capacitors of ``signoff extract signoff/comparator.toml`` (build/extracted/comparator.spice) before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before
+     - After
+   * - clk
+     - 16.8
+     - 5.6
+   * - tail
+     - 26.9
+     - 15.4
+   * - intp, intn
+     - 17.8, 17.8
+     - 13.3, 13.3
+   * - outp, outn
+     - 12.3, 12.2
+     - 9.3, 9.3
+   * - set, clear
+     - 13.7, 14.6
+     - 6.1, 7.4
+   * - q, qbar
+     - 15.3, 13.7
+     - 8.7, 7.4
+   * - ready1, readyb
+     - 16.7, 13.0
+     - 6.8, 9.1
+   * - rdy
+     - 4.1
+     - 4.2
+   * - trimenb, vref
+     - 41.7, 36.3
+     - 29.9, 24.8
+   * - inp, inn
+     - 32.3, 31.5
+     - 25.3, 24.9
+   * - All nets
+     - 420.3
+     - 306.6
+
+Of the 15.4 fF on tail, about 4.6 fF to each of intp and intn lies between the pair's own source and drain strips and their stubs, which no routing removes.
+The last decision now comes at 28.0 ns at slow_cold and at 16.2 ns at tt (``signoff sim signoff/zanvik.toml timing`` at each corner).
+
+The faster comparator leaves the DAC less time to settle after the first step, so the residue row at slow_cold went from -0.42 LSB to -1.02 LSB in the same runs.
+The lighter clock node lets clockgen's long delay end sooner, and its shortest long settling time fell from 2.16 to 2.02 ns, with the V_CM error at the second decision rising from 18.2 to 26.5 mV.
+The fix belongs to clockgen's long delay, which is not part of the layout.
 
 Result
 ------
 
-Figures of ``signoff run -j 2 signoff/comparator.toml``, whose verdict was SIGNOFF PASS.
+Figures of ``signoff run -j 1 signoff/comparator.toml`` on the compact core, whose verdict was SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -66,14 +136,16 @@ Figures of ``signoff run -j 2 signoff/comparator.toml``, whose verdict was SIGNO
    * - LVS
      - 151 devices and 14 ports match
    * - Area
-     - 3926.9 um²
+     - 3635.4 um²
    * - Wiring
-     - 395.8 fF
+     - 306.6 fF
    * - trim_step at tt, slow_cold, slow_hot, fast_hot
-     - 1.78, 1.69, 1.97, 1.78 mV
+     - 1.59, 1.78, 1.78, 1.78 mV
    * - Trim range at tt
-     - -24.6 to +22.1 mV
+     - -24.0 to +23.7 mV
+   * - Middle of the trim range at the four corners
+     - -0.08 to -0.24 mV
    * - LU.b and wide-line spaces, project check
      - 0 and 0
    * - Planted fault tie_without_implant
-     - caught, 63 N+ areas out of reach of a tie
+     - caught, 59 N+ areas out of reach of a tie

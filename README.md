@@ -67,7 +67,7 @@ The 16 codes of the typical sine run, against the fitted sine:
 
 ![sine at tt](doc/sine_tt.png)
 
-The drawn comparator (47.8 by 92.2 um), the input pair in the middle and the trim arrays above and below it:
+The drawn comparator (44.5 by 81.6 um), the input pair in the middle and the trim arrays above and below it:
 
 ![comparator layout](doc/comparator_layout.png)
 

@@ -37,7 +37,7 @@ The specification's 30 ns for the last decision is also the end of the hold, and
      - ``signoff sim`` timing, extracted: 31.7 ns at slow_cold, 28.9 ns at slow_hot, 18.3 ns at tt, with the residue at slow_cold at 0.42 LSB. Wider devices add as much capacitance as they add current, so the decisions stay at 1.0 to 1.7 ns at slow_cold. The limit is missed on the extracted comparator after three attempts; the analysis points at the drawn wiring of the latch and its output stages.
    * - 8
      - Comparator core redrawn compactly with the schematic's sizes: supplies joined in Metal1, no gate-side ties in the core, shared tracks, pair as ABBA over BAAB beside the tail, logic columns three pitches apart (Comparator layout failures, section Slow last decision from spread-out wiring)
-     - ``signoff sim`` timing, extracted: 28.0 ns at slow_cold and 16.2 ns at tt, which meets the limit and the 28.5 ns aim. The residue at slow_cold went to -1.02 LSB in the same run, because the lighter clock node shortens clockgen's long settling delay to 2.02 ns.
+     - ``signoff sim`` timing, extracted: 28.0 ns at slow_cold and 16.2 ns at tt, which meets the limit and the 28.5 ns aim. The residue went to -1.02 LSB at slow_cold and 1.38 LSB at tt in the same runs, because the lighter clock node shortens clockgen's settling delays (Comparator layout failures, same section).
 
 Register power (aim of 0.12 mW at tt)
 -------------------------------------

@@ -80,6 +80,9 @@ The capacitive trim on the integrating nodes moved the offset by dC/C times the 
    * - 3
      - Binary arrays of 1.14 um cap_cmim units on both top plates, bottom plates stepped from VSS to VREF by trimen, P with the code and N with its complement
      - ``signoff sim`` offset on the schematic, 16 samples at each corner: trim_step 1.41 to 1.48 mV at tt, 1.41 to 1.47 mV at slow_cold and 1.45 to 1.55 mV at fast_hot; offset after trim within -1.0 and +0.8 mV; sigma before trim 4.0 to 4.7 mV. Met.
+   * - 4
+     - Extracted comparator, compact drawing; the offset decks on an ideal reference with Gear integration, a run that stops on its time step repeated once with a smaller maximum step (see the design failure note on offset runs)
+     - ``signoff sim`` offset at every corner, 16 samples each, all 64 finished (four after one repeat): trim_step 1.594 to 1.782 mV, offset after trim within -0.98 and +1.12 mV, sigma before trim 3.33 to 3.63 mV. Met.
 
 Top-plate residue (the project's own row, 0.5 LSB)
 --------------------------------------------------

@@ -1,7 +1,9 @@
+import subprocess
+
 import numpy as np
 import pytest
 
-from zanvik import bench_pd, bench_power, bench_timing, comparator
+from zanvik import bench_pd, bench_power, bench_timing, comparator, spice
 from zanvik.conversions import Record, SIGNALS
 
 
@@ -79,6 +81,58 @@ def test_offset_deck_bisects_with_halving_moves():
     assert ".temp 27" in comparator.deck([16], "/h.spice", "/n.spice", search_conditions=True)
     with pytest.raises(ValueError):
         comparator.offsets([32], "/tmp", "/h.spice", "/n.spice")
+
+
+class FakeNgspice:
+    """Stands in for spice.run: stops the runs whose maximum step is in stops, else prints offsets."""
+
+    def __init__(self, stops, offsets_mv):
+        self.stops = stops
+        self.offsets_mv = offsets_mv
+        self.steps = []
+
+    def __call__(self, folder, name, text):
+        step = float(text.split(".tran ")[1].split()[3].rstrip("n"))
+        self.steps.append(step)
+        if step in self.stops:
+            raise spice.TimestepError(f"ngspice stopped on its time step in {name}.sp", 12.5)
+        return "".join(f"offset_code_{code} = {value / 1000:.6e}\n" for code, value in self.offsets_mv.items())
+
+
+def test_offset_run_that_stops_on_its_time_step_is_repeated_with_another_step(monkeypatch, capsys):
+    fake = FakeNgspice({comparator.MAX_STEP_NS}, {3: 1.5, 4: -0.25})
+    monkeypatch.setattr(spice, "run", fake)
+    assert comparator.offsets([3, 4], "/tmp", "/h.spice", "/n.spice") == {3: pytest.approx(1.5), 4: pytest.approx(-0.25)}
+    assert fake.steps == [comparator.MAX_STEP_NS, comparator.RETRY_MAX_STEP_NS]
+    assert "12.50 ns" in capsys.readouterr().out
+
+
+def test_offset_run_that_finishes_is_not_repeated(monkeypatch):
+    fake = FakeNgspice(set(), {3: -2.0})
+    monkeypatch.setattr(spice, "run", fake)
+    assert comparator.offsets([3], "/tmp", "/h.spice", "/n.spice") == {3: pytest.approx(-2.0)}
+    assert fake.steps == [comparator.MAX_STEP_NS]
+
+
+def test_offset_run_fails_when_the_repeat_stops_too(monkeypatch):
+    monkeypatch.setattr(spice, "run", FakeNgspice({comparator.MAX_STEP_NS, comparator.RETRY_MAX_STEP_NS}, {3: 1.0}))
+    with pytest.raises(spice.TimestepError):
+        comparator.offsets([3], "/tmp", "/h.spice", "/n.spice")
+
+
+@pytest.mark.parametrize("output, error, at", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 2.18059e-07, timestep = 3.75e-22: trouble with node \"inp\"\n",
+     spice.TimestepError, 218.059),
+    ("Error: measure  offset_code_9  find(AT) : out of interval\n", spice.SimulationError, None),
+    ("doAnalyses: TRAN:  Timestep too small\n", spice.SimulationError, None)])
+def test_spice_run_tells_a_time_step_stop_from_other_errors(monkeypatch, tmp_path, output, error, at):
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, output, ""))
+    with pytest.raises(error) as raised:
+        spice.run(tmp_path, "deck", "* deck\n.end\n")
+    if at is None:
+        assert not isinstance(raised.value, spice.TimestepError)
+    else:
+        assert raised.value.at == pytest.approx(at)
 
 
 def conversion_record(path, codes, vdd=1.2, done_missing=()):

@@ -20,6 +20,8 @@ TRACK_MOVE_MV = 1.5
 TRACK_STEPS = 5
 TRACK_LEAD_CYCLES = 0
 PERIOD_NS = 4.0
+MAX_STEP_NS = 0.3
+RETRY_MAX_STEP_NS = 0.2
 # cycle: sampling switch closed to SAMPLE_END, trimen high, comparator clock, integrator window;
 # the clock follows trimen by the converter's start delay
 SAMPLE_END = 0.8
@@ -102,7 +104,7 @@ sreset acc 0 reset 0 resetswitch
 
 * reltol of 1e-3 moved the offsets by up to 2 mV
 .options method=gear reltol=1e-4
-.tran 0.1n {stop}n 0 0.3n
+.tran 0.1n {stop}n 0 {max_step}n
 .control
 run
 {measures}
@@ -149,7 +151,7 @@ def _resets(segments):
     return " ".join(points)
 
 
-def deck(codes, header, netlist, search_conditions=False, planted_mv=0.0):
+def deck(codes, header, netlist, search_conditions=False, planted_mv=0.0, max_step_ns=MAX_STEP_NS):
     """A deck that prints offset_code_N in volts for every code; search_conditions runs at 1.2 V and 27 C."""
     codes = list(codes)
     segments = plan(codes)
@@ -166,7 +168,7 @@ def deck(codes, header, netlist, search_conditions=False, planted_mv=0.0):
         clock_start=CLOCK[0], clock_width=CLOCK[1] - CLOCK[0] - 0.05,
         integrator=INTEGRATOR_PF, window_start=WINDOW[0], window_width=width - 0.05,
         gain=INTEGRATOR_PF * 1e-12 / (width * 1e-9), moves=_moves(segments), resets=_resets(segments),
-        stop=segments[-1].end_ns + 0.5, measures=measures)
+        stop=segments[-1].end_ns + 0.5, measures=measures, max_step=max_step_ns)
 
 
 def parse_offsets(text, codes):
@@ -192,7 +194,12 @@ def offsets(codes, folder, header, netlist, search_conditions=False, planted_mv=
     codes = list(codes)
     if not codes or any(not 0 <= code < CODES for code in codes):
         raise ValueError("trim codes lie in 0 to 31")
-    output = spice.run(folder, tag, deck(codes, header, netlist, search_conditions, planted_mv))
+    try:
+        output = spice.run(folder, tag, deck(codes, header, netlist, search_conditions, planted_mv))
+    except spice.TimestepError as stop:
+        # a few long runs in a hundred stall in a near-metastable decision; another step sequence passes it
+        print(f"{tag}: the run stopped on its time step at {stop.at:.2f} ns, repeated with a {RETRY_MAX_STEP_NS} ns maximum step")
+        output = spice.run(folder, f"{tag}_retry", deck(codes, header, netlist, search_conditions, planted_mv, RETRY_MAX_STEP_NS))
     return parse_offsets(output, codes)
 
 

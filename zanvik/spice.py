@@ -11,6 +11,14 @@ class SimulationError(RuntimeError):
     pass
 
 
+class TimestepError(SimulationError):
+    """ngspice stopped on its time step; at is the simulated time in ns where it stopped."""
+
+    def __init__(self, message, at):
+        super().__init__(message)
+        self.at = at
+
+
 def bench_environment():
     """Header and netlist that signoff hands a command bench; a missing one is an error."""
     try:
@@ -27,6 +35,9 @@ def run(folder, name, text):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
+    stop = re.search(r"(?i)timestep too small; time = ([-+0-9.eE]+)", output)
+    if stop:
+        raise TimestepError(f"ngspice stopped on its time step in {path}; see {name}.log", float(stop[1]) * 1e9)
     if done.returncode != 0 or re.search(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted", output):
         raise SimulationError(f"ngspice failed on {path}; see {name}.log")
     return output

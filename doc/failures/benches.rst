@@ -49,8 +49,8 @@ With the extracted comparator at slow_cold no conversion of the pd bench raised 
 Offset runs stopped on a time step
 ----------------------------------
 
-With the extracted comparator two of the 64 offset samples of the CI run of commit ec1a7c1 (fast_hot samples 4 and 16) stopped with 'timestep too small' at node vref, in the trapezoidal method, during a decision. A ``signoff sim`` of the offset bench at every corner with Gear integration stopped on slow_cold samples 7 and 12, again at vref. The deck's reference was a 5 ohm source resistance into 60 pF, and the offset decks now drive vref from an ideal source instead. The trim arrays draw about 70 fF of charge from VREF at each decision, which would move the converter's 59 pF bank by 0.1 % of the injection, so the bank has no place in a bench of the comparator alone.
+With the extracted comparator two of the 64 offset samples of the CI run of commit ec1a7c1 (fast_hot samples 4 and 16) stopped with 'timestep too small' at node vref, in the trapezoidal method, during a decision. A ``signoff sim`` of the offset bench at every corner with Gear integration stopped on slow_cold samples 7 and 12, again at vref. The deck's reference, a 5 ohm source resistance into 60 pF, was taken for the cause, and the offset decks now drive vref from an ideal source. The trim arrays draw about 70 fF of charge from VREF at each decision, which would move the converter's 59 pF bank by 0.1 % of the injection, so the bank has no place in a bench of the comparator alone.
 
-With the ideal reference and the trapezoidal method a ``signoff sim`` of the offset bench at every corner still stopped on 2 of the 64 corner runs (slow_hot and fast_hot sample 12), now at nodes inp and inp_sw, and a second one with 1 fF on the switch nodes stopped on 5 others. Every stop came during a decision, 0.2 to 1 ns after the comparator clock, when the bisection has brought the input within a fraction of a millivolt of the trip point. Which run stops changes with any small change of the deck, and hand runs with Gear finished each of the three stopped runs tried (slow_hot and fast_hot sample 12, tt sample 3). Against trapezoidal runs of the two sample 12 decks with 1 fF on the switch nodes, which finished, Gear's offsets at codes 8 and 9 agreed within 0.001 mV at slow_hot and 0.16 mV at fast_hot, under two 0.094 mV bisection steps.
+The stops went on with the ideal reference. ``signoff sim`` of the offset bench at every corner stopped on 2 of 64 corner runs with the trapezoidal method (slow_hot and fast_hot sample 12), on 5 others with 1 fF added on the switch nodes, on slow_cold samples 2 and 6 with Gear, and on slow_cold samples 2, 9 and 13 with Gear and the testbench's switches modelled as smooth conductances, now at nodes inp and inp_sw. A larger Newton iteration limit (itl4 of 100) did not help. Every stop came 0.2 to 1 ns after a comparator clock, with the bisection within a fraction of a millivolt of the trip point. In the stopped run of slow_cold sample 9 the latch's outputs stood at 0.45 and 0.58 V 0.9 ns after the clock, still near metastability, with the integrating nodes and the tail within a few millivolts of ground, so the input pair sat at a drain-source voltage of about zero. Which run stops changes with any small change of the deck: the same run passed its stop with a 0.1 ns maximum step, with rshunt of 1e9 ohm, with gmin of 1e-10 and with the trapezoidal method, and hand runs of three other stopped runs finished with Gear or with smooth switches.
 
-A third run that repeated a stopped trapezoidal run with Gear printed ngspice's message of the stopped run, which the sign-off reads as a failed run, and an offset that rests on two integration methods is hard to review. The offset decks now use Gear alone, as the kit's notes on ngspice advise, with the ideal reference, and cost about 25 % more than with the trapezoidal method. The result is in the document Attempts at missed limits, section Comparator trim.
+The offset decks now use Gear integration, as the kit's notes on ngspice advise, with the ideal reference, and a run that stops on its time step is repeated once with a 0.2 ns maximum step instead of 0.3 ns. The bench prints that it did so and where the first run stopped, and a repeat that stops as well fails its sample. Gear costs about 25 % more than the trapezoidal method here. In the hand runs above, runs of one deck that differed only in the switch model agreed within 0.001 mV, and Gear and the trapezoidal method within 0.03 to 0.16 mV, under two 0.094 mV bisection steps. No run compares the two maximum steps at the same codes yet.

@@ -47,9 +47,11 @@ xrdybp rdyb rdy vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 xrdybn rdyb rdy vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xprecharge ramp rdyb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrampc ramp vss cap_cmim w=5u l=5u
-* resistors sized at slow_cold, where the loop around them (clkc fall, comparator reset, detection) is slowest
-xrampshort ramp rampmid vss rppd w=0.5u l=1.7u
-xramplong rampmid rampend vss rppd w=0.5u l=23u
+* the loop around the ramp (clkc fall, comparator reset, detection) is timed too, so the delays follow clkc's load
+* short section set at tt, where group 4 reaches vref only 0.9 ns after rdy rises
+xrampshort ramp rampmid vss rppd w=0.5u l=4.3u
+* long section set by the vcm groups' lag after step 1 at slow_cold
+xramplong rampmid rampend vss rppd w=0.5u l=25u
 xbypass rampmid longb rampend vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdischarge rampend rdyb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xexpiredp expired ramp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

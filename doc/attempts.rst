@@ -38,6 +38,9 @@ The specification's 30 ns for the last decision is also the end of the hold, and
    * - 8
      - Comparator core redrawn compactly with the schematic's sizes: supplies joined in Metal1, no gate-side ties in the core, shared tracks, pair as ABBA over BAAB beside the tail, logic columns three pitches apart (Comparator layout failures, section Slow last decision from spread-out wiring)
      - ``signoff sim`` timing, extracted: 28.0 ns at slow_cold and 16.2 ns at tt, which meets the limit and the 28.5 ns aim. The residue went to -1.02 LSB at slow_cold and 1.38 LSB at tt in the same runs, because the lighter clock node shortens clockgen's settling delays (Comparator layout failures, same section).
+   * - 9
+     - Clockgen's ramp sections lengthened to 4.3 and 25 um of rppd for the residue row (Top-plate residue, attempt 7)
+     - ``signoff sim`` timing, extracted: 28.75 ns at slow_cold, 26.5 ns at slow_hot, 16.7 ns at tt. The limit is met and the 28.5 ns aim is missed by 0.25 ns.
 
 Register power (aim of 0.12 mW at tt)
 -------------------------------------
@@ -110,6 +113,9 @@ The timing bench prints the change of the top-plate difference between every com
    * - 6
      - 27 pF of the 60 pF bank on the pin, 33 pF behind the damping resistor
      - ``signoff sim`` timing at fast_hot: 1.64 LSB. Less of the bank behind the resistor damps the bond wire less.
+   * - 7
+     - Compact comparator layout, then clockgen's ramp sections lengthened from 1.7 and 23 um of rppd to 4.3 and 25 um (Clockgen design failures, section Settling delays shortened by the compact comparator)
+     - ``signoff sim`` timing, extracted: 1.38 LSB at tt and -1.02 LSB at slow_cold before, then -0.43 LSB at tt, -0.44 at slow_cold, -0.40 at slow_hot and -0.92 at fast_hot. A trial with 3 and 29 um gave 0.71 LSB at tt after step 5.
 
 The row stays pending at 0.83 LSB (fast_hot), its best figure with the present register. A residue under 1 LSB still leaves every code within the 2 LSB of validity, but the 0.5 LSB margin the plan asks for is not reached at the fast corners, where the settling delays are shortest and the bond wire's ringing does not scale with the corner. A settling delay with a floor set by the bond wire, rather than one that shrinks with the process, is the next step.
 

@@ -24,3 +24,39 @@ Short delay after step 3
 ------------------------
 
 With the long delay after steps 1 and 2 only, the slow_cold run of the timing bench printed a residue of 1.0 to 1.1 LSB at the fourth comparator clock. At slow_cold the DAC starts to move about 1.0 ns after rdy rises (0.68 ns in the register at the slow Liberty view, the rest in the drivers' break-before-make), so a 1.6 ns delay leaves about 0.4 ns for the 32 units of step 3 and the groups still held at VCM. The register now selects the long delay after steps 1 to 3. A shorter long section (16 um of rppd) cut the conversion by 0.5 ns but left 1.3 LSB after step 1 at slow_cold, so it is 26 um.
+
+Settling delays shortened by the compact comparator
+---------------------------------------------------
+
+The settling delay is timed from the fall of rdy, so the comparator's reset lies inside it. The compact comparator layout carries less capacitance on clkc and resets sooner, and the delays it gave ended about 0.1 ns earlier. In ``signoff sim`` timing with the extracted comparator the shortest short and long delays fell to 0.89 and 1.31 ns at tt and the shortest long delay to 2.02 ns at slow_cold, and the residue row went to 1.38 LSB at tt and -1.02 LSB at slow_cold.
+
+The two corners fail in different places. At slow_cold the worst residue follows step 1, where the groups still held at V_CM lag their gates (26.5 mV at the second comparator clock). At tt it follows steps 4 and 5, where group 4 starts toward VREF about 0.85 ns after rdy rises (the register's 0.45 ns at the typical Liberty view, then the driver's break-before-make) and was still 53 mV short when the comparator clock rose 0.92 ns after rdy.
+
+The short section of the ramp was lengthened from 1.7 to 4.3 um of rppd for tt, and the long section from 23 to 25 um for slow_cold. Two trials fixed the split. With 3 and 29 um, tt gave 0.71 LSB after step 5 while slow_cold gave 0.27 LSB after step 1 at a last decision of 28.84 ns.
+With 4.3 and 25 um, ``signoff sim signoff/zanvik.toml timing`` with the extracted comparator gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residue (LSB)
+     - Shortest short and long delays (ns)
+     - Last decision (ns)
+   * - tt
+     - -0.43
+     - 0.94 and 1.41
+     - 16.7
+   * - slow_cold
+     - -0.44
+     - 1.50 and 2.15
+     - 28.75
+   * - slow_hot
+     - -0.40
+     - 1.50 and 2.09
+     - 26.5
+   * - fast_hot
+     - -0.92
+     - 0.66 and 1.04
+     - 11.6
+
+The residue row is met at tt, slow_cold and slow_hot. fast_hot keeps its VREF ringing after steps 4 and 5. The last decision at slow_cold misses the 28.5 ns aim by 0.25 ns, although it stays under the 30 ns limit. Resizing cannot close both, because rppd and the ramp capacitor add about 25 ps per um of short section to each of nine cycles at slow_cold for 19 ps at tt. A delay timed from the rise of rdy would leave the comparator's reset, and its clock load, out of the delay, but long then changes during the ramp.

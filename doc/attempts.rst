@@ -120,7 +120,7 @@ The timing bench prints the change of the top-plate difference between every com
      - Compact comparator layout, then clockgen's ramp sections lengthened from 1.7 and 23 um of rppd to 4.3 and 25 um (Clockgen design failures, section Settling delays shortened by the compact comparator)
      - ``signoff sim`` timing, extracted: 1.38 LSB at tt and -1.02 LSB at slow_cold before, then -0.43 LSB at tt, -0.44 at slow_cold, -0.40 at slow_hot and -0.92 at fast_hot. A trial with 3 and 29 um gave 0.71 LSB at tt after step 5.
 
-The row stays pending at 0.83 LSB (fast_hot), its best figure with the present register. A residue under 1 LSB still leaves every code within the 2 LSB of validity, but the 0.5 LSB margin the plan asks for is not reached at the fast corners, where the settling delays are shortest and the bond wire's ringing does not scale with the corner. A settling delay with a floor set by the bond wire, rather than one that shrinks with the process, is the next step.
+The row stays pending at -0.92 LSB (fast_hot), its best figure with the extracted comparator and the present register. A residue under 1 LSB still leaves every code within the 2 LSB of validity, but the 0.5 LSB margin the plan asks for is not reached at the fast corners, where the settling delays are shortest and the bond wire's ringing does not scale with the corner. A settling delay with a floor set by the bond wire, rather than one that shrinks with the process, is the next step.
 
 
 Total power (aim of 0.45 mW at tt)

@@ -59,8 +59,6 @@ Figures come from the CI run of commit ec1a7c1 (`bash .ci/run` on a clean clone,
 
 The converter met every row on the schematic (27.9 ns at slow_cold in ``signoff sim`` timing, before the layout key was set). The drawn comparator carries 10 to 17 fF of wiring on each latch node, and with its extracted netlist every decision at slow_cold takes 1.0 to 1.7 ns, so the last decision comes at 31.7 ns, after CLKS has risen, and the slow_cold rows that need a finished conversion fail with it. At slow_cold the settling delays still take 56 % of each conversion, so V_CM settling shares the bit period with the comparator there. The missed rows, their causes and the attempts at them are in the document Attempts at missed limits, and signoff/pending lists every row and part that is not met or not built.
 
-Two of the 64 offset samples (fast_hot samples 4 and 16) stopped on 'timestep too small' at the offset deck's reference node in the CI run, and with Gear integration, which the offset decks now use, two others (slow_cold samples 7 and 12, ``signoff sim`` offset) stop the same way, so offset_trimmed and trim_step stand in signoff/pending with the figures of the samples that finish.
-
 The trim code is 15 at every corner (the search at 1.2 V and 27 C on the nominal part), and the trim range is about ±21 mV around each sample's offset. The register's power is 0.126 mW at tt by its OpenSTA run.
 
 The 16 codes of the typical sine run, against the fitted sine:

@@ -31,7 +31,7 @@ xresetin intn clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.8
 xtrimenp trimenb trimen vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtrimenn trimenb trimen vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* plate drivers sized for each plate's units and its 8 to 11 fF of drawn wiring, so that every bit
+* plate drivers sized for each plate's units and its 7 to 10 fF of drawn wiring, so that every bit
 * settles within the start delay at slow_cold
 * bit 4, 16 units a side
 xtrimb4p trimb4 trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -1,13 +1,21 @@
 Benchmark
 =========
 
-The figures come from the CI run of commit ec1a7c1: ``bash .ci/run`` on a clean clone with shared/ beside it and an empty HOME, on the 8-core session machine, with ``signoff run -j 8`` for each configuration. Each entry is the wall time of one run of one bench at one corner, from the first file the run wrote to its last, with one ngspice thread a run and eight runs sharing the machine, so it is close to, and somewhat above, the CPU time of that run. The whole CI's CPU time is the user and system time of ``bash .ci/run`` as ``/usr/bin/time`` reported it.
+The figures come from the CI run of commit d2e0566: ``bash .ci/run`` on a clean clone with shared/ beside it and an empty HOME, on the 8-core session machine, with ``signoff run -j 8`` for each configuration. Each entry is the wall time of one run of one bench at one corner, from the first file the run wrote to its last, with one ngspice thread a run and eight runs sharing the machine, so it is close to, and somewhat above, the CPU time of that run. The whole CI's CPU time is the user and system time of ``bash .ci/run`` as ``/usr/bin/time`` reported it.
 
 .. include:: benchmark_table.rst
 
 The table is written by ``python3 -m zanvik.benchmark`` from the CI run's spec folders of zanvik and comparator. The stress bench's columns are its runs at both supply ends of each corner. The faults' reruns (the sine bench at tt for swapped_step3, and the layout rule check for tie_without_implant) are not in the table.
 
-The whole CI run took 302 CPU-minutes (18,050 s of user and 59 s of system time) and 52.9 minutes of wall time on 8 cores, against the 150 CPU-minutes that it is held to; on a two-core machine that is about 2.5 hours, over CI's 120 minutes. The sum of the run times in the table is 289 minutes. In its last part hand runs and a ``signoff sim`` of the offset bench shared the machine, so the later runs are somewhat inflated. The run stopped after signoff, so pytest did not run in it; pytest was run on its own (99 passed). The largest parts are the 64 offset samples (about 115 s each, 2 minutes a sample against the 40 s aim), the sine bench (17 conversions, about 45 s a conversion in this run against the 20 s aim) and the dc bench (about 15 minutes a corner). Attempts so far: the trim searches run two codes a run instead of one (seven runs down to two), codes after the first are bisected from their neighbour's offset in 5 steps instead of 12, the offset cycle was cut from 6 to 4 ns, and a sine run with a 0.2 ns maximum step instead of a 50 ps print step gave the same 16 codes in 3 % less time, so it was not kept. A profile of two conversions at tt (``rusage all`` on the timing deck) gave 90 % of the time in device evaluation, with about 650 PSP transistors, 500 of them in the two capacitor arrays and their drivers; fewer driver transistors a control is the next step.
+The whole CI run took 263 CPU-minutes (15,734 s of user and 55 s of system time) and 43.5 minutes of wall time on 8 cores, against the 150 CPU-minutes that it is held to. On a two-core machine that is about 2.2 hours, over CI's 120 minutes, so the budget is missed. The largest parts are the 64 offset samples (about two minutes each against the 40 s aim, about half of the whole), the dc bench (about 12 minutes a corner) and the sine bench (17 conversions a corner, about 45 s a conversion against the 20 s aim). pytest passed 105 tests in the same run.
+
+Attempts so far:
+
+#. The trim searches run two codes a run instead of one (seven runs down to two), codes after the first are bisected from their neighbour's offset in 5 steps instead of 12, and the offset cycle was cut from 6 to 4 ns. CI run of ec1a7c1: 302 CPU-minutes.
+#. The compact comparator drawing cut its wiring from 420 to 307 fF. CI run of d2e0566: 263 CPU-minutes, although the offset decks now use Gear integration, about 25 % dearer than the trapezoidal method, because the trapezoidal runs stopped on their time step (document Testbench failures, section Offset runs stopped on a time step).
+#. The profile of one conversion below found the largest lever in ngspice's trtol, which moves codes at the slow corners, so no solver setting was kept.
+
+The next steps are fewer bisection cycles a code in the offset bench, by starting each code from its neighbour's offset plus the nominal trim step (the 64 samples of the CI run have steps of 1.59 to 1.78 mV, so three halving moves from 0.375 mV would keep the 0.094 mV resolution, about a third less simulated time), and fewer driver transistors in the capacitor arrays, which hold most of the device evaluations of a conversion.
 
 Simulation time of one conversion
 ---------------------------------

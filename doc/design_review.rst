@@ -26,7 +26,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - At slow_cold the comparator inputs at 0.5 V sit near threshold, so one decision takes about 1.5 ns and the budget reaches 31.5 ns.
      - serious
      - Comparator sized at slow_cold with 0.5 V inputs, NMOS input pair chosen by simulation there.
-     - timing bench at every corner: last decision 27.9 ns at slow_cold on the schematic (``signoff sim`` timing) and 31.7 ns with the extracted comparator, whose single decisions take up to 2.38 ns there (CI run). Pending, see the comparator's failure notes.
+     - timing bench at every corner: last decision 27.9 ns at slow_cold on the schematic (``signoff sim`` timing), 31.7 ns with the first drawing of the comparator (CI run of ec1a7c1) and 28.75 ns with the compact drawing and the retimed settling delays (CI run of d2e0566). Met.
    * - R4
      - PD stops only the comparator clock and the boost recharge, so a running CLKS still clears flops and drives buffers (7.6 to 8.6 µA), and the switches keep closing onto the clamped top plates.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - With 0.7 ns more start delay the first converter's 28.90 ns became 29.6 ns at slow_cold, and DONE followed after CLKS had risen.
      - serious
      - VCM gates of 4 um a unit, VREF switches of 2 um a unit, settling delays of 2.25 ns after steps 1 to 3 and 1.57 ns after steps 4 to 9 at slow_cold.
-     - timing bench at every corner: 27.91 ns at slow_cold on the schematic (``signoff sim`` timing), under the 28.0 ns aim before drawing; 31.70 ns with the extracted comparator (CI run), pending.
+     - timing bench at every corner: 27.91 ns at slow_cold on the schematic (``signoff sim`` timing), under the 28.0 ns aim before drawing; 28.75 ns with the extracted comparator (CI run of d2e0566), under the 30 ns limit and 0.25 ns over the 28.5 ns aim after drawing, with every DONE of the sine bench before CLKS rises.
    * - R14
      - Each 31-unit trim array adds about 60 fF to a top plate, so the span falls to 1.921 V with the 2.5 um unit. A 3 um unit would cut the trim range under 4.5 sigma.
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - Inputs placed beside code edges from the endpoint line are only as close as the INL lets them be, so a settling error of several LSB at step 2 could pass the dc row.
      - serious
      - The timing bench prints the top-plate residue at every comparator clock, held to 0.5 LSB by a row of the project's own (residue).
-     - residue row with the extracted comparator: 0.31 LSB at tt, 0.42 LSB at slow_cold, 0.54 LSB at slow_hot and 1.03 LSB at fast_hot, where VREF still rings through the 0.69 ns settling delays (CI run). Pending with its attempts. make settled on the schematic: every code within 1 LSB of its settled code at tt and 2 LSB at slow_cold (document Settled codes).
+     - residue row with the extracted comparator: -0.43 LSB at tt, -0.44 LSB at slow_cold, -0.40 LSB at slow_hot and -0.92 LSB at fast_hot, where VREF still rings through the 0.66 ns settling delays (CI run of d2e0566). Pending with its attempts. make settled on the schematic: every code within 1 LSB of its settled code at tt and 2 LSB at slow_cold (document Settled codes).
    * - R16
      - With a flag a decision, long decoded from flag 2 would fall 0.4 ns into the step-2 delay, which clockgen starts and reads on that same edge of rdy.
      - serious

@@ -32,24 +32,24 @@ The input is sampled on the top plates of two 256-unit cap_cmim arrays through b
 
 ## Results
 
-Figures come from the CI run of commit ec1a7c1 (`bash .ci/run` on a clean clone, `signoff run -j 8` of each configuration). The comparator is drawn: signoff/comparator.toml checks its layout, and every bench of signoff/zanvik.toml simulates its extracted netlist beside the schematics of the other blocks, which carry estimated wire loads. The worst corner is named.
+Figures come from the CI run of commit d2e0566 (`bash .ci/run` on a clean clone, `signoff run -j 8` of each configuration). The comparator is drawn: signoff/comparator.toml checks its layout, and every bench of signoff/zanvik.toml simulates its extracted netlist beside the schematics of the other blocks, which carry estimated wire loads. So every converter figure below comes from the extracted comparator with the other blocks on the schematic, and the trim step of the comparator alone from its extracted netlist. The worst corner is named.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
 | Comparator DRC, LVS | 0 errors, match | 0, 151 devices match | | met |
-| Trim step, comparator alone, extracted | at most 2 mV | 1.78 mV (1.59 to 1.78 over the corners, nominal devices) | slow_hot | met |
-| Sine fit error, 16 codes, tt | at most 2 LSB | 0.45 LSB | tt | met |
-| Sine fit error, every corner | at most 2 LSB | 635.5 LSB (0.35 to 0.66 elsewhere) | slow_cold | missed, pending |
-| DC linearity after trim, endpoint fit | ±2 LSB | -899 LSB (-1.00 to +0.29 elsewhere) | slow_cold | missed, pending |
-| Gain error (reported) | none | 5.16 % | tt, fast_hot | measured |
-| Last decision after sampling ends | at most 30 ns | 31.70 ns (28.90 at slow_hot) | slow_cold | missed, pending |
-| Top-plate residue at each comparator clock (own row) | ±0.5 LSB | -1.03 LSB | fast_hot | missed, pending |
-| Offset after trim, 16 samples | ±3 mV | -1.23 mV (-1.23 to +1.07 over 62 samples) | slow_hot | pending: two samples stop on a time step (see below) |
-| Offset sigma before trim (reported) | none | 3.71 mV (3.34 to 3.71) | slow_hot | measured |
-| Largest trim step, 16 samples | at most 2 mV | 1.97 mV | slow_hot | pending: met on 62 samples, within one 0.094 mV bisection step of the limit |
-| Trim recovering ±8 mV planted, held code | ±3 mV | -0.54 mV | slow_cold | met |
-| Power at 25 MS/s, with the register's 0.126 mW | at most 0.5 mW | 0.494 mW | tt | met |
-| First valid conversion after PD | by the 2nd | none at slow_cold, 2nd elsewhere | slow_cold | missed, pending |
+| Trim step, comparator alone, extracted | at most 2 mV | 1.78 mV (nominal devices) | slow_cold, slow_hot, fast_hot | met |
+| Sine fit error, 16 codes, tt | at most 2 LSB | 0.44 LSB | tt | met |
+| Sine fit error, every corner | at most 2 LSB | 0.70 LSB (0.31 to 0.70) | fast_hot | met |
+| DC linearity after trim, endpoint fit | ±2 LSB | -0.74 LSB (-0.74 to +0.63) | slow_hot | met |
+| Gain error (reported) | none | 5.06 % | fast_hot | measured |
+| Last decision after sampling ends | at most 30 ns | 28.75 ns (16.74 at tt) | slow_cold | met |
+| Top-plate residue at each comparator clock (own row) | ±0.5 LSB | -0.92 LSB (-0.40 to -0.44 elsewhere) | fast_hot | missed, pending |
+| Offset after trim, 16 samples | ±3 mV | +1.12 mV (-0.98 to +1.12 over 64 samples) | fast_hot | met |
+| Offset sigma before trim (reported) | none | 3.63 mV (3.33 to 3.63) | slow_hot | measured |
+| Largest trim step, 16 samples | at most 2 mV | 1.78 mV (1.59 to 1.78 over 64 samples) | slow_cold | met |
+| Trim recovering ±8 mV planted, held code | ±3 mV | +0.74 mV | fast_hot | met |
+| Power at 25 MS/s, with the register's 0.126 mW | at most 0.5 mW | 0.478 mW | tt | met |
+| First valid conversion after PD | by the 2nd | 2nd | every corner | met |
 | D cleared until the first conversion ends (own row) | 0 reads | 0 | every corner | met |
 | Power-down current, with cell leakage | at most 5 µA | 3.11 µA | fast_hot | met |
 | Bootstrap device stress at 1.08 and 1.32 V (own row) | at most 1.5 V | 1.44 V | slow_cold at 1.32 V | met |
@@ -57,9 +57,9 @@ Figures come from the CI run of commit ec1a7c1 (`bash .ci/run` on a clean clone,
 | Model SNDR, model DNL, model agreement | | | | not built, pending |
 | Logic bench against the model, OpenROAD flow | | | | not built, pending |
 
-The converter met every row on the schematic (27.9 ns at slow_cold in ``signoff sim`` timing, before the layout key was set). The drawn comparator carries 10 to 17 fF of wiring on each latch node, and with its extracted netlist every decision at slow_cold takes 1.0 to 1.7 ns, so the last decision comes at 31.7 ns, after CLKS has risen, and the slow_cold rows that need a finished conversion fail with it. At slow_cold the settling delays still take 56 % of each conversion, so V_CM settling shares the bit period with the comparator there. The missed rows, their causes and the attempts at them are in the document Attempts at missed limits, and signoff/pending lists every row and part that is not met or not built.
+The compact drawing of the comparator (44.5 by 81.6 um) carries 307 fF of wiring against 420 fF in the first drawing, and the settling delays of clockgen were lengthened for its lighter clock node, so the last decision at slow_cold comes at 28.75 ns, before CLKS rises. The top-plate residue is still missed at fast_hot, where VREF rings on its bond wire through the 0.66 ns settling delays. Power is 0.478 mW at tt: VDD 262 uW, VREF 85 uW, VCM 6 uW by its magnitude and the register's 126 uW. The missed rows, their causes and the attempts at them are in the document Attempts at missed limits, and signoff/pending lists every row and part that is not met or not built.
 
-The trim code is 15 at every corner (the search at 1.2 V and 27 C on the nominal part), and the trim range is about ±21 mV around each sample's offset. The register's power is 0.126 mW at tt by its OpenSTA run.
+The trim code is 15 at every corner (the search at 1.2 V and 27 C on the nominal part), and the trim range of the comparator alone is about ±23 mV (22.3 to 24.7 mV each way over the corners). The register's power is 0.126 mW at tt by its OpenSTA run.
 
 The 16 codes of the typical sine run, against the fitted sine:
 

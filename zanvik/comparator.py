@@ -197,7 +197,7 @@ def offsets(codes, folder, header, netlist, search_conditions=False, planted_mv=
     try:
         output = spice.run(folder, tag, deck(codes, header, netlist, search_conditions, planted_mv))
     except spice.TimestepError as stop:
-        # a few long runs in a hundred stall in a near-metastable decision; another step sequence passes it
+        # about one long run in twenty stalls in a near-metastable decision; another step sequence passes it
         print(f"{tag}: the run stopped on its time step at {stop.at:.2f} ns, repeated with a {RETRY_MAX_STEP_NS} ns maximum step")
         output = spice.run(folder, f"{tag}_retry", deck(codes, header, netlist, search_conditions, planted_mv, RETRY_MAX_STEP_NS))
     return parse_offsets(output, codes)

@@ -117,11 +117,7 @@ The table gives the wiring of each net in fF, summed over the coupling capacitor
 Of the 15.4 fF on tail, about 4.6 fF to each of intp and intn lies between the pair's own source and drain strips and their stubs, which no routing removes.
 The last decision now comes at 28.0 ns at slow_cold and at 16.2 ns at tt, against 31.7 and 18.3 ns before (``signoff sim signoff/zanvik.toml timing`` at each corner).
 
-The residue row is missed by the compact core at both corners that were run, -1.02 LSB at slow_cold and 1.38 LSB at tt, against -0.42 and -0.31 LSB with the previous drawing in the same benches.
-The lighter clock node lets clockgen's settling delays end sooner.
-The shortest long and short settling times fell from 1.40 and 0.98 ns to 1.31 and 0.89 ns at tt, and the shortest long one from 2.16 to 2.02 ns at slow_cold, where the largest V_CM error at a clock rose from 18.2 to 26.5 mV.
-A trial run at tt with 11 fF more on clkc in the converter's estimated wire loads (not kept) gave 1.35 and 0.93 ns and a residue of 0.60 LSB, so the residue follows clockgen's delays, which were set with the heavier clock node of the previous drawing.
-The fix belongs to clockgen's settling delays, which are not part of the layout.
+The lighter clock node shortened clockgen's settling delays, and the residue row went to -1.02 LSB at slow_cold and 1.38 LSB at tt in the same runs. Its cause and fix are in Clockgen design failures, section Settling delays shortened by the compact comparator.
 
 Result
 ------

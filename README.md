@@ -57,7 +57,7 @@ Figures come from the CI run of commit d2e0566 (`bash .ci/run` on a clean clone,
 | Model SNDR, model DNL, model agreement | | | | not built, pending |
 | Logic bench against the model, OpenROAD flow | | | | not built, pending |
 
-The compact drawing of the comparator (44.5 by 81.6 um) carries 307 fF of wiring against 420 fF in the first drawing, and the settling delays of clockgen were lengthened for its lighter clock node, so the last decision at slow_cold comes at 28.75 ns, before CLKS rises. The top-plate residue is still missed at fast_hot, where VREF rings on its bond wire through the 0.66 ns settling delays. Power is 0.478 mW at tt: VDD 262 uW, VREF 85 uW, VCM 6 uW by its magnitude and the register's 126 uW. The missed rows, their causes and the attempts at them are in the document Attempts at missed limits, and signoff/pending lists every row and part that is not met or not built.
+The compact drawing of the comparator (44.5 by 81.6 um) carries 307 fF of wiring against 420 fF in the first drawing (coupling capacitances of the extraction in `signoff run signoff/comparator.toml`, summed by net), and the settling delays of clockgen were lengthened for its lighter clock node, so the last decision at slow_cold comes at 28.75 ns, before CLKS rises. The top-plate residue is still missed at fast_hot, where VREF rings on its bond wire through the 0.66 ns settling delays. Power is 0.478 mW at tt: VDD 262 uW, VREF 85 uW, VCM 6 uW by its magnitude and the register's 126 uW. The missed rows, their causes and the attempts at them are in the document Attempts at missed limits, and signoff/pending lists every row and part that is not met or not built.
 
 The trim code is 15 at every corner (the search at 1.2 V and 27 C on the nominal part), and the trim range of the comparator alone is about ±23 mV (22.3 to 24.7 mV each way over the corners). The register's power is 0.126 mW at tt by its OpenSTA run.
 

@@ -7,7 +7,7 @@ The figures come from the CI run of commit d2e0566: ``bash .ci/run`` on a clean 
 
 The table is written by ``python3 -m zanvik.benchmark`` from the CI run's spec folders of zanvik and comparator. The stress bench's columns are its runs at both supply ends of each corner. The faults' reruns (the sine bench at tt for swapped_step3, and the layout rule check for tie_without_implant) are not in the table.
 
-The whole CI run took 263 CPU-minutes (15,734 s of user and 55 s of system time) and 43.5 minutes of wall time on 8 cores, against the 150 CPU-minutes that it is held to. On a two-core machine that is about 2.2 hours, over CI's 120 minutes, so the budget is missed. The largest parts are the 64 offset samples (about two minutes each against the 40 s aim, about half of the whole), the dc bench (about 12 minutes a corner) and the sine bench (17 conversions a corner, about 45 s a conversion against the 20 s aim). pytest passed 105 tests in the same run.
+The whole CI run took 263 CPU-minutes (15,734 s of user and 55 s of system time) and 43.5 minutes of wall time on 8 cores, against the 150 CPU-minutes that it is held to. On a two-core machine that is about 2.2 hours, over CI's 120 minutes, so the budget is missed. The largest parts are the 64 offset samples (about two minutes each against the 40 s aim, about half of the whole), the dc bench (about 12 minutes a corner) and the sine bench (17 conversions a corner, about 45 s a conversion against the 20 s aim). pytest passed 105 tests in the same run. A second whole CI run, on commit 1983762 (which changes only documents and comments), printed the same figures with the same four repeated offset runs, and took 343 CPU-minutes (20,504 s of user and 74 s of system time) and 58.8 minutes of wall time. Each of its runs took 30 to 40 % longer for the same work, so the CPU time of the same CI varies by that much on the session machine.
 
 Attempts so far:
 

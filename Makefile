@@ -9,6 +9,7 @@ all: build sine
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/model.mk
 
 build: circuits rtl synth delays power layout
 

@@ -1,0 +1,91 @@
+`timescale 1ps / 1fs
+
+module zanvik_model (
+  input  real        vin,
+  input  logic       clks,
+  input  logic       pd,
+  input  logic [4:0] trim,
+  output logic [9:0] d,
+  output logic       done
+);
+
+  import zanvik_params::*;
+
+  real         vinp, vinn;
+  real         heldp, heldn;
+  real         topp, topn;
+  logic        smp, trimen, clkc;
+  logic        q, rdy;
+  logic [17:0] ctrl_p, ctrl_n;
+  logic        long_settle, stop, dready;
+  logic [9:0]  code;
+
+  assign vinp = vcm + vin / 2.0;
+  assign vinn = vcm - vin / 2.0;
+
+  clockgen clock (
+    .clks        (clks),
+    .pd          (pd),
+    .rdy         (rdy),
+    .done        (stop),
+    .long_settle (long_settle),
+    .smp         (smp),
+    .trimen      (trimen),
+    .clkc        (clkc)
+  );
+
+  bootstrap boot_p (.vin(vinp), .smp(smp), .pd(pd), .top(heldp));
+  bootstrap boot_n (.vin(vinn), .smp(smp), .pd(pd), .top(heldn));
+
+  // P takes the trim units of the code, N those of 31 minus the code
+  cdac #(.N_SIDE(1'b0)) dac_p (
+    .sampled (heldp),
+    .smp     (smp),
+    .pd      (pd),
+    .ctrl    (ctrl_p),
+    .trimen  (trimen),
+    .trim_on (trim),
+    .clkc    (clkc),
+    .top     (topp)
+  );
+
+  cdac #(.N_SIDE(1'b1)) dac_n (
+    .sampled (heldn),
+    .smp     (smp),
+    .pd      (pd),
+    .ctrl    (ctrl_n),
+    .trimen  (trimen),
+    .trim_on (~trim),
+    .clkc    (clkc),
+    .top     (topn)
+  );
+
+  comparator comp (
+    .inp  (topp),
+    .inn  (topn),
+    .clkc (clkc),
+    .q    (q),
+    .rdy  (rdy)
+  );
+
+  sar_logic register (
+    .q           (q),
+    .rdy         (rdy),
+    .smp         (smp),
+    .pd          (pd),
+    .ctrl_p      (ctrl_p),
+    .ctrl_n      (ctrl_n),
+    .long_settle (long_settle),
+    .done        (stop),
+    .dready      (dready),
+    .d           (code)
+  );
+
+  // register clock to output and port buffers, clears included
+  always @(code)
+    d <= #(ps(t_done)) code;
+
+  always @(stop)
+    done <= #(ps(t_done)) stop;
+
+endmodule

@@ -1,0 +1,207 @@
+import math
+
+import numpy as np
+import pytest
+
+from zanvik import model_params, spice
+
+UNIT = 12.46e-15
+
+
+def printed(**overrides):
+    values = {f"c_{group}": units * UNIT for group, units in model_params.UNITS.items()}
+    trims = {bit: 2.6e-15 * 2 ** bit for bit in model_params.TRIM_BITS}
+    background = 0.2e-15
+    values["c_trim0_p"] = background
+    values["c_trim0_n"] = sum(trims.values())
+    for bit, value in trims.items():
+        values[f"c_trim{1 << bit}_p"] = value + background
+        values[f"c_trim{1 << bit}_n"] = sum(trims.values()) - value
+    for index in range(model_params.REST_POINTS):
+        values[f"c_rest_p_{index}"] = 121e-15
+        values[f"c_rest_n_{index}"] = 120e-15
+        values[f"c_cross_p_{index}"] = values[f"c_cross_n_{index}"] = 4e-15
+    values.update(c_array=256 * UNIT + 19e-15, c_comparator_p=110e-15, c_comparator_n=111e-15, c_bench_plate=3.2e-12)
+    values.update(overrides)
+    return values
+
+
+def test_capacitances_take_each_group_trim_bit_and_the_rest():
+    caps, bench = model_params.capacitances_from(printed())
+    assert caps["cap_p_a8"] == pytest.approx(64 * UNIT)
+    assert caps["cap_n_b1"] == pytest.approx(UNIT)
+    assert caps["trim_p_3"] == pytest.approx(8 * 2.6e-15)
+    assert caps["trim_n_4"] == pytest.approx(16 * 2.6e-15)
+    assert caps["cap_p_fixed"] == pytest.approx(19e-15 + 125e-15 - 31 * 2.6e-15)
+    assert caps["cap_n_fixed"] == pytest.approx(19e-15 + 124e-15 - 31 * 2.6e-15)
+    assert bench["n"] == pytest.approx(3.2e-12 + 45e-15 + 111e-15)
+
+
+def test_rest_capacitance_is_the_mean_over_the_swing():
+    values = {}
+    for index, level in enumerate(model_params.rest_levels()):
+        values[f"c_rest_p_{index}"] = 100e-15 + 20e-15 * level
+        values[f"c_rest_n_{index}"] = 100e-15 + 40e-15 * level ** 2
+        values[f"c_cross_p_{index}"] = values[f"c_cross_n_{index}"] = 0.0
+    assert model_params.rest_levels()[0] == pytest.approx(-model_params.REST_SWING_V)
+    assert model_params.rest_levels()[-1] == pytest.approx(model_params.REST_SWING_V)
+    assert model_params.rest_capacitance(values, "p") == pytest.approx(100e-15)
+    assert model_params.rest_capacitance(values, "n") == pytest.approx(100e-15 + 40e-15 * 0.475 ** 2 / 3, rel=2e-3)
+
+
+def test_capacitances_refuse_a_plate_smaller_than_its_parts():
+    with pytest.raises(model_params.ParameterError):
+        model_params.capacitances_from(printed(c_array=200 * UNIT))
+    with pytest.raises(model_params.ParameterError):
+        model_params.capacitances_from(printed(c_a1=-1e-15))
+
+
+def test_trim_shift_moves_p_up_with_the_code():
+    caps, bench = model_params.capacitances_from(printed())
+    sides = {"p": 3.0e-12, "n": 3.0e-12}
+    unit_shift = 2.6e-15 / 3.0e-12
+    assert model_params.trim_shift(caps, 31, 1.0, sides) == pytest.approx(31 * unit_shift)
+    assert model_params.trim_shift(caps, 0, 1.0, sides) == pytest.approx(-31 * unit_shift)
+    assert model_params.trim_shift(caps, 16, 1.0, sides) == pytest.approx(unit_shift)
+    assert model_params.trim_shift(caps, 15, 1.0, sides) == pytest.approx(-unit_shift)
+
+
+def test_offset_is_minus_the_balance_point_of_the_comparator_alone():
+    caps, _ = model_params.capacitances_from(printed())
+    sides = {"p": 3.0e-12, "n": 3.0e-12}
+    shift = model_params.trim_shift(caps, 20, 1.0, sides)
+    assert model_params.offset_alone(1.5, caps, 20, 1.0, sides) == pytest.approx(-(1.5e-3 + shift))
+    assert model_params.offset_alone(-1.5, caps, 20, 1.0, sides) == pytest.approx(1.5e-3 - shift)
+
+
+def test_tracking_delay_and_pedestal_from_the_held_values():
+    slope = model_params.RAMP_V_PER_NS * 1e9
+    tau = {-0.4: 0.10e-9, 0.0: 0.15e-9, 0.4: 0.30e-9}
+    pedestal = {-0.4: -3.0e-3, 0.0: -3.5e-3, 0.4: -4.0e-3}
+    sample_ns, t_clks = 12.05, 12.07e-9
+    values = {"t_clks": t_clks}
+    for dc, ramp, level, sign in (("dcp", "rampp", 0.4, 1), ("dcn", "rampn", -0.4, -1), ("dcm", "rampm", 0.0, 1)):
+        values[f"held_{dc}"] = 0.5 + level + pedestal[level]
+        instant = t_clks - tau[level] - sample_ns * 1e-9
+        values[f"held_{ramp}"] = 0.5 + level + sign * slope * instant + pedestal[level]
+    params, notes = model_params.tracking_from(values, 0.5, sample_ns)
+    assert params["track_tau0"] == pytest.approx(0.15e-9)
+    assert params["track_tau1"] == pytest.approx(0.25e-9)
+    assert params["track_tau2"] == pytest.approx(0.3125e-9)
+    assert params["track_pedestal"] == pytest.approx(-3.5e-3)
+    assert notes["pedestal_gain"] == pytest.approx(-1.0e-3 / 0.8)
+
+
+def test_figures_refuse_a_missing_or_unparsed_value():
+    text = "c_a8 = 7.9e-13\nc_a7 = nan\nnoise = 3\n"
+    assert model_params.figures(text, ["c_a8"]) == {"c_a8": pytest.approx(7.9e-13)}
+    with pytest.raises(spice.SimulationError):
+        model_params.figures(text, ["c_a7"])
+    with pytest.raises(spice.SimulationError):
+        model_params.figures(text, ["c_b8"])
+    assert model_params.noise_from("comparator_noise_uv_rms = 314.9\n") == pytest.approx(314.9e-6)
+    with pytest.raises(model_params.ParameterError):
+        model_params.noise_from("comparator_noise_uv_rms = 0\n")
+
+
+def full_params():
+    return {name: 1e-12 * (index + 1) for index, name in enumerate(model_params.NAMES)}
+
+
+def test_parameter_file_round_trip_and_refusals(tmp_path):
+    path = tmp_path / "params.txt"
+    params = full_params()
+    model_params.write(params, path, ["noise is an estimate from .noise"])
+    text = path.read_text()
+    assert text.startswith("# noise is an estimate from .noise\n")
+    assert model_params.read(path) == pytest.approx(params)
+    with pytest.raises(model_params.ParameterError):
+        model_params.write({**params, "cap_p_a9": 1.0}, path)
+    missing = dict(params)
+    del missing["dac_tau"]
+    with pytest.raises(model_params.ParameterError):
+        model_params.write(missing, path)
+    path.write_text(text + "dac_tau 1e-10 extra\n")
+    with pytest.raises(model_params.ParameterError):
+        model_params.read(path)
+    path.write_text(text.replace("dac_tau", "# dac_tau"))
+    with pytest.raises(model_params.ParameterError):
+        model_params.read(path)
+
+
+def edge_wave(edges, vdd, stop, start_high=False, width=5e-12):
+    """A logic waveform with the given alternating edges, from low unless start_high."""
+    time, value, level = [0.0], [vdd if start_high else 0.0], start_high
+    for edge in edges:
+        time += [edge - width, edge + width]
+        value += [vdd if level else 0.0, 0.0 if level else vdd]
+        level = not level
+    time.append(stop)
+    value.append(value[-1])
+    return np.array(time), np.array(value)
+
+
+def synthetic_conversion(vdd=1.2, tau=0.3e-9):
+    """One warm-up and one conversion with known loop delays and an exponential plate difference."""
+    period, start = 40e-9, 50e-9
+    t_start, t_fall, t_reset, long, short, t_done = 1.0e-9, 0.05e-9, 0.2e-9, 2.2e-9, 1.5e-9, 0.8e-9
+    inputs = [0.3 / 3 ** index for index in range(10)]
+    t1mv, comp_tau = 0.9e-9, 0.12e-9
+    clock, ready, done = [], [], []
+    for offset in (start - period, start):
+        moment = offset + t_start
+        for index in range(10):
+            decision = t1mv + comp_tau * math.log(1e-3 / inputs[index])
+            clock += [moment]
+            ready += [moment + decision]
+            if index < 9:
+                fall = moment + decision + t_fall
+                clock += [fall]
+                ready += [fall + t_reset]
+                moment = fall + t_reset + (long if index < 2 else short)
+            else:
+                clock += [moment + decision + t_fall]
+                ready += [moment + decision + t_fall + t_reset]
+        done.append(ready[-2] + t_done)
+    stop = start + period - 1e-9
+    time = np.linspace(0, stop, 200001)
+    difference = np.zeros_like(time)
+    last_ready = [ready[index] for index in range(0, len(ready), 2)]
+    for conversion in range(2):
+        rises = last_ready[conversion * 10:(conversion + 1) * 10]
+        level = inputs[0]
+        difference[time >= start - period * (1 - conversion)] = level
+        for index in range(9):
+            target = inputs[index + 1] * (-1) ** (index + 1)
+            after = time >= rises[index]
+            difference[after] = target + (level - target) * np.exp(-(time[after] - rises[index]) / tau)
+            level = target
+    waves = {
+        "clks": edge_wave([start - period, start - 10e-9, start, start + 30e-9], vdd, stop, start_high=True),
+        "clkc": edge_wave(clock, vdd, stop), "rdy": edge_wave(ready, vdd, stop),
+        "done": edge_wave([done[0], start - 10e-9 + 0.1e-9, done[1], start + 30e-9 + 0.1e-9], vdd, stop),
+        "topp": (time, 0.5 + difference / 2), "topn": (time, 0.5 - difference / 2),
+        "vref": (time, np.full_like(time, 0.999)), "vcm": (time, np.full_like(time, 0.501)),
+    }
+    return waves, dict(t_start=t_start, t_clkc_fall=t_fall, t_reset=t_reset, t_settle_long=long,
+                       t_settle_short=short, t_done=t_done, comp_t1mv=t1mv, comp_tau=comp_tau, dac_tau=tau)
+
+
+def test_loop_timing_reads_each_delay_and_the_decision_fit():
+    waves, expected = synthetic_conversion()
+    found, notes = model_params.loop_timing(waves, 1.2, 0.0)
+    assert notes["conversions"] == 1
+    for name in ("t_start", "t_clkc_fall", "t_reset", "t_settle_long", "t_settle_short", "t_done",
+                 "comp_t1mv", "comp_tau"):
+        assert found[name] == pytest.approx(expected[name], rel=0.02, abs=2e-12), name
+    assert found["dac_tau"] == pytest.approx(expected["dac_tau"], rel=0.05)
+    assert found["vref"] == pytest.approx(0.999)
+    assert found["vcm"] == pytest.approx(0.501)
+
+
+def test_loop_timing_refuses_a_conversion_short_of_decisions():
+    waves, _ = synthetic_conversion()
+    time, value = waves["rdy"]
+    waves["rdy"] = (time, np.where(time > 60e-9, 0.0, value))
+    with pytest.raises(model_params.ParameterError):
+        model_params.loop_timing(waves, 1.2, 0.0)

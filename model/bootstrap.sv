@@ -10,6 +10,10 @@ module bootstrap (
   import zanvik_params::*;
 
   localparam int DEPTH = 1024;
+  // The switch opens a little after CLKS falls at the low end of the input
+  // range (a negative tau), so the held value is read this long after the
+  // edge, once the input past the edge is known.
+  localparam realtime LOOKAHEAD = 200.0;
 
   realtime updated [DEPTH];
   real     level [DEPTH];
@@ -54,17 +58,22 @@ module bootstrap (
     if (!pd)
       top = vin;
 
-  // hold, vin(t_s - tau(vin)) plus the pedestal
+  // hold, vin(t_s - tau(vin)) plus the pedestal and its gain
   always @(negedge smp)
     if (!pd) begin
-      real held;
-      held = vin;
-      repeat (3) begin
-        if (tau(held) < 0.0)
-          $fatal(1, "%m: negative tracking delay %g s at %g V", tau(held), held);
-        held = input_at($realtime - ps(tau(held)));
+      real     held;
+      realtime falling;
+      falling = $realtime;
+      #(LOOKAHEAD);
+      if (!smp && !pd) begin
+        held = input_at(falling);
+        repeat (3) begin
+          if (ps(tau(held)) < -LOOKAHEAD)
+            $fatal(1, "%m: tracking delay %g s at %g V is beyond the lookahead", tau(held), held);
+          held = input_at(falling - ps(tau(held)));
+        end
+        top = held + track_pedestal + track_pedestal_gain * (held - vcm);
       end
-      top = held + track_pedestal;
     end
 
   // clamp

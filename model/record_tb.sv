@@ -106,6 +106,13 @@ module record_tb;
       end
       #(falls - $realtime);
       vin = sine(falls);
+      // and past the edge, for a switch that opens after it
+      fork
+        for (int update = 1; update <= updates; update++) begin
+          #(10.0);
+          vin = sine($realtime);
+        end
+      join_none
     end else begin
       vin = held_input(k < 0 ? 0 : k);
       #(HIGH);

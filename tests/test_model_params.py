@@ -90,6 +90,7 @@ def test_tracking_delay_and_pedestal_from_the_held_values():
     assert params["track_tau2"] == pytest.approx(0.3125e-9)
     assert params["track_pedestal"] == pytest.approx(-3.5e-3)
     assert notes["pedestal_gain"] == pytest.approx(-1.0e-3 / 0.8)
+    assert params["track_pedestal_gain"] == pytest.approx(-1.0e-3 / 0.8)
 
 
 def test_figures_refuse_a_missing_or_unparsed_value():

@@ -17,7 +17,7 @@ NAMES = (["vref", "vcm"]
          + [f"cap_{side}_{group}" for side in "pn" for group in GROUPS]
          + ["cap_p_fixed", "cap_n_fixed"]
          + [f"trim_{side}_{bit}" for side in "pn" for bit in TRIM_BITS]
-         + ["track_tau0", "track_tau1", "track_tau2", "track_pedestal",
+         + ["track_tau0", "track_tau1", "track_tau2", "track_pedestal", "track_pedestal_gain",
             "comp_offset", "comp_noise", "comp_t1mv", "comp_tau",
             "t_start", "t_clkc_fall", "t_reset", "t_settle_long", "t_settle_short", "t_done", "dac_tau"])
 CDAC_CONTROLS = ["a8", "a7", "b8", "b7", "up6", "dn6", "up5", "dn5", "up4", "dn4",
@@ -343,7 +343,7 @@ def tracking_from(values, vcm, sample_ns):
     tau2, tau1, tau0 = np.polyfit(levels, delays, 2)
     gain = (pedestals[0] - pedestals[1]) / (levels[0] - levels[1])
     return {"track_tau0": float(tau0), "track_tau1": float(tau1), "track_tau2": float(tau2),
-            "track_pedestal": float(np.mean(pedestals))}, {"pedestal_gain": gain, "pedestals": dict(zip(levels, pedestals)),
+            "track_pedestal": float(np.mean(pedestals)), "track_pedestal_gain": float(gain)}, {"pedestal_gain": gain, "pedestals": dict(zip(levels, pedestals)),
                                                           "delays": dict(zip(levels, delays))}
 
 
@@ -544,8 +544,7 @@ class Extraction:
                                                      for level, delay in tracking["delays"].items()),
                  "pedestal (mV) at " + ", ".join(f"{level:+.2f} V: {step * 1e3:.3f}"
                                                  for level, step in tracking["pedestals"].items()),
-                 f"pedestal differential gain {tracking['pedestal_gain'] * 100:+.4f} %, which the parameter "
-                 f"file cannot carry",
+                 f"pedestal differential gain {tracking['pedestal_gain'] * 100:+.4f} %",
                  "capacitance between the top plates {:.2f} fF, counted twice in each fixed capacitance".format(
                      self.notes["cross"]["p"] * 1e15)]
         if "timing" in self.notes:

@@ -3,7 +3,7 @@ JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build circuits sine test signoff pytest clean crossings settled
+.PHONY: all build circuits sine test signoff pytest clean crossings settled datasheet
 
 all: build sine
 
@@ -37,6 +37,13 @@ crossings: build
 settled: build
 	@mkdir -p build; for corner in tt slow_cold; do \
 	  signoff sim benches/blocks.toml settled --corner $$corner | tee build/settled-$$corner.log; done
+
+# datasheet, its plots and the README's results table from the outputs of make signoff
+# (make datasheet RUN="CI run of COMMIT" SIGNOFF_OUT=FOLDER)
+SIGNOFF_OUT ?= build/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="CI run of COMMIT"'; exit 1; }
+	$(PYTHON) -m zanvik.datasheet "$(RUN)" $(SIGNOFF_OUT)/zanvik/spec $(SIGNOFF_OUT)/comparator/spec
 
 pytest:
 	$(PYTHON) -m pytest -q tests

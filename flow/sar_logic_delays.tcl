@@ -132,6 +132,50 @@ foreach corner {slow typ fast} {
   puts [format "%-4s latch hold margin %.3f ns" $corner $margin]
 }
 
+# smp closes the code latches while it clears the bits at their inputs
+# Both paths start at smp, which is timed against rdy, so each arrival is
+# taken from the rdy edge that launched it.
+set code_latches {}
+set code_gate {}
+foreach cell [get_cells -filter "ref_name =~ sg13g2_dlhq_*"] {
+  set gate_net [get_full_name [get_nets -of_objects [get_pins [get_full_name $cell]/GATE]]]
+  dict lappend code_latches $gate_net $cell
+}
+dict for {gate_net cells} $code_latches {
+  if {[llength $cells] == 10} {
+    set code_gate [get_pins -of_objects [get_nets $gate_net] -filter "direction == output"]
+    set code_cells $cells
+  }
+}
+if {$code_gate eq ""} {
+  error "no gate drives ten code latches"
+}
+proc since_launch {path} {
+  set arrival [expr {[$path data_arrival_time] * 1e9}]
+  return [expr {$arrival - $::period * floor($arrival / $::period)}]
+}
+foreach corner {slow typ fast} {
+  set close [since_launch [find_timing_paths -corner $corner -path_delay max -unconstrained \
+    -from [get_ports smp] -through $code_gate]]
+  set clear $period
+  foreach cell $code_cells {
+    set path [find_timing_paths -corner $corner -path_delay min -unconstrained \
+      -from [get_ports smp] -to [get_pins [get_full_name $cell]/D]]
+    if {[llength $path] == 1} {
+      set clear [expr {min($clear, [since_launch $path])}]
+    }
+  }
+  if {$clear >= $period} {
+    error "no path from smp to the code latches"
+  }
+  set race [expr {$clear - $close}]
+  puts [format "%-4s code latches close %.3f ns after smp, bits clear at %.3f ns, margin %.3f ns" \
+    $corner $close $clear $race]
+  if {$race <= 0} {
+    error "smp clears the bits before the code latches close"
+  }
+}
+
 # input pin loads at the typical view
 set loads {}
 foreach port {q rdy smp pd} {

@@ -113,7 +113,9 @@ module sar_logic (
 
   assign decided[0] = q & taken[9];
 
-  assign code_open = pd | strobe[10];
+  // A tenth decision just before CLKS rises leaves the latches open while
+  // smp clears the bits, so smp closes them first and D keeps the new code.
+  assign code_open = pd | (strobe[10] & ~smp);
 
   always_latch
     if (code_open)

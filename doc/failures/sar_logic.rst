@@ -60,3 +60,8 @@ d0 gated by the tenth enable
 ----------------------------
 
 The first code latch for d0 took q gated by the enable of decision 10, which falls as the code latches close, with a hold margin of 0.13 ns at the typical view. Gated by flag 9 instead, which OpenSTA takes to move at every falling edge of rdy, the latch hold check now in make delays gave 0.026 ns at the fast view. d0 is now gated by the decision-9 bit pair, which is steady at that edge and low in pd, and make delays gives a latch hold margin of 0.175 ns at the fast view.
+
+Code cleared by a late tenth decision
+-------------------------------------
+
+The self-checking logic bench around the model, run with a slow comparator, found 89 conversions whose tenth decision came less than the high time of rdy (0.25 ns in that run) before CLKS rose. The rising smp cleared the bits while the code latches were still open on the tenth gated clock, so D took the new code, DONE pulsed, and D then fell to zero, where the port table holds it until the next conversion ends. The transistor benches never placed a tenth decision that close to CLKS, but a near-zero residue at slow_cold can. The code latches now close on smp as well (code_open = pd or the tenth gated clock and not smp), and make delays prints the race between smp closing the latches and smp clearing the bits at their inputs: the bits clear 0.59 ns after the latches close at the slow view and 0.22 ns after at the fast view. The logic bench then gave no failure.

@@ -11,9 +11,10 @@ RATE_HZ = 25e6
 AMPLITUDE_V = 0.944
 PHASE_RAD = 0.3
 SEED = 20261224
-# past both ends of the span, about 32 conversions a code, so a code's width is read to a tenth of an LSB with noise on
+# Past both ends of the span, about 66 conversions a code, with noise off, so a code's width is
+# read to 0.015 LSB. With noise on, 32 a code left a scatter of about 0.1 LSB rms in the DNL.
 RAMP_V = (-1.0, 1.0)
-RAMP_POINTS = 34000
+RAMP_POINTS = 68000
 # alternating bits from step 1 on, so the decisions meet inputs from 300 mV down to a fraction of an LSB
 TIMING_INPUT_V = (170 + 0.25) * 2 / 1024
 
@@ -46,7 +47,7 @@ def main():
                             "count": POINTS}, noise=True, seed=SEED, notes=notes)
     ramp_codes = model.run(folder, "model_ramp", params, code, "ramp",
                            {"start": RAMP_V[0], "stop": RAMP_V[1], "count": RAMP_POINTS},
-                           noise=True, seed=SEED, notes=notes)
+                           noise=False, seed=SEED, notes=notes)
     extraction.timer.lap("model")
     late = sum(1 for _, in_time in tone_codes + ramp_codes if not in_time)
 
@@ -56,7 +57,7 @@ def main():
     print(f"tone: {POINTS} points, {CYCLES} cycles, {frequency / 1e6:.4f} MHz, {AMPLITUDE_V} V peak, "
           f"noise on with seed {SEED}")
     print(f"ramp: {RAMP_POINTS} points from {RAMP_V[0]} to {RAMP_V[1]} V, "
-          f"{linearity['hits_per_code']:.1f} a code, {linearity['missing_codes']} missing codes")
+          f"{linearity['hits_per_code']:.1f} a code, noise off, {linearity['missing_codes']} missing codes")
     print(f"late_conversions = {late}")
     print(f"sndr_db = {figures['sndr_db']:.3f}")
     print(f"sfdr_db = {figures['sfdr_db']:.3f}")

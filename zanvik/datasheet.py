@@ -315,6 +315,57 @@ def plot_conversion(spec, target):
     plt.close(figure_)
 
 
+def model_codes(spec, name):
+    """Codes of one of the model bench's records at slow_hot."""
+    from .model import parse_codes
+    path = Path(spec) / "model" / "slow_hot" / f"{name}_codes.txt"
+    text = read_text(path)
+    return [code for code, _ in parse_codes(text, len([line for line in text.splitlines() if line.strip()]))]
+
+
+def plot_spectrum(spec, target):
+    """Spectrum of the model's near-Nyquist tone at slow_hot, in dB of full scale."""
+    from .spectrum import tone
+    plt = _pyplot()
+    codes = np.asarray(model_codes(spec, "model_sine"), dtype=float)
+    figures = tone(codes)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    full_scale = (codes.size / 2 * 512) ** 2
+    level = 10 * np.log10(np.maximum(power, 1e-12) / full_scale)
+    frequency = np.arange(level.size) / codes.size * SAMPLE_RATE / 1e6
+    figure_, axes = plt.subplots(figsize=(6, 3.2))
+    axes.plot(frequency[1:], level[1:], linewidth=0.6)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dBFS)")
+    axes.set_ylim(-140, 5)
+    axes.set_title(f"Model at slow_hot, {codes.size} points, SNDR {figures['sndr_db']:.1f} dB, "
+                   f"SFDR {figures['sfdr_db']:.1f} dB", fontsize=9)
+    figure_.tight_layout()
+    figure_.savefig(target, dpi=80)
+    plt.close(figure_)
+    return figures
+
+
+def plot_linearity(spec, target):
+    """DNL and INL of the model at slow_hot from the ramp's code density."""
+    from .spectrum import histogram_linearity
+    plt = _pyplot()
+    found = histogram_linearity(model_codes(spec, "model_ramp"))
+    codes = np.arange(1, found["dnl"].size + 1)
+    figure_, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    upper.plot(codes, found["dnl"], linewidth=0.6)
+    upper.set_ylabel("DNL (LSB)")
+    upper.set_title(f"Model at slow_hot, noise off, code density of {found['hits_per_code']:.0f} conversions a code",
+                    fontsize=9)
+    lower.plot(codes, found["inl"], linewidth=0.6)
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("code")
+    figure_.tight_layout()
+    figure_.savefig(target, dpi=80)
+    plt.close(figure_)
+    return found
+
+
 def plot_sine(spec, target):
     """The 16 codes of the typical sine run against their fitted sine."""
     from .bench_sine import RECORD, WARM_UP
@@ -404,8 +455,15 @@ def write(run, spec, comparator_spec, root=Path("."), doc=Path("doc")):
     found = plot_offsets(spec, doc / "datasheet_offset.png")
     plot_conversion(spec, doc / "datasheet_conversion.png")
     plot_sine(spec, doc / "sine_tt.png")
-    codes = trim_codes(spec)
+    tone = plot_spectrum(spec, doc / "datasheet_spectrum.png")
+    linearity = plot_linearity(spec, doc / "datasheet_linearity.png")
+    model_log = command_log(spec, "model", "slow_hot")
+    sndr = figure(model_log, "sndr_db", "model slow_hot")
+    if abs(sndr - tone["sndr_db"]) > 0.01:
+        raise DatasheetError(f"model bench printed SNDR {sndr} dB, its codes give {tone['sndr_db']:.3f} dB")
     power = figure(read_text(Path(spec) / "power" / "tt" / "post.log"), "total_mw", "power tt")
+    merit = walden_fj(sndr, power)
+    codes = trim_codes(spec)
 
     header = ("Row", "Limit", "Worst", "Where", "Range", "From", "Status")
     text = [
@@ -444,7 +502,10 @@ def write(run, spec, comparator_spec, root=Path("."), doc=Path("doc")):
         "",
         rst_table(header, comparator_lines),
         "",
-        f"The power at tt is {power:.3f} mW.",
+        f"The Walden figure of merit, P / (2^ENOB fs), is {merit:.1f} fJ a conversion step, from the model's "
+        f"SNDR of {sndr:.2f} dB at slow_hot and the transistors' power of {power:.3f} mW at tt (with the "
+        "register's OpenSTA power). The model's comparator noise is an estimate from .noise of its input "
+        "pair, because ngspice has no periodic noise analysis and its devices are silent in transient.",
         "",
         "Timing",
         "------",
@@ -462,6 +523,18 @@ def write(run, spec, comparator_spec, root=Path("."), doc=Path("doc")):
         "",
         "Transfer",
         "--------",
+        "",
+        "The spectrum of the model's -0.5 dBFS near-Nyquist tone at slow_hot, with the comparator's "
+        "noise estimate on:",
+        "",
+        ".. image:: datasheet_spectrum.png",
+        "",
+        f"DNL and INL of the model at slow_hot with its noise off, from the code density of a ramp past "
+        f"both ends of the span (largest magnitudes {abs(linearity['dnl_lsb']):.2f} and {abs(linearity['inl_lsb']):.2f} LSB):",
+        "",
+        ".. image:: datasheet_linearity.png",
+        "",
+        "The DC transfer on transistors at every corner, against its endpoint line:",
         "",
         ".. image:: datasheet_dc.png",
         "",

@@ -16,7 +16,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - With top-plate sampling the span is 2 VREF C_T/(C_T + C_p). A 0 dBFS tone clips, and DC end points at ±1.0 V tilt the endpoint line by 10 LSB.
      - serious
      - Top-plate parasitic held near 2 % of C_T. DC inputs end at ±0.95 V and tones are at -0.5 dBFS. Gain error is reported.
-     - dc bench prints the span and the gain error: span 1.902 to 1.906 V and gain error 4.95 to 5.16 % with the extracted comparator (CI run), against 1.924 V at tt on the schematic. The drawn comparator's input wiring (32 fF on each input) takes the top-plate parasitic past the 3.5 % of the plan; the ±0.95 V inputs and the -0.5 dBFS tone still lie inside the span.
+     - dc bench prints the span and the gain error: span 1.902 to 1.906 V and gain error 4.95 to 5.16 % with the extracted comparator (CI run), against 1.924 V at tt on the schematic. The drawn comparator's input wiring (32 fF on each input) takes the top-plate parasitic past the 3.5 % of the plan; the ±0.95 V inputs and the -0.5 dBFS tone still lie inside the span. The model bench at slow_hot prints the SNDR of the -0.5 dBFS tone (sndr row) and of the same tone at 0 dBFS (sndr_full_scale_db), which clips.
    * - R2
      - Steps 1 and 2 need the longest settling, because the groups still at VCM lag their gates while the top plate jumps.
      - serious
@@ -111,4 +111,4 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - With a flag a decision, long decoded from flag 2 would fall 0.4 ns into the step-2 delay, which clockgen starts and reads on that same edge of rdy.
      - serious
      - long is not (p4 or n4), the decision-4 bit pair, which moves on a rising edge of rdy. Step 3 takes the long delay too (the short delay left 1.1 LSB of residue after step 3 at slow_cold).
-     - rtl/sar_logic_tb.sv checks that long holds through every low time of rdy and is 1 after decisions 1 to 3 (make rtl-check, switching_errors = 0; a trial copy with long from flag 2 gave 6006 errors). The timing bench prints both settling delays: 2.23 and 1.57 ns at slow_cold.
+     - rtl/sar_logic_tb.sv checks that long holds through every low time of rdy and is 1 after decisions 1 to 3 (make rtl-check, switching_errors = 0; a trial copy with long from flag 2 gave 6006 errors). The self-checking logic bench around the model (model/logic_tb.sv, make logic-test) checks long against rdy and both settling delays in 1282 conversions, and the planted fault long_from_flag, long from the decision-4 flag, gives 4433 failures there (hand run on commit 0f8c3a0). The timing bench prints both settling delays: 2.23 and 1.57 ns at slow_cold.

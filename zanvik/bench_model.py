@@ -9,6 +9,7 @@ POINTS = 4096
 CYCLES = 2039
 RATE_HZ = 25e6
 AMPLITUDE_V = 0.944
+FULL_SCALE_V = 1.0
 PHASE_RAD = 0.3
 SEED = 20261224
 # Past both ends of the span, about 66 conversions a code, with noise off, so a code's width is
@@ -45,6 +46,10 @@ def main():
     tone_codes = model.run(folder, "model_sine", params, code, "sine",
                            {"amplitude": AMPLITUDE_V, "frequency": f"{frequency:.6f}", "phase": PHASE_RAD,
                             "count": POINTS}, noise=True, seed=SEED, notes=notes)
+    # the nominal 2.0 V p-p tone runs past the span, which top-plate sampling makes smaller
+    clipped_codes = model.run(folder, "model_full_scale", params, code, "sine",
+                              {"amplitude": FULL_SCALE_V, "frequency": f"{frequency:.6f}", "phase": PHASE_RAD,
+                               "count": POINTS}, noise=True, seed=SEED, notes=notes)
     ramp_codes = model.run(folder, "model_ramp", params, code, "ramp",
                            {"start": RAMP_V[0], "stop": RAMP_V[1], "count": RAMP_POINTS},
                            noise=False, seed=SEED, notes=notes)
@@ -62,6 +67,10 @@ def main():
     print(f"sndr_db = {figures['sndr_db']:.3f}")
     print(f"sfdr_db = {figures['sfdr_db']:.3f}")
     print(f"enob = {figures['enob']:.3f}")
+    clipped = spectrum.tone([result for result, _ in clipped_codes], CYCLES)
+    print(f"sndr_full_scale_db = {clipped['sndr_db']:.3f}")
+    print(f"the same tone at 0 dBFS of 2.0 V p-p ({FULL_SCALE_V} V peak) clips at the span's ends: "
+          f"SNDR {clipped['sndr_db']:.2f} dB, SFDR {clipped['sfdr_db']:.2f} dB")
     print(f"dnl_lsb = {abs(linearity['dnl_lsb']):.4f}")
     print(f"inl_lsb = {abs(linearity['inl_lsb']):.4f}")
     print(f"signed worst DNL {linearity['dnl_lsb']:+.4f} LSB, INL {linearity['inl_lsb']:+.4f} LSB")

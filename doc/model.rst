@@ -1,0 +1,50 @@
+Real-number model
+=================
+
+The model in model/ is the converter as its charge and timing equations, in SystemVerilog for Icarus, around the register of rtl/sar_logic.sv itself. It carries the figures that need records too long for the transistors: SNDR, SFDR, and DNL and INL from a code density histogram. Each analog block is one short module.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Equation
+   * - bootstrap
+     - The plate tracks the input while smp is high and holds vin(t_s - tau(v)) + pedestal + gain (v - vcm) when smp falls, with tau(v) = tau0 + tau1 v + tau2 v². A negative tau, an opening after CLKS falls, is read up to 200 ps after the edge.
+   * - cdac
+     - v_top = v_sampled + (Q - Q_s) / C_top, with Q the sum of each group's capacitance times its bottom-plate level (VSS, VCM or VREF from the register's controls) and the trim arrays' charge once trimen rises. The plate difference approaches each new value with the time constant dac_tau.
+   * - comparator
+     - q = sign(v_p - v_n + offset + noise), decided comp_t1mv + comp_tau ln(1 mV / abs(v)) after the comparator clock rises. The noise is a seeded Gaussian sequence, one draw a decision.
+   * - clockgen
+     - The first comparator clock follows smp falling by t_start, the clock falls t_clkc_fall after rdy, rdy falls t_reset later, and the next clock rises t_settle_long or t_settle_short after rdy falls, as long_settle reads at that edge. The loop stops on done, and CLKS rising ends any conversion.
+   * - zanvik_model
+     - Both sides, the comparator, clockgen and sar_logic, with D and DONE at the ports t_done after the tenth decision.
+
+A conversion whose tenth decision comes after CLKS rises loses its code in the model exactly as in the transistors, because the same register sees the same order of edges.
+
+Parameters
+----------
+
+The parameters are written to a plain parameter file (one name and value a line, SI units), which the model reads strictly: a missing, unknown, repeated or unparsed name stops it. The model bench (zanvik/bench_model.py) and the dc bench make them at their own corner from block simulations of the kit's devices in the same command bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block simulation
+   * - Group, fixed and trim capacitances
+     - AC runs of one cdac and one comparator, switched between runs, and of the rest of each top plate over the input range. The capacitance between the two top plates is counted twice in each side's fixed capacitance, because the plates move in opposite directions.
+   * - tau0 to tau2, pedestal and its gain
+     - A short transient of both bootstraps under the converter's clock edges, with the arrays as their measured capacitance, at three input levels, each held and ramped.
+   * - Comparator offset
+     - The production trim search at 1.2 V and 27 C, then the offset deck at the corner at the code found, less the trim arrays' own shift.
+   * - Comparator noise
+     - The .noise estimate of the comparator's input pair (benches/comparator_noise.sp). It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+   * - Loop delays, the decision fit, dac_tau, VREF and VCM
+     - The waveforms of a short converter run (the model bench) or of the dc bench's own conversions.
+
+The logic bench uses model/nominal.params and model/slow.params, design values with the reason for each, because no corner bears on the register's function. The slow file makes the comparator slow enough that CLKS ends many conversions before the tenth decision.
+
+Agreement with the transistors
+------------------------------
+
+The dc bench runs the model with its noise off on its own 16 inputs and trim code, and prints model_error_lsb, the largest difference between the model's code and the transistors'. At slow_cold 15 of the 16 codes agree and one differs by 1 LSB (``signoff sim`` dc at slow_cold on commit 999f61c). Before the pedestal's gain was carried, the model's gain was about 0.07 % too high against the transistors, about 0.4 LSB at 0.95 V.

@@ -1,0 +1,168 @@
+"""The flow bench: routes the register through OpenROAD-flow-scripts, then prints the routed
+design's slack, violations, area and power. python3 -m zanvik.bench_flow"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build" / "flow"
+RESULTS = RUN / "results" / "ihp-sg13g2" / "sar_logic" / "base"
+LOGS = RUN / "logs" / "ihp-sg13g2" / "sar_logic" / "base"
+POWER = RUN / "power"
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+ENDPOINT = re.compile(r"^\S+ \((?:\S+)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$")
+GROUP = re.compile(r"^(max|min)_delay/(setup|hold) group (.+)$")
+WORST = re.compile(r"^worst slack (max|min) (\S+)$")
+ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+CORNER_COUNTS = ("slew_violations", "capacitance_violations", "fanout_violations")
+
+
+def number(text):
+    """A finite float, or ValueError."""
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"{text} is not a finite number")
+    return value
+
+
+def figures(text, names):
+    """The named 'name = value' lines of a log, each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            name, value = match.groups()
+            if name in found:
+                raise ValueError(f"{name} printed twice")
+            found[name] = number(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} in the log")
+    return found
+
+
+def worst(values):
+    """The least of the slacks."""
+    values = list(values)
+    if not values:
+        raise ValueError("no slack to pick the worst of")
+    return min(values)
+
+
+def group_slacks(text, delay):
+    """Slack of the worst endpoint of each path group, from report_checks -format end."""
+    slacks = {}
+    group = None
+    for line in text.splitlines():
+        line = line.strip()
+        heading = GROUP.match(line)
+        if heading:
+            group = heading.group(3) if heading.group(1) == delay else None
+            continue
+        row = ENDPOINT.match(line)
+        if row and group is not None:
+            required, actual, slack, verdict = row.groups()
+            value = number(slack)
+            if (verdict == "VIOLATED") != (value < 0):
+                raise ValueError(f"slack {slack} marked {verdict} in group {group}")
+            slacks[group] = min(value, slacks.get(group, value))
+            group = None
+    if not slacks:
+        raise ValueError(f"no {delay} path groups in the report")
+    return slacks
+
+
+def worst_slack(text, delay):
+    """Worst slack over the path groups, checked against report_worst_slack."""
+    picked = worst(group_slacks(text, delay).values())
+    reported = [number(match.group(2)) for line in text.splitlines()
+                if (match := WORST.match(line.strip())) and match.group(1) == delay]
+    if len(reported) != 1:
+        raise ValueError(f"{len(reported)} 'worst slack {delay}' lines, 1 expected")
+    if abs(reported[0] - picked) > 1e-4:
+        raise ValueError(f"worst {delay} slack {reported[0]} against {picked} over the groups")
+    return picked
+
+
+def route_violations(text):
+    """Violations that the detailed router left, its last count."""
+    counts = ROUTE_COUNT.findall(text)
+    if not counts:
+        raise ValueError("no violation count in the router's log")
+    return int(counts[-1])
+
+
+def routed_figures(slow, fast, route_log, power_text):
+    """The bench's figures from the two corner logs, the router's log and the power report."""
+    names = CORNER_COUNTS + ("antenna_violations", "die_area_um2")
+    slow_counts = figures(slow, names)
+    fast_counts = figures(fast, names)
+    violations = route_violations(route_log) + slow_counts["antenna_violations"]
+    violations += sum(counts[name] for counts in (slow_counts, fast_counts) for name in CORNER_COUNTS)
+    return {
+        "setup_slack_ns": worst_slack(slow, "max"),
+        "hold_slack_ns": worst_slack(fast, "min"),
+        "violations": int(violations),
+        "area_um2": slow_counts["die_area_um2"],
+        "power_uw": figures(power_text, ["sar_power_mw"])["sar_power_mw"] * 1000.0,
+    }
+
+
+def run(command, log, env=None, cwd=ROOT):
+    """Runs a step with its output in a log, and stops the bench if it fails."""
+    with open(log, "w") as out:
+        result = subprocess.run(command, cwd=cwd, env=env, stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        tail = Path(log).read_text().splitlines()[-20:]
+        raise RuntimeError(f"{' '.join(map(str, command))} failed, see {log}:\n" + "\n".join(tail))
+    return Path(log).read_text()
+
+
+def main():
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+    netlist = ROOT / "build" / "rtl" / "sar_logic_synth.v"
+    if not netlist.is_file():
+        raise RuntimeError(f"{netlist} is missing, run make build first")
+
+    # a fresh run of the flow
+    shutil.rmtree(RUN, ignore_errors=True)
+    RUN.mkdir(parents=True)
+    run(["bash", str(ROOT / "flow" / "run_flow.sh")], RUN / "flow.log")
+
+    # slack, electrical rules and antennas at each corner alone
+    corner_logs = {}
+    for corner in ("slow", "fast"):
+        env = dict(os.environ, SAR_CORNER=corner, FLOW_RESULTS=str(RESULTS),
+                   FLOW_SDC=str(ROOT / "flow" / "sar_logic.sdc"), CELL_LIB_DIR=str(cells / "lib"))
+        corner_logs[corner] = run(["openroad", "-no_init", "-exit", str(ROOT / "flow" / "sar_logic_routed.tcl")],
+                                  RUN / f"routed_{corner}.log", env=env)
+
+    # power at tt with the activity of the routed netlist
+    POWER.mkdir()
+    routed = RESULTS / "6_final.v"
+    testbench = POWER / "sar_logic_power_tb.vvp"
+    run(["iverilog", "-g2012", "-o", str(testbench), str(cells / "verilog" / "sg13g2_udp.v"),
+         str(ROOT / "build" / "rtl" / "sg13g2_stdcell_icarus.v"), str(routed),
+         str(ROOT / "rtl" / "sar_logic_power_tb.sv")], POWER / "iverilog.log")
+    run(["vvp", "-n", str(testbench)], POWER / "power_tb.log", cwd=POWER)
+    env = dict(os.environ, CELL_LIB_DIR=str(cells / "lib"), RTL_BUILD=str(POWER),
+               SAR_NETLIST=str(routed), SAR_SPEF=str(RESULTS / "6_final.spef"))
+    run(["sta", "-no_init", "-exit", str(ROOT / "flow" / "sar_logic_power.tcl")], POWER / "power.log", env=env)
+
+    found = routed_figures(corner_logs["slow"], corner_logs["fast"], (LOGS / "5_2_route.log").read_text(),
+                           (POWER / "sar_power_routed.txt").read_text())
+    print(f"setup_slack_ns = {found['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
+    print(f"violations = {found['violations']}")
+    print(f"area_um2 = {found['area_um2']:.1f}")
+    print(f"power_uw = {found['power_uw']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

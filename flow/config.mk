@@ -26,10 +26,14 @@ export PLACE_DENSITY    = 0.60
 # simulate them. Buffers on every port added 38 cells for no slack.
 export DONT_BUFFER_PORTS = 1
 
+# The resizer's sg13g2_buf_16 on q and a tree of sg13g2_buf_4 on rdy cost
+# 40 uW at tt, for slack that the register does not need
+export DONT_USE_CELLS = sg13g2_buf_8 sg13g2_buf_16 sg13g2_inv_8 sg13g2_inv_16
+
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST     = sg13g2_buf_1 sg13g2_buf_2
+export CTS_BUF_LIST     = sg13g2_buf_1
 export PRE_CTS_TCL      = $(PROJECT)/flow/pre_cts.tcl
 
 export HOLD_SLACK_MARGIN  = 0.05

@@ -3,7 +3,7 @@ JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build circuits sine test signoff pytest clean crossings settled
+.PHONY: all build circuits sine test signoff pytest clean crossings settled flow
 
 all: build sine
 
@@ -37,6 +37,10 @@ crossings: build
 settled: build
 	@mkdir -p build; for corner in tt slow_cold; do \
 	  signoff sim benches/blocks.toml settled --corner $$corner | tee build/settled-$$corner.log; done
+
+# the register through the kit's OpenROAD flow, in build/flow
+flow: synth
+	bash flow/run_flow.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests

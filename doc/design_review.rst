@@ -71,7 +71,7 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The comparator resets its output a few gate delays after RDY, so a slow register clock tree could store the wrong bit, and the cosim cannot show it.
      - serious
      - The comparator holds its decision in a latch until the next decision, so q is stable from before RDY rises until the following decision. The register with a flag a decision needs 0.177 ns of q setup and 0.147 ns of hold at the slow view.
-     - make delays prints q setup and hold against rdy at each Liberty view. The timing bench prints how long q has settled before rdy rises: 0.36 ns at slow_cold and 0.15 ns at fast_hot against setups of 0.177 and 0.06 ns (``signoff sim`` timing, schematic). The flow's SDC constraint of q against rdy is not written yet (the flow is pending).
+     - make delays prints q setup and hold against rdy at each Liberty view. The timing bench prints how long q has settled before rdy rises: 0.36 ns at slow_cold and 0.15 ns at fast_hot against setups of 0.177 and 0.06 ns (``signoff sim`` timing, schematic). The flow's SDC holds q to the leads of the timing bench in the CI run of 1983762 (0.2926 ns at slow_cold, 0.1198 ns at fast_hot), and the routed register meets q setup by 0.260 ns at the slow Liberty view and 0.108 ns at the fast one (``signoff sim`` flow at 8b6560f).
    * - C2
      - No judged input lies near the code edges decided after steps 1 and 2, so poor settling there would pass.
      - serious

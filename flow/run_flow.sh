@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# Routes the register through OpenROAD-flow-scripts in build/flow. The flow
-# writes only below its run folder, never into $FLOW_HOME.
+# The flow writes below build/flow only, never into $FLOW_HOME.
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 run="$root/build/flow"

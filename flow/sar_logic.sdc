@@ -102,9 +102,9 @@ set_input_delay -min [dict get $early settle] -clock rdy [get_ports q]
 set_multicycle_path -setup 2 -from [get_ports q] -to [all_registers -level_sensitive]
 set_multicycle_path -hold 1 -from [get_ports q] -to [all_registers -level_sensitive]
 
-# smp and pd clear the register between conversions. smp falls at least
-# first_clock ahead of the first rdy, and neither moves for the 10 ns of
-# tracking after the last rdy.
+# smp and pd clear the register between conversions. The clear is released
+# at least first_clock ahead of the first rdy, and no sooner than the 10 ns
+# of tracking after the last one.
 set_input_delay -max [expr {$period - [dict get $late first_clock]}] -clock rdy [get_ports {smp pd}]
 set_input_delay -min 10.0 -clock rdy [get_ports {smp pd}]
 

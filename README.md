@@ -55,9 +55,14 @@ Figures come from the CI run of commit d2e0566 (`bash .ci/run` on a clean clone,
 | Bootstrap device stress at 1.08 and 1.32 V (own row) | at most 1.5 V | 1.44 V | slow_cold at 1.32 V | met |
 | Icarus reset test, unknown outputs | 0 | 0 | | met |
 | Model SNDR, model DNL, model agreement | | | | not built, pending |
-| Logic bench against the model, OpenROAD flow | | | | not built, pending |
+| Routed register setup slack, 5 % derate | at least 0 ns | 0 ns, latches borrowing (q setup 0.260 ns) | slow Liberty | met |
+| Routed register hold slack, 5 % derate | at least 0 ns | 0.172 ns | fast Liberty | met |
+| Routed register routing, DRC and antenna violations | 0 | 0 | | met |
+| Logic bench against the model | | | | not built, pending |
 
 The compact drawing of the comparator (44.5 by 81.6 um) carries 307 fF of wiring against 420 fF in the first drawing (coupling capacitances of the extraction in `signoff run signoff/comparator.toml`, summed by net), and the settling delays of clockgen were lengthened for its lighter clock node, so the last decision at slow_cold comes at 28.75 ns, before CLKS rises. The top-plate residue is still missed at fast_hot, where VREF rings on its bond wire through the 0.66 ns settling delays. Power is 0.478 mW at tt: VDD 262 uW, VREF 85 uW, VCM 6 uW by its magnitude and the register's 126 uW. The missed rows, their causes and the attempts at them are in the document Attempts at missed limits, and signoff/pending lists every row and part that is not met or not built.
+
+The routed register rows come from `signoff sim signoff/zanvik.toml flow` at commit 8b6560f, the register placed and routed by the kit's OpenROAD flow on a die of 115.7 by 115.7 um (13,383 um²). It takes 183 uW at tt with the activity of make power, against the 126 uW of the synthesised netlist, and its controls follow rdy by 1.316 ns at the slow Liberty view against the 0.718 ns that the converter benches use, so the converter figures above hold for the synthesised register only (document sar_logic flow failures).
 
 The trim code is 15 at every corner (the search at 1.2 V and 27 C on the nominal part), and the trim range of the comparator alone is about ±23 mV (22.3 to 24.7 mV each way over the corners). The register's power is 0.126 mW at tt by its OpenSTA run.
 
@@ -73,14 +78,14 @@ The drawn comparator (44.5 by 81.6 um), the input pair in the middle and the tri
 
 The project needs the machine's ngspice (with XSPICE and d_cosim), Verilator, Yosys with read_slang, OpenSTA, Icarus Verilog, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy and pytest, and the `signoff` command, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
-`make` builds the register (verilated for d_cosim, synthesised, timed and its power estimated), the generated DAC netlist and the comparator's layout, then runs the typical sine conversion and prints its codes and fit error. `make test` runs what CI runs: every configuration in signoff/ (zanvik.toml for the converter and comparator.toml for the drawn comparator), whole, then pytest. Outside CI, `make crossings` runs the shortest benches at the crossings of the supply, temperature and passive ranges, and `make settled` compares codes with a copy of the converter whose settling delays are about three times longer.
+`make` builds the register (verilated for d_cosim, synthesised, timed and its power estimated), the generated DAC netlist and the comparator's layout, then runs the typical sine conversion and prints its codes and fit error. `make test` runs what CI runs: every configuration in signoff/ (zanvik.toml for the converter and comparator.toml for the drawn comparator), whole, then pytest. `make flow` places and routes the register through the kit's OpenROAD flow in build/flow, and the flow bench of signoff/zanvik.toml runs it and reads its figures. Outside CI, `make crossings` runs the shortest benches at the crossings of the supply, temperature and passive ranges, and `make settled` compares codes with a copy of the converter whose settling delays are about three times longer.
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One subcircuit a file, zanvik.spice (the top level) and the generator of cdac.spice |
 | layout/ | The comparator's KLayout script, its picture script and the project's own check of two of the kit's rules |
 | rtl/ | sar_logic.sv, its cosim wrapper and its testbenches |
-| flow/ | Synthesis, delay and power scripts for sar_logic |
+| flow/ | Synthesis, delay and power scripts for sar_logic, and its OpenROAD flow configuration and SDC |
 | zanvik/ | Python measurements, trim search and datasheet plots |
 | benches/ | ngspice decks, and the configurations of the block benches, the crossings and the settled-code comparison |
 | signoff/ | Configuration, the locked limits and the pending list |

@@ -3,12 +3,13 @@ JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build circuits sine test signoff pytest clean crossings settled flow
+.PHONY: all build circuits sine test signoff pytest clean crossings settled flow datasheet
 
 all: build sine
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/model.mk
 
 build: circuits rtl synth delays power layout
 
@@ -41,6 +42,13 @@ settled: build
 # the register through the kit's OpenROAD flow, in build/flow
 flow: synth
 	bash flow/run_flow.sh
+
+# datasheet, its plots and the README's results table from the outputs of make signoff
+# (make datasheet RUN="CI run of COMMIT" SIGNOFF_OUT=FOLDER)
+SIGNOFF_OUT ?= build/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="CI run of COMMIT"'; exit 1; }
+	$(PYTHON) -m zanvik.datasheet "$(RUN)" $(SIGNOFF_OUT)/zanvik/spec $(SIGNOFF_OUT)/comparator/spec
 
 pytest:
 	$(PYTHON) -m pytest -q tests

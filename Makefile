@@ -3,7 +3,7 @@ JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build circuits sine test signoff pytest clean crossings settled flow datasheet
+.PHONY: all build circuits sine test signoff pytest clean crossings settled flow routed datasheet
 
 all: build sine
 
@@ -42,6 +42,23 @@ settled: build
 # the register through the kit's OpenROAD flow, in build/flow
 flow: synth
 	bash flow/run_flow.sh
+
+# delays include and power figure of the routed register, in build/routed
+ROUTED := build/flow/results/ihp-sg13g2/sar_logic/base
+routed: flow $(RTL_BUILD)/sg13g2_stdcell_icarus.v
+	mkdir -p build/routed
+	CELL_LIB_DIR=$(CELL_DIR)/lib RTL_BUILD=build/routed SAR_NETLIST=$(ROUTED)/6_final.v \
+	  SAR_SPEF=$(ROUTED)/6_final.spef SAR_DELAYS=build/routed/sar_delays_routed.inc \
+	  sta -no_init -exit flow/sar_logic_delays.tcl > build/routed/delays.log 2>&1 || \
+	  { cat build/routed/delays.log; exit 1; }
+	iverilog -g2012 -o build/routed/sar_logic_power_tb.vvp $(CELL_DIR)/verilog/sg13g2_udp.v \
+	  $(RTL_BUILD)/sg13g2_stdcell_icarus.v $(ROUTED)/6_final.v rtl/sar_logic_power_tb.sv
+	cd build/routed && vvp -n sar_logic_power_tb.vvp > power_tb.log
+	CELL_LIB_DIR=$(CELL_DIR)/lib RTL_BUILD=build/routed SAR_NETLIST=$(ROUTED)/6_final.v \
+	  SAR_SPEF=$(ROUTED)/6_final.spef sta -no_init -exit flow/sar_logic_power.tcl > build/routed/power.log 2>&1 || \
+	  { cat build/routed/power.log; exit 1; }
+	grep -E 'to output' build/routed/delays.log
+	cat build/routed/sar_power_routed.txt
 
 # datasheet, its plots and the README's results table from the outputs of make signoff
 # (make datasheet RUN="CI run of COMMIT" SIGNOFF_OUT=FOLDER)

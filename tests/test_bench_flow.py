@@ -37,6 +37,11 @@ fanout_violations = 0
 antenna_violations = 2
 die_area_um2 = 13383.0
 """
+DELAYS = """slow rdy to output 1.439 ns (dac 1.275, long 1.246, code 1.439), smp/pd to output 1.257 ns
+slow q setup 0.013 ns, q hold 0.573 ns
+typ  rdy to output 0.895 ns (dac 0.788, long 0.769, code 0.895), smp/pd to output 0.771 ns
+fast rdy to output 0.577 ns (dac 0.510, long 0.499, code 0.577), smp/pd to output 0.503 ns
+"""
 ROUTE = """[INFO DRT-0199]   Number of violations = 44.
 [INFO DRT-0199]   Number of violations = 3.
 [INFO DRT-0199]   Number of violations = 0.
@@ -48,13 +53,38 @@ def corner_log(setup_worst="-0.0230"):
 
 
 def test_known_answer():
-    found = bench_flow.routed_figures(corner_log(), corner_log(), ROUTE, "sar_power_mw = 0.20293\n")
+    found = bench_flow.routed_figures(corner_log(), corner_log(), ROUTE, "sar_power_mw = 0.20293\n", DELAYS)
     assert found["setup_slack_ns"] == pytest.approx(-0.0230)
     assert found["hold_slack_ns"] == pytest.approx(0.1916)
     # router 0, antennas once, one capacitance violation at each corner
     assert found["violations"] == 4
     assert found["area_um2"] == pytest.approx(13383.0)
     assert found["power_uw"] == pytest.approx(202.93)
+    assert found["tck_dac_slow_ns"] == pytest.approx(1.275)
+    assert found["tck_code_fast_ns"] == pytest.approx(0.577)
+    assert found["tclr_slow_ns"] == pytest.approx(1.257)
+    assert "tck_dac_typ_ns" not in found
+
+
+def test_delays_in_either_corner_order():
+    lines = DELAYS.splitlines()
+    backward = "\n".join(reversed(lines)) + "\n"
+    assert bench_flow.routed_delays(backward) == bench_flow.routed_delays(DELAYS)
+
+
+def test_missing_or_garbled_delays_fail():
+    with pytest.raises(ValueError):
+        bench_flow.routed_delays(DELAYS.replace("fast rdy", "fast_hot rdy"))
+    with pytest.raises(ValueError):
+        bench_flow.routed_delays("\n".join(DELAYS.splitlines()[:3]))
+    with pytest.raises(ValueError):
+        bench_flow.routed_delays(DELAYS.replace("dac 1.275", "dac n/a"))
+    with pytest.raises(ValueError):
+        bench_flow.routed_delays(DELAYS.replace("code 1.439", "code 1.400"))
+    with pytest.raises(ValueError):
+        bench_flow.routed_delays(DELAYS + DELAYS.splitlines()[0] + "\n")
+    with pytest.raises(ValueError):
+        bench_flow.routed_delays(DELAYS.replace("1.257 ns", "inf ns"))
 
 
 def test_worst_picked_in_both_orders():
@@ -84,9 +114,11 @@ def test_missing_reports_fail():
         bench_flow.route_violations("")
     with pytest.raises(ValueError):
         bench_flow.routed_figures(corner_log(), corner_log().replace("antenna_violations = 2\n", ""),
-                                  ROUTE, "sar_power_mw = 0.2\n")
+                                  ROUTE, "sar_power_mw = 0.2\n", DELAYS)
     with pytest.raises(ValueError):
-        bench_flow.routed_figures(corner_log(), corner_log(), ROUTE, "")
+        bench_flow.routed_figures(corner_log(), corner_log(), ROUTE, "", DELAYS)
+    with pytest.raises(ValueError):
+        bench_flow.routed_figures(corner_log(), corner_log(), ROUTE, "sar_power_mw = 0.2\n", "")
 
 
 def test_garbled_figures_fail():

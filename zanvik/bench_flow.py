@@ -20,6 +20,9 @@ GROUP = re.compile(r"^(max|min)_delay/(setup|hold) group (.+)$")
 WORST = re.compile(r"^worst slack (max|min) (\S+)$")
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 CORNER_COUNTS = ("slew_violations", "capacitance_violations", "fanout_violations")
+DELAY_LINE = re.compile(r"^(slow|typ|fast) +rdy to output (\S+) ns \(dac (\S+), long (\S+), code (\S+)\), "
+                        r"smp/pd to output (\S+) ns$")
+DELAY_CORNERS = ("slow", "fast")
 
 
 def number(text):
@@ -89,6 +92,29 @@ def worst_slack(text, delay):
     return picked
 
 
+def routed_delays(text):
+    """rdy-to-output delays of each class and smp/pd-to-output delay, from the delays log."""
+    found = {}
+    for line in text.splitlines():
+        if "rdy to output" not in line:
+            continue
+        match = DELAY_LINE.match(line.strip())
+        if not match:
+            raise ValueError(f"garbled delay line: {line.strip()}")
+        corner = match.group(1)
+        if corner in found:
+            raise ValueError(f"delays of {corner} printed twice")
+        worst_delay, dac, long_settle, code, clear = map(number, match.groups()[1:])
+        if abs(worst_delay - max(dac, long_settle, code)) > 1e-3:
+            raise ValueError(f"worst delay {worst_delay} at {corner} is not the worst of its classes")
+        found[corner] = {"dac": dac, "long": long_settle, "code": code, "clr": clear}
+    missing = [corner for corner in DELAY_CORNERS if corner not in found]
+    if missing:
+        raise ValueError(f"no delays of {', '.join(missing)} in the log")
+    return {f"tck_{name}_{corner}_ns" if name != "clr" else f"tclr_{corner}_ns": value
+            for corner in DELAY_CORNERS for name, value in found[corner].items()}
+
+
 def route_violations(text):
     """Violations that the detailed router left, its last count."""
     counts = ROUTE_COUNT.findall(text)
@@ -97,8 +123,8 @@ def route_violations(text):
     return int(counts[-1])
 
 
-def routed_figures(slow, fast, route_log, power_text):
-    """The bench's figures from the two corner logs, the router's log and the power report."""
+def routed_figures(slow, fast, route_log, power_text, delays_text):
+    """The bench's figures from the two corner logs, the router's log, the power report and the delays log."""
     names = CORNER_COUNTS + ("antenna_violations", "die_area_um2")
     slow_counts = figures(slow, names)
     fast_counts = figures(fast, names)
@@ -110,6 +136,7 @@ def routed_figures(slow, fast, route_log, power_text):
         "violations": int(violations),
         "area_um2": slow_counts["die_area_um2"],
         "power_uw": figures(power_text, ["sar_power_mw"])["sar_power_mw"] * 1000.0,
+        **routed_delays(delays_text),
     }
 
 
@@ -154,13 +181,21 @@ def main():
                SAR_NETLIST=str(routed), SAR_SPEF=str(RESULTS / "6_final.spef"))
     run(["sta", "-no_init", "-exit", str(ROOT / "flow" / "sar_logic_power.tcl")], POWER / "power.log", env=env)
 
+    # clock and clear to output at the three views, as make delays times the synthesised netlist
+    env = dict(env, SAR_DELAYS=str(POWER / "sar_delays_routed.inc"))
+    delays_log = run(["sta", "-no_init", "-exit", str(ROOT / "flow" / "sar_logic_delays.tcl")],
+                     POWER / "delays.log", env=env)
+
     found = routed_figures(corner_logs["slow"], corner_logs["fast"], (LOGS / "5_2_route.log").read_text(),
-                           (POWER / "sar_power_routed.txt").read_text())
+                           (POWER / "sar_power_routed.txt").read_text(), delays_log)
     print(f"setup_slack_ns = {found['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
     print(f"violations = {found['violations']}")
     print(f"area_um2 = {found['area_um2']:.1f}")
     print(f"power_uw = {found['power_uw']:.2f}")
+    for name, value in found.items():
+        if name.startswith(("tck_", "tclr_")):
+            print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -82,7 +82,7 @@ The bench sets SAR_CORNER, and each corner is timed with its own figures.
 Results
 -------
 
-Figures of ``signoff sim signoff/zanvik.toml flow`` at commit 8b6560f:
+Figures of ``signoff sim signoff/zanvik.toml flow`` at commit 8b6560f (the run of commit c329ca4 on the merged register gives setup 0, hold 0.156 ns, 0 violations, 13407 um² and 184.09 uW):
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +136,72 @@ The least slack of each kind of check, in the same run:
 
 The routed controls follow rdy by 1.316 ns at the slow corner and 0.550 ns at the fast one, against the 0.718 and 0.299 ns of ``make delays`` that the converter benches use, and the routed register takes 183 uW at tt against 126 uW in ``make power``.
 Both are open, and are described in the document sar_logic flow failures.
+
+Floorplans tried
+----------------
+
+Delays are those of flow/sar_logic_delays.tcl on the routed netlist with its SPEF, timed exactly as ``make delays`` times the synthesised one (no derate), and power is flow/sar_logic_power.tcl at tt.
+The runs are of the merged register (code latches closed by smp), each a fresh run of the flow in build/, made with the scripts of commit c329ca4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Floorplan
+     - Die (um²)
+     - dac slow / fast (ns)
+     - long slow / fast (ns)
+     - code slow / fast (ns)
+     - smp/pd slow / fast (ns)
+     - Power at tt (uW)
+     - Setup, hold (ns)
+   * - Synthesised netlist, make delays and make power
+     -
+     - 0.718 / 0.299
+     - 0.819 / 0.343
+     - 0.983 / 0.436
+     - 1.317 / 0.550
+     - 125.7
+     -
+   * - A, flow/config.mk (115.8 um die, 20 um margin, stock grid, trees of sg13g2_buf_1)
+     - 13407
+     - 1.275 / 0.510
+     - 1.246 / 0.499
+     - 1.439 / 0.577
+     - 1.257 / 0.503
+     - 184.1
+     - 0, 0.156
+   * - B, 65 % utilisation, 3 um margin, rails and TopMetal1 stripes (flow/pdn.tcl), pins by side (flow/io_pins.tcl), no tree and one sg13g2_buf_1 on each clock net over 8 loads (flow/clock_split.tcl)
+     - 3796
+     - 1.099 / 0.441
+     - 1.043 / 0.423
+     - 1.245 / 0.504
+     - 1.280 / 0.517
+     - 159.7
+     - -0.005, 0.148
+   * - C, B without timing-driven placement (flow/compact.mk)
+     - 3796
+     - 0.979 / 0.388
+     - 0.919 / 0.370
+     - 1.365 / 0.550
+     - 1.274 / 0.509
+     - 160.8
+     - -0.018, 0.100
+   * - D, C without repair after the clock step
+     - 3796
+     - 0.980 / 0.389
+     - 0.963 / 0.384
+     - 1.389 / 0.560
+     - 1.895 / 0.771
+     - 160.3
+     - -0.041, 0.098
+
+No floorplan meets the aim of 10 % on delays and power.
+The compact ones miss q setup at the bit-pair flops at the slow corner with the derate, so flow/config.mk stays the default and ``FLOW_CONFIG=compact.mk bash flow/run_flow.sh`` runs floorplan C.
+In B and C the smp race of the code latches is lost (the bits clear 0.18 and 0.07 ns before the latches close at slow), which flow/sar_logic_delays.tcl stops on.
+In A the margin is 0.027 ns at slow against 0.591 ns in the synthesised netlist.
+
+``make routed`` runs the flow and writes build/routed/sar_delays_routed.inc and build/routed/sar_power_routed.txt in the formats of build/rtl/sar_delays.inc and build/rtl/sar_power.txt.
+The flow takes 68 to 72 s of wall time, and the bench 68 s (66 s user, 16 s system).
 
 Traps
 -----

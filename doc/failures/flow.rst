@@ -76,3 +76,11 @@ Worst slack read as zero
 
 The first report script printed ``sta::worst_slack_cmd max``, which gave zero at both corners while report_worst_slack gave -0.43 ns of setup slack at the fast corner.
 The flow bench now takes the worst endpoint of every path group from ``report_checks -format end`` and fails unless report_worst_slack agrees within 0.1 ps.
+
+Compact floorplan short of q setup
+----------------------------------
+
+A die of 61.6 by 61.6 um with no clock tree brought the controls from 1.275 to 0.979 ns at slow and the power from 184 to 161 uW (floorplans B and C in the document sar_logic flow).
+The capture clock of the bit-pair flops then comes 0.2 to 0.3 ns sooner, while q still reaches them through the resizer's buffers for its 20 loads, and q setup is missed by 5 to 18 ps at slow with the derate.
+The same run loses the race of smp against the code latches, which the SDC does not constrain.
+Not fixed. The compact floorplan is kept in flow/compact.mk and the default stays the 115.8 um die.

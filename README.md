@@ -39,6 +39,8 @@ The datasheet (doc/datasheet.rst) gives every figure with its corner and source,
 
 The compact drawing of the comparator (44.5 by 81.6 um) carries 307 fF of wiring against 420 fF in the first drawing (coupling capacitances of the extraction in `signoff run signoff/comparator.toml`, summed by net), and the settling delays of clockgen were lengthened for its lighter clock node, so the last decision at slow_cold comes at 28.75 ns, before CLKS rises. The top-plate residue is still missed at fast_hot, where VREF rings on its bond wire through the 0.66 ns settling delays. Power is 0.478 mW at tt: VDD 262 uW, VREF 85 uW, VCM 6 uW by its magnitude and the register's 126 uW. The missed rows, their causes and the attempts at them are in the document Attempts at missed limits, and signoff/pending lists every row and part that is not met or not built.
 
+The routed register rows come from `signoff sim signoff/zanvik.toml flow` at commit 8b6560f, the register placed and routed by the kit's OpenROAD flow on a die of 115.7 by 115.7 um (13,383 um²). It takes 183 uW at tt with the activity of make power, against the 126 uW of the synthesised netlist, and its controls follow rdy by 1.316 ns at the slow Liberty view against the 0.718 ns that the converter benches use, so the converter figures above hold for the synthesised register only (document sar_logic flow failures).
+
 The trim code is 15 at every corner (the search at 1.2 V and 27 C on the nominal part), and the trim range of the comparator alone is about ±23 mV (22.3 to 24.7 mV each way over the corners). The register's power is 0.126 mW at tt by its OpenSTA run.
 
 The 16 codes of the typical sine run, against the fitted sine:
@@ -53,7 +55,7 @@ The drawn comparator (44.5 by 81.6 um), the input pair in the middle and the tri
 
 The project needs the machine's ngspice (with XSPICE and d_cosim), Verilator, Yosys with read_slang, OpenSTA, Icarus Verilog, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy, pytest and matplotlib, and the `signoff` command, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
-`make` builds the register (verilated for d_cosim, synthesised, timed and its power estimated), the generated DAC netlist and the comparator's layout, then runs the typical sine conversion and prints its codes and fit error. `make test` runs what CI runs: every configuration in signoff/ (zanvik.toml for the converter and comparator.toml for the drawn comparator), whole, then pytest. `make model-build` compiles the real-number model and its testbenches in Icarus, and `make logic-test` runs the reset test and the self-checking logic bench around the model. After `make test`, `make datasheet RUN="CI run of COMMIT"` writes doc/datasheet.rst, its plots and the results table above from that run's outputs. Outside CI, `make crossings` runs the shortest benches at the crossings of the supply, temperature and passive ranges, and `make settled` compares codes with a copy of the converter whose settling delays are about three times longer.
+`make` builds the register (verilated for d_cosim, synthesised, timed and its power estimated), the generated DAC netlist and the comparator's layout, then runs the typical sine conversion and prints its codes and fit error. `make test` runs what CI runs: every configuration in signoff/ (zanvik.toml for the converter and comparator.toml for the drawn comparator), whole, then pytest. `make flow` places and routes the register through the kit's OpenROAD flow in build/flow, and the flow bench of signoff/zanvik.toml runs it and reads its figures. `make model-build` compiles the real-number model and its testbenches in Icarus, and `make logic-test` runs the reset test and the self-checking logic bench around the model. After `make test`, `make datasheet RUN="CI run of COMMIT"` writes doc/datasheet.rst, its plots and the results table above from that run's outputs. Outside CI, `make crossings` runs the shortest benches at the crossings of the supply, temperature and passive ranges, and `make settled` compares codes with a copy of the converter whose settling delays are about three times longer.
 
 | Folder | Contents |
 |---|---|
@@ -61,7 +63,7 @@ The project needs the machine's ngspice (with XSPICE and d_cosim), Verilator, Yo
 | layout/ | The comparator's KLayout script, its picture script and the project's own check of two of the kit's rules |
 | rtl/ | sar_logic.sv, its cosim wrapper and its testbenches |
 | model/ | The real-number model, one module a block around rtl/sar_logic.sv, its record testbench, the self-checking logic bench and its parameter files |
-| flow/ | Synthesis, delay and power scripts for sar_logic |
+| flow/ | Synthesis, delay and power scripts for sar_logic, and its OpenROAD flow configuration and SDC |
 | zanvik/ | Python measurements, trim search and datasheet plots |
 | benches/ | ngspice decks, and the configurations of the block benches, the crossings and the settled-code comparison |
 | signoff/ | Configuration, the locked limits and the pending list |

@@ -14,7 +14,7 @@ Attempts so far:
 #. The trim searches run two codes a run instead of one (seven runs down to two), codes after the first are bisected from their neighbour's offset in 5 steps instead of 12, and the offset cycle was cut from 6 to 4 ns. CI run of ec1a7c1: 302 CPU-minutes.
 #. The compact comparator drawing cut its wiring from 420 to 307 fF. CI run of d2e0566: 263 CPU-minutes, although the offset decks now use Gear integration, about 25 % dearer than the trapezoidal method, because the trapezoidal runs stopped on their time step (document Testbench failures, section Offset runs stopped on a time step).
 #. The profile of one conversion below found the largest lever in ngspice's trtol, which moves codes at the slow corners, so no solver setting was kept.
-#. In the offset decks a code next to the previous one starts from the previous code's offset moved by the nominal trim step of 1.5 mV, and is bisected in three moves from 0.375 mV instead of five from 1.5 mV, with the same 0.094 mV resolution. The 32-code run of the comparator alone at tt (``signoff sim signoff/comparator.toml offset --corner tt``, one run on a quiet machine) took 110 s of CPU on commit 9822296 and 68 s on commit 9112984. Its offsets agree within 0.002 mV at 30 of the 32 codes, codes 4 and 5 moved by one grid step of 0.19 mV, and the largest step stayed at 1.594 mV.
+#. In the offset decks a code next to the previous one starts from the previous code's offset moved by the nominal trim step of 1.5 mV, and is bisected in three moves from 0.375 mV instead of five from 1.5 mV, with the same 0.094 mV resolution. The 32-code run of the comparator alone at tt (``signoff sim signoff/comparator.toml offset --corner tt``, one run on a quiet machine) took 110 s of CPU on commit c584325 and 68 s on commit 625b58b. Its offsets agree within 0.002 mV at 30 of the 32 codes, codes 4 and 5 moved by one grid step of 0.19 mV, and the largest step stayed at 1.594 mV.
 
 The next steps are fewer bisection cycles a code in the offset bench, by starting each code from its neighbour's offset plus the nominal trim step (the 64 samples of the CI run have steps of 1.59 to 1.78 mV, so three halving moves from 0.375 mV would keep the 0.094 mV resolution, about a third less simulated time), and fewer driver transistors in the capacitor arrays, which hold most of the device evaluations of a conversion.
 

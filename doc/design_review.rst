@@ -111,4 +111,4 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - With a flag a decision, long decoded from flag 2 would fall 0.4 ns into the step-2 delay, which clockgen starts and reads on that same edge of rdy.
      - serious
      - long is not (p4 or n4), the decision-4 bit pair, which moves on a rising edge of rdy. Step 3 takes the long delay too (the short delay left 1.1 LSB of residue after step 3 at slow_cold).
-     - rtl/sar_logic_tb.sv checks that long holds through every low time of rdy and is 1 after decisions 1 to 3 (make rtl-check, switching_errors = 0; a trial copy with long from flag 2 gave 6006 errors). The self-checking logic bench around the model (model/logic_tb.sv, make logic-test) checks long against rdy and both settling delays in 1282 conversions, and the planted fault long_from_flag, long from the decision-4 flag, gives 4433 failures there (hand run on commit 3fe8017). The timing bench prints both settling delays: 2.23 and 1.57 ns at slow_cold.
+     - rtl/sar_logic_tb.sv checks that long holds through every low time of rdy and is 1 after decisions 1 to 3 (make rtl-check, switching_errors = 0; a trial copy with long from flag 2 gave 6006 errors). The self-checking logic bench around the model (model/logic_tb.sv, make logic-test) checks long against rdy and both settling delays in 1282 conversions, and the planted fault long_from_flag, long from the decision-4 flag, gives 4433 failures there (hand run on commit d92527b). The timing bench prints both settling delays: 2.23 and 1.57 ns at slow_cold.

@@ -82,7 +82,7 @@ The bench sets SAR_CORNER, and each corner is timed with its own figures.
 Results
 -------
 
-Figures of ``signoff sim signoff/zanvik.toml flow`` at commit 8b6560f (the run of commit c329ca4 on the merged register gives setup 0, hold 0.156 ns, 0 violations, 13407 um² and 184.09 uW):
+Figures of ``signoff sim signoff/zanvik.toml flow`` at commit 8b6560f (the run of commit 202a175 on the merged register gives setup 0, hold 0.156 ns, 0 violations, 13407 um² and 184.09 uW):
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,7 @@ Floorplans tried
 ----------------
 
 Delays are those of flow/sar_logic_delays.tcl on the routed netlist with its SPEF, timed exactly as ``make delays`` times the synthesised one (no derate), and power is flow/sar_logic_power.tcl at tt.
-The runs are of the merged register (code latches closed by smp), each a fresh run of the flow in build/, made with the scripts of commit c329ca4.
+The runs are of the merged register (code latches closed by smp), each a fresh run of the flow in build/, made with the scripts of commit 202a175.
 
 .. list-table::
    :header-rows: 1

@@ -47,4 +47,4 @@ The logic bench uses model/nominal.params and model/slow.params, design values w
 Agreement with the transistors
 ------------------------------
 
-The dc bench runs the model with its noise off on its own 16 inputs and trim code, and prints model_error_lsb, the largest difference between the model's code and the transistors'. At slow_cold 15 of the 16 codes agree and one differs by 1 LSB (``signoff sim`` dc at slow_cold on commit 999f61c). Before the pedestal's gain was carried, the model's gain was about 0.07 % too high against the transistors, about 0.4 LSB at 0.95 V.
+The dc bench runs the model with its noise off on its own 16 inputs and trim code, and prints model_error_lsb, the largest difference between the model's code and the transistors'. At slow_cold 15 of the 16 codes agree and one differs by 1 LSB (``signoff sim`` dc at slow_cold on commit 8569f23). Before the pedestal's gain was carried, the model's gain was about 0.07 % too high against the transistors, about 0.4 LSB at 0.95 V.

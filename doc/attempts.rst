@@ -127,3 +127,15 @@ Total power (aim of 0.45 mW at tt)
 ----------------------------------
 
 The limit is 0.5 mW at tt; the plan aims at 0.45 mW for margin. The first converter measured 0.487 mW (its CI run). The CI run of commit ec1a7c1 measured 0.494 mW: VDD 277 uW, VREF 85 uW, VCM 5.8 uW by its magnitude, and the register's 0.126 mW. The register's rework saved 0.100 mW, but the DAC unit grew 17 %, the VREF switches widened to 2 um a unit, and the comparator's latch, output stages and plate drivers grew for the drawn wiring. The limit is met with 1 % of margin, and the aim is missed.
+
+Routed register (delays and power behind the converter's rows)
+--------------------------------------------------------------
+
+The converter benches take the register's clock-to-output delays from make delays and its power from make power, both on the synthesised netlist. Routed by the stock OpenROAD flow, the register is slower and draws more. With the default floorplan its controls follow rdy by 1.275 ns at the slow view against 0.718 ns, and it takes 184 uW at tt against 126 uW, which would put the power row near 0.536 mW against its 0.5 mW limit. Four floorplans were tried, each with its figures in the document sar_logic flow, section Floorplans tried:
+
+#. The default floorplan (115.8 um die, 20 um margin, clock trees of sg13g2_buf_1): 1.275 ns, 184 uW, setup 0 and hold 0.156 ns.
+#. 65 % utilisation, a 3 um margin, rails and stripes, pins by side, no clock tree: 1.099 ns, 160 uW, setup missed by 5 ps.
+#. The same without timing-driven placement: 0.979 ns, 161 uW, setup missed by 18 ps.
+#. The same without timing repair after the clock step: 0.980 ns, 160 uW, setup missed by 41 ps.
+
+The default floorplan stays, because it is the one that meets setup and hold, and the converter benches still use the synthesised netlist's figures. The item stands in signoff/pending as routed_register. The next steps are to limit the resizer's buffering of q, whose 20 loads are what the compact floorplans miss setup on, and to keep the flow's setup repair off the outputs, which it chases on paths that only its mixed-corner timing shows.

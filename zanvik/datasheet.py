@@ -220,6 +220,12 @@ def _pyplot():
     return plt
 
 
+def _save(plt, figure_, target):
+    figure_.tight_layout()
+    figure_.savefig(target, dpi=80)
+    plt.close(figure_)
+
+
 def plot_dc(spec, target):
     plt = _pyplot()
     figure_, axes = plt.subplots(figsize=(6, 3.2))
@@ -232,9 +238,7 @@ def plot_dc(spec, target):
     axes.set_ylabel("deviation (LSB)")
     axes.set_title("DC transfer against its endpoint line, after trim", fontsize=9)
     axes.legend(fontsize=7, ncol=4)
-    figure_.tight_layout()
-    figure_.savefig(target, dpi=80)
-    plt.close(figure_)
+    _save(plt, figure_, target)
 
 
 def plot_cycles(spec, target):
@@ -252,9 +256,7 @@ def plot_cycles(spec, target):
     axes.set_xticks(numbers)
     axes.set_title("Cycles of the slowest conversion of the timing bench, slow_cold", fontsize=9)
     axes.legend(fontsize=7)
-    figure_.tight_layout()
-    figure_.savefig(target, dpi=80)
-    plt.close(figure_)
+    _save(plt, figure_, target)
     return header
 
 
@@ -275,9 +277,7 @@ def plot_offsets(spec, target):
     axes.set_ylabel("input-referred offset (mV)")
     axes.set_title("Comparator offset over 16 mismatch samples a corner, extracted", fontsize=9)
     axes.legend(fontsize=7)
-    figure_.tight_layout()
-    figure_.savefig(target, dpi=80)
-    plt.close(figure_)
+    _save(plt, figure_, target)
     return found
 
 
@@ -310,9 +310,7 @@ def plot_conversion(spec, target):
     axes.set_xlim(-12, 32)
     axes.set_xlabel("time after CLKS falls (ns)")
     axes.set_title("One conversion at tt, transistors", fontsize=9)
-    figure_.tight_layout()
-    figure_.savefig(target, dpi=80)
-    plt.close(figure_)
+    _save(plt, figure_, target)
 
 
 def model_codes(spec, name):
@@ -340,9 +338,7 @@ def plot_spectrum(spec, target):
     axes.set_ylim(-140, 5)
     axes.set_title(f"Model at slow_hot, {codes.size} points, SNDR {figures['sndr_db']:.1f} dB, "
                    f"SFDR {figures['sfdr_db']:.1f} dB", fontsize=9)
-    figure_.tight_layout()
-    figure_.savefig(target, dpi=80)
-    plt.close(figure_)
+    _save(plt, figure_, target)
     return figures
 
 
@@ -360,9 +356,7 @@ def plot_linearity(spec, target):
     lower.plot(codes, found["inl"], linewidth=0.6)
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("code")
-    figure_.tight_layout()
-    figure_.savefig(target, dpi=80)
-    plt.close(figure_)
+    _save(plt, figure_, target)
     return found
 
 
@@ -384,9 +378,7 @@ def plot_sine(spec, target):
     lower.stem(times, codes - fitted)
     lower.set_ylabel("error (LSB)")
     lower.set_xlabel("sampling instant (ns)")
-    figure_.tight_layout()
-    figure_.savefig(target, dpi=80)
-    plt.close(figure_)
+    _save(plt, figure_, target)
 
 
 def read_list(text, label):

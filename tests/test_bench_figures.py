@@ -49,22 +49,10 @@ def test_power_refuses_a_missing_term():
 
 
 def test_offset_parse_reads_volts_as_millivolts():
-    text = "offset_code_3 = 1.5e-03\noffset_code_5 = 0.2e-03\n"
-    assert comparator.parse_offsets(text, [3, 5]) == {3: pytest.approx(1.5), 5: pytest.approx(0.2)}
+    text = "offset_code_3 = 1.5e-03\noffset_code_4 = 0.2e-03\n"
+    assert comparator.parse_offsets(text, [3, 4]) == {3: pytest.approx(1.5), 4: pytest.approx(0.2)}
     with pytest.raises(ValueError):
-        comparator.parse_offsets(text, [3, 4])
-
-
-def test_offset_parse_adds_the_nominal_step_of_a_neighbouring_code():
-    # the integrator carries code 3's 1.5 mV; the testbench has shifted the input by one step
-    text = "offset_code_3 = 1.5e-03\noffset_code_4 = 1.25e-03\noffset_code_5 = 1.1e-03\n"
-    step = comparator.NOMINAL_STEP_MV
-    assert comparator.parse_offsets(text, [3, 4, 5]) == {
-        3: pytest.approx(1.5), 4: pytest.approx(1.25 - step), 5: pytest.approx(1.1 - 2 * step)}
-    text = "offset_code_4 = -0.2e-03\noffset_code_3 = -0.1e-03\n"
-    assert comparator.parse_offsets(text, [4, 3]) == {4: pytest.approx(-0.2), 3: pytest.approx(-0.1 + step)}
-    assert [segment.predicted_mv for segment in comparator.plan([16, 17, 18, 0, 1])] == [
-        0.0, -step, -2 * step, 0.0, -step]
+        comparator.parse_offsets(text, [3, 5])
 
 
 def test_offset_parse_refuses_a_bisection_at_the_end_of_its_reach():
@@ -112,7 +100,7 @@ class FakeNgspice:
 
 
 def test_offset_run_that_stops_on_its_time_step_is_repeated_with_another_step(monkeypatch, capsys):
-    fake = FakeNgspice({comparator.MAX_STEP_NS}, {3: 1.5, 4: 1.25})
+    fake = FakeNgspice({comparator.MAX_STEP_NS}, {3: 1.5, 4: -0.25})
     monkeypatch.setattr(spice, "run", fake)
     assert comparator.offsets([3, 4], "/tmp", "/h.spice", "/n.spice") == {3: pytest.approx(1.5), 4: pytest.approx(-0.25)}
     assert fake.steps == [comparator.MAX_STEP_NS, comparator.RETRY_MAX_STEP_NS]
@@ -287,12 +275,3 @@ def test_settled_copy_lengthens_only_the_ramp(tmp_path):
     assert bench_settled.SETTLED_RAMP in text and bench_settled.RAMP not in text
     assert ".subckt clockgen_settled " in text and " clockgen_settled\n" in text
     assert ".subckt clockgen " not in text
-
-
-def test_offset_deck_shifts_the_input_by_the_nominal_step_as_a_neighbouring_code_starts():
-    text = comparator.deck([16, 17], "/h.spice", "/n.spice")
-    words = text.split("vpredicted predicted 0 pwl(")[1].split(")")[0].split()
-    second = comparator.plan([16, 17])[1]
-    assert words[-4:] == [f"{second.start_ns:.2f}n", "0", f"{second.start_ns + 0.05:.2f}n",
-                          f"{-comparator.NOMINAL_STEP_MV / 1000:.9g}"]
-    assert "v(acc)+v(predicted)" in text

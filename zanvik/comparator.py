@@ -4,8 +4,7 @@ The comparator sits between two floating plates of the DAC's capacitance. In eve
 testbench switch samples the plates from the bisection input, opens, trimen rises and the
 comparator decides, as in the first decision of a conversion. After every decision an
 integrator in the testbench moves the input by half the previous move, down when q says P was
-higher. The input left at the end of a code's segment, the integrator's value plus the
-testbench's nominal-step shift, is the offset at that code.
+higher. The input left at the end of a code's segment is the offset at that code.
 """
 import re
 
@@ -15,13 +14,10 @@ from .trim import CODES
 FIRST_MOVE_MV = 20.0
 STEPS = 9
 LEAD_CYCLES = 1
-# A code next to the previous one starts from the previous code's offset moved by the nominal
-# trim step, so three halving moves from 0.375 mV keep the 0.094 mV resolution. Steps of 1.41 to
-# 1.78 mV were measured over the corners and samples, inside the 0.66 mV reach. The new code is
-# set while the plates are sampled, so no cycle is lost.
-NOMINAL_STEP_MV = 1.5
-TRACK_MOVE_MV = 0.375
-TRACK_STEPS = 3
+# codes after the first start from the previous code's offset, about one trim step away;
+# the new code is set while the plates are sampled, so no cycle is lost
+TRACK_MOVE_MV = 1.5
+TRACK_STEPS = 5
 TRACK_LEAD_CYCLES = 0
 PERIOD_NS = 4.0
 MAX_STEP_NS = 0.3
@@ -39,18 +35,12 @@ PLATE_PARASITIC_FF = 45
 
 
 class Segment:
-    """One code's bisection: lead cycles with no move, then halving moves from first_move_mv.
+    """One code's bisection: lead cycles with no move, then halving moves from first_move_mv."""
 
-    predicted_mv is the testbench's own shift of the input at the segment's start, the sum of
-    the nominal steps since the integrator was last emptied; the offset is the integrator's
-    input plus that shift.
-    """
-
-    def __init__(self, code, start_ns, tracking, predicted_mv=0.0):
+    def __init__(self, code, start_ns, tracking):
         self.code = code
         self.start_ns = start_ns
         self.tracking = tracking
-        self.predicted_mv = predicted_mv
         self.lead = TRACK_LEAD_CYCLES if tracking else LEAD_CYCLES
         self.steps = TRACK_STEPS if tracking else STEPS
         self.first_move_mv = TRACK_MOVE_MV if tracking else FIRST_MOVE_MV
@@ -67,12 +57,9 @@ class Segment:
 
 def plan(codes):
     codes = list(codes)
-    segments, start, predicted = [], 0.0, 0.0
+    segments, start = [], 0.0
     for index, code in enumerate(codes):
-        tracking = index > 0 and abs(code - codes[index - 1]) == 1
-        # the offset falls as the code rises
-        predicted = predicted - NOMINAL_STEP_MV * (code - codes[index - 1]) if tracking else 0.0
-        segments.append(Segment(code, start, tracking, predicted))
+        segments.append(Segment(code, start, tracking=index > 0 and abs(code - codes[index - 1]) == 1))
         start = segments[-1].end_ns
     return segments
 
@@ -85,9 +72,8 @@ DECK = """* comparator offset at trim codes {codes}
 vdd vdd 0 {{vdd}}
 * ideal reference, because the trim arrays' charge moves the converter's bank by only 0.1 % of the injection
 vref vref 0 {{vref}}
-bip inp_src 0 v={{vcm}}+(v(acc)+v(predicted))/2+{{planted}}/2
-bin inn_src 0 v={{vcm}}-(v(acc)+v(predicted))/2-{{planted}}/2
-vpredicted predicted 0 pwl({predicted})
+bip inp_src 0 v={{vcm}}+v(acc)/2+{{planted}}/2
+bin inn_src 0 v={{vcm}}-v(acc)/2-{{planted}}/2
 rip inp_src inp_sw 50
 rin inn_src inn_sw 50
 ssp inp_sw inp sample 0 sampleswitch
@@ -154,15 +140,6 @@ def _moves(segments):
     return " ".join(points)
 
 
-def _predicted(segments):
-    """The nominal-step shift of each segment, stepped as the segment starts."""
-    points = ["0n 0"]
-    for segment in segments[1:]:
-        points += [f"{segment.start_ns:.2f}n {points[-1].split()[1]}",
-                   f"{segment.start_ns + 0.05:.2f}n {segment.predicted_mv / 1000:.9g}"]
-    return " ".join(points)
-
-
 def _resets(segments):
     """The integrator is emptied in the first cycle of a segment that does not track."""
     points = ["0 0"]
@@ -175,8 +152,7 @@ def _resets(segments):
 
 
 def deck(codes, header, netlist, search_conditions=False, planted_mv=0.0, max_step_ns=MAX_STEP_NS):
-    """A deck that prints the integrator's value offset_code_N in volts at the end of every code's
-    segment; search_conditions runs at 1.2 V and 27 C."""
+    """A deck that prints offset_code_N in volts for every code; search_conditions runs at 1.2 V and 27 C."""
     codes = list(codes)
     segments = plan(codes)
     width = WINDOW[1] - WINDOW[0]
@@ -191,7 +167,7 @@ def deck(codes, header, netlist, search_conditions=False, planted_mv=0.0, max_st
         trimen_start=TRIMEN[0], trimen_width=TRIMEN[1] - TRIMEN[0] - 0.05,
         clock_start=CLOCK[0], clock_width=CLOCK[1] - CLOCK[0] - 0.05,
         integrator=INTEGRATOR_PF, window_start=WINDOW[0], window_width=width - 0.05,
-        gain=INTEGRATOR_PF * 1e-12 / (width * 1e-9), moves=_moves(segments), resets=_resets(segments), predicted=_predicted(segments),
+        gain=INTEGRATOR_PF * 1e-12 / (width * 1e-9), moves=_moves(segments), resets=_resets(segments),
         stop=segments[-1].end_ns + 0.5, measures=measures, max_step=max_step_ns)
 
 
@@ -199,16 +175,16 @@ def parse_offsets(text, codes):
     """{code: offset in mV}, checked against the reach of each code's bisection."""
     offsets = {}
     previous = 0.0
-    codes = list(codes)
-    for index, segment in enumerate(plan(codes)):
+    for segment in plan(codes):
         match = re.search(rf"(?m)^offset_code_{segment.code}\s*=\s*([-+0-9.eE]+)", text)
         if not match:
             raise ValueError(f"no offset printed for trim code {segment.code}")
-        value = float(match[1]) * 1000 + segment.predicted_mv
-        start = previous - NOMINAL_STEP_MV * (segment.code - codes[index - 1]) if segment.tracking else 0.0
-        if abs(value - start) > 0.95 * segment.reach_mv():
+        value = float(match[1]) * 1000
+        if not segment.tracking:
+            previous = 0.0
+        if abs(value - previous) > 0.95 * segment.reach_mv():
             raise ValueError(f"offset at code {segment.code} ({value:.3f} mV) lies at the end of its "
-                             f"bisection's reach of {segment.reach_mv():.2f} mV from {start:.3f} mV")
+                             f"bisection's reach of {segment.reach_mv():.2f} mV from {previous:.3f} mV")
         offsets[segment.code] = previous = value
     return offsets
 

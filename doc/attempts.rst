@@ -139,3 +139,12 @@ The converter benches take the register's clock-to-output delays from make delay
 #. The same without timing repair after the clock step: 0.980 ns, 160 uW, setup missed by 41 ps.
 
 The default floorplan stays, because it is the one that meets setup and hold, and the converter benches still use the synthesised netlist's figures. The item stands in signoff/pending as routed_register. The next steps are to limit the resizer's buffering of q, whose 20 loads are what the compact floorplans miss setup on, and to keep the flow's setup repair off the outputs, which it chases on paths that only its mixed-corner timing shows.
+
+Model agreement (model_agreement, 1 LSB)
+----------------------------------------
+
+The dc bench compares the model with its noise off against the transistors on the bench's 16 inputs at every corner. In the CI run of commit 84fe05e the worst difference was 0 LSB at tt, 1 LSB at slow_cold and slow_hot, and 2 LSB at fast_hot, each at the +0.3 V input and each with the model's code lower. At fast_hot the transistors' code there lies 0.63 LSB above the endpoint line, while every input placed beside a code edge of steps 1 to 4 agrees exactly.
+
+#. Before the model carried the pedestal's change with the input level and the capacitance between the two top plates, its gain differed from the transistors' by about 0.1 to 0.2 %, about 0.4 LSB at 0.95 V (``signoff sim`` dc at tt). Both effects were added, and the codes beside the edges now agree at every corner.
+
+The effect behind the +0.3 V input is not found yet. The model's reference is ideal, while on the transistors VREF rings on its bond wire through the short settling delays, which is also what misses the residue row at fast_hot, so a reference with its decoupling and bond wire in the model is the next attempt. The row stands in signoff/pending.

@@ -14,7 +14,7 @@ Attempts so far:
 #. The trim searches run two codes a run instead of one (seven runs down to two), codes after the first are bisected from their neighbour's offset in 5 steps instead of 12, and the offset cycle was cut from 6 to 4 ns. CI run of ec1a7c1: 302 CPU-minutes.
 #. The compact comparator drawing cut its wiring from 420 to 307 fF. CI run of d2e0566: 263 CPU-minutes, although the offset decks now use Gear integration, about 25 % dearer than the trapezoidal method, because the trapezoidal runs stopped on their time step (document Testbench failures, section Offset runs stopped on a time step).
 #. The profile of one conversion below found the largest lever in ngspice's trtol, which moves codes at the slow corners, so no solver setting was kept.
-#. In the offset decks a code next to the previous one starts from the previous code's offset moved by the nominal trim step of 1.5 mV, and is bisected in three moves from 0.375 mV instead of five from 1.5 mV, with the same 0.094 mV resolution. The 32-code run of the comparator alone at tt (``signoff sim signoff/comparator.toml offset --corner tt``, one run on a quiet machine) took 110 s of CPU on commit c584325 and 68 s on commit 625b58b. Its offsets agree within 0.002 mV at 30 of the 32 codes, codes 4 and 5 moved by one grid step of 0.19 mV, and the largest step stayed at 1.594 mV.
+#. In the offset decks a code next to the previous one started from the previous code's offset moved by the nominal trim step of 1.5 mV, and was bisected in three moves from 0.375 mV instead of five from 1.5 mV, with the same 0.094 mV resolution. The 32-code run of the comparator alone at tt (``signoff sim signoff/comparator.toml offset --corner tt``, one run on a quiet machine) took 110 s of CPU on commit c584325 and 68 s on commit 625b58b, with offsets within one grid step. In the CI run of commit 84fe05e, 20 of the 64 offset runs at slow_cold and slow_hot, and the comparator alone at slow_cold, stopped at the end of the 0.66 mV reach (code 8 at slow_cold sample 1 lay more than 0.66 mV from its prediction, so the step across the carry from code 7 to 8 is under 0.84 mV there), and the change was reverted. Steps of 1.03 to 1.78 mV were read in the runs that finished, so a prediction needs a reach of at least 1.4 mV, which four moves from 0.75 mV would give.
 
 The next steps are fewer bisection cycles a code in the offset bench, by starting each code from its neighbour's offset plus the nominal trim step (the 64 samples of the CI run have steps of 1.59 to 1.78 mV, so three halving moves from 0.375 mV would keep the 0.094 mV resolution, about a third less simulated time), and fewer driver transistors in the capacitor arrays, which hold most of the device evaluations of a conversion.
 

@@ -455,6 +455,10 @@ def write(run, spec, comparator_spec, root=Path("."), doc=Path("doc")):
         raise DatasheetError(f"model bench printed SNDR {sndr} dB, its codes give {tone['sndr_db']:.3f} dB")
     power = figure(read_text(Path(spec) / "power" / "tt" / "post.log"), "total_mw", "power tt")
     merit = walden_fj(sndr, power)
+    flow_log = command_log(spec, "flow", "tt")
+    routed = {name: figure(flow_log, name, "flow") for name in
+              ("area_um2", "power_uw", "tck_dac_slow_ns", "tck_dac_fast_ns")}
+    register_mw = figure(read_text(Path(spec) / "power" / "tt" / "post.log"), "register_mw", "power tt")
     codes = trim_codes(spec)
 
     header = ("Row", "Limit", "Worst", "Where", "Range", "From", "Status")
@@ -498,6 +502,13 @@ def write(run, spec, comparator_spec, root=Path("."), doc=Path("doc")):
         f"SNDR of {sndr:.2f} dB at slow_hot and the transistors' power of {power:.3f} mW at tt (with the "
         "register's OpenSTA power). The model's comparator noise is an estimate from .noise of its input "
         "pair, because ngspice has no periodic noise analysis and its devices are silent in transient.",
+        "",
+        f"The register placed and routed by the kit's OpenROAD flow takes {routed['area_um2']:.0f} um² and "
+        f"{routed['power_uw']:.0f} uW at tt (OpenSTA on the routed netlist), and drives its controls "
+        f"{routed['tck_dac_slow_ns']:.3f} ns after rdy at the slow Liberty view and "
+        f"{routed['tck_dac_fast_ns']:.3f} ns at the fast one. The power row above adds the synthesised "
+        f"netlist's {register_mw * 1000:.0f} uW, and the transistor benches use the synthesised netlist's "
+        "delays, so both are optimistic against the routed register, which is listed as open.",
         "",
         "Timing",
         "------",
@@ -562,7 +573,7 @@ def write(run, spec, comparator_spec, root=Path("."), doc=Path("doc")):
     ]
     (doc / "datasheet.rst").write_text("\n".join(text))
     write_readme(root / "README.md", run,
-                 [(line[0], line[1], line[2], line[3], line[6]) for line in lines + comparator_lines])
+                 [(line[0], line[1], line[2], line[3], line[5], line[6]) for line in lines + comparator_lines])
 
 
 def write_readme(path, run, lines):
@@ -571,7 +582,7 @@ def write_readme(path, run, lines):
         raise DatasheetError(f"{path}: no results table markers")
     before, rest = text.split(RESULTS_START, 1)
     _, after = rest.split(RESULTS_END, 1)
-    table = markdown_table(("Row", "Limit", "Worst", "Where", "Status"), lines)
+    table = markdown_table(("Row", "Limit", "Worst", "Where", "From", "Status"), lines)
     path.write_text(f"{before}{RESULTS_START}\nFrom the {run}.\n\n{table}\n{RESULTS_END}{after}")
 
 

@@ -18,6 +18,11 @@ Attempts so far:
 
 The next steps are fewer bisection cycles a code in the offset bench, by starting each code from its neighbour's offset plus the nominal trim step (the 64 samples of the CI run have steps of 1.59 to 1.78 mV, so three halving moves from 0.375 mV would keep the 0.094 mV resolution, about a third less simulated time), and fewer driver transistors in the capacitor arrays, which hold most of the device evaluations of a conversion.
 
+Benches of the model, the logic and the flow
+--------------------------------------------
+
+The model bench runs only at slow_hot. In the hand run of ``signoff sim signoff/zanvik.toml model --corner slow_hot`` on commit 532fd04 it took 210 s of CPU: the trim search 21 s, the capacitance runs 9 s, the offset at the corner 7 s, the .noise estimate 3 s, the bootstrap's tracking runs 22 s, the two-conversion timing run 100 s and the model's tone, 0 dBFS tone and ramp in Icarus about 45 s. The dc bench's model agreement adds its own block runs at every corner, about 40 s of CPU (``signoff sim`` dc at slow_cold on commit 8569f23: capacitance 11 s, offset 7 s, noise 3 s, tracking 20 s), and takes its loop timing from the bench's own conversions. The logic bench runs the reset test and 1600 periods of the logic bench in under 2 s. The flow bench places and routes the register and times it in about 82 s of CPU (66 s user and 16 s system, ``signoff sim`` flow on commit 202a175). The model fault short_unit_a7 reruns the model bench, and the logic fault long_from_flag the logic bench.
+
 Simulation time of one conversion
 ---------------------------------
 

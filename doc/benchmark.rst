@@ -1,7 +1,7 @@
 Benchmark
 =========
 
-The figures come from the CI run of commit d2e0566: ``bash .ci/run`` on a clean clone with shared/ beside it and an empty HOME, on the 8-core session machine, with ``signoff run -j 8`` for each configuration. Each entry is the wall time of one run of one bench at one corner, from the first file the run wrote to its last, with one ngspice thread a run and eight runs sharing the machine, so it is close to, and somewhat above, the CPU time of that run. The whole CI's CPU time is the user and system time of ``bash .ci/run`` as ``/usr/bin/time`` reported it.
+The table comes from the CI run of commit c85115f, and the totals below from earlier runs as named: ``bash .ci/run`` on a clean clone with shared/ beside it and an empty HOME, on the 8-core session machine, with ``signoff run -j 8`` for each configuration. Each entry is the wall time of one run of one bench at one corner, from the first file the run wrote to its last, with one ngspice thread a run and eight runs sharing the machine, so it is close to, and somewhat above, the CPU time of that run. The whole CI's CPU time is the user and system time of ``bash .ci/run`` as ``/usr/bin/time`` reported it.
 
 .. include:: benchmark_table.rst
 

@@ -3,6 +3,8 @@ Benchmark
 
 The table comes from the CI run of commit c85115f, and the totals below from earlier runs as named: ``bash .ci/run`` on a clean clone with shared/ beside it and an empty HOME, on the 8-core session machine, with ``signoff run -j 8`` for each configuration. Each entry is the wall time of one run of one bench at one corner, from the first file the run wrote to its last, with one ngspice thread a run and eight runs sharing the machine, so it is close to, and somewhat above, the CPU time of that run. The whole CI's CPU time is the user and system time of ``bash .ci/run`` as ``/usr/bin/time`` reported it.
 
+The CI run of commit c85115f, with the model, flow and logic benches and their faults, took 346 CPU-minutes (20,683 s of user and 91 s of system time) and 57.9 minutes of wall time, against the 150 CPU-minutes that it is held to.
+
 .. include:: benchmark_table.rst
 
 The table is written by ``python3 -m zanvik.benchmark`` from the CI run's spec folders of zanvik and comparator. The stress bench's columns are its runs at both supply ends of each corner. The faults' reruns (the sine bench at tt for swapped_step3, and the layout rule check for tie_without_implant) are not in the table.

@@ -78,21 +78,16 @@ def spec_rows(config):
 def read_values(path):
     """{row: [(where, value, unit, netlist)]} from a spec folder's values.csv."""
     values = {}
-    with open(path if Path(path).is_file() else _missing(path), newline="") as stream:
-        reader = csv.DictReader(stream)
-        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
-            raise DatasheetError(f"{path}: header {reader.fieldnames}")
-        for record in reader:
-            try:
-                value = float(record["value"])
-            except ValueError:
-                raise DatasheetError(f"{path}: row {record['row']} has value {record['value']!r}") from None
-            values.setdefault(record["row"], []).append((record["where"], value, record["unit"], record["netlist"]))
+    reader = csv.DictReader(read_text(path).splitlines())
+    if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+        raise DatasheetError(f"{path}: header {reader.fieldnames}")
+    for record in reader:
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise DatasheetError(f"{path}: row {record['row']} has value {record['value']!r}") from None
+        values.setdefault(record["row"], []).append((record["where"], value, record["unit"], record["netlist"]))
     return values
-
-
-def _missing(path):
-    raise DatasheetError(f"{path}: missing")
 
 
 def worst(row, entries):

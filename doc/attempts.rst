@@ -143,7 +143,7 @@ The default floorplan stays, because it is the one that meets setup and hold, an
 Model agreement (model_agreement, 1 LSB)
 ----------------------------------------
 
-The dc bench compares the model with its noise off against the transistors on the bench's 16 inputs at every corner. In the CI run of commit 84fe05e the worst difference was 0 LSB at tt, 1 LSB at slow_cold and slow_hot, and 2 LSB at fast_hot, each at the +0.3 V input and each with the model's code lower. At fast_hot the transistors' code there lies 0.63 LSB above the endpoint line, while every input placed beside a code edge of steps 1 to 4 agrees exactly.
+The dc bench compares the model with its noise off against the transistors on the bench's 16 inputs at every corner. In the CI runs of commits 84fe05e and c85115f the worst difference was 0 LSB at tt, 1 LSB at slow_cold and slow_hot, and 2 LSB at fast_hot, each at the +0.3 V input and each with the model's code lower. At fast_hot the transistors' code there lies 0.63 LSB above the endpoint line, while every input placed beside a code edge of steps 1 to 4 agrees exactly.
 
 #. Before the model carried the pedestal's change with the input level and the capacitance between the two top plates, its gain differed from the transistors' by about 0.1 to 0.2 %, about 0.4 LSB at 0.95 V (``signoff sim`` dc at tt). Both effects were added, and the codes beside the edges now agree at every corner.
 

@@ -11,7 +11,7 @@ The model in model/ is the converter as its charge and timing equations, in Syst
    * - bootstrap
      - The plate tracks the input while smp is high and holds vin(t_s - tau(v)) + pedestal + gain (v - vcm) when smp falls, with tau(v) = tau0 + tau1 v + tau2 v². A negative tau, an opening after CLKS falls, is read up to 200 ps after the edge.
    * - cdac
-     - v_top = v_sampled + (Q - Q_s) / C_top, with Q the sum of each group's capacitance times its bottom-plate level (VSS, VCM or VREF from the register's controls) and the trim arrays' charge once trimen rises. The plate difference approaches each new value with the time constant dac_tau.
+     - v_top = v_sampled + (Q - Q_s) / C_top, with Q the sum of each group's capacitance times its bottom-plate level (VSS, VCM or VREF from the register's controls) and the trim arrays' charge once trimen rises. The bottom plates follow the register's controls t_dac later (the register's delay and the drivers), and the plate difference then approaches its new value with the time constant dac_tau.
    * - comparator
      - q = sign(v_p - v_n + offset + noise), decided comp_t1mv + comp_tau ln(1 mV / abs(v)) after the comparator clock rises. The noise is a seeded Gaussian sequence, one draw a decision.
    * - clockgen
@@ -39,8 +39,8 @@ The parameters are written to a plain parameter file (one name and value a line,
      - The production trim search at 1.2 V and 27 C, then the offset deck at the corner at the code found, less the trim arrays' own shift.
    * - Comparator noise
      - The .noise estimate of the comparator's input pair (benches/comparator_noise.sp). It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
-   * - Loop delays, the decision fit, dac_tau, VREF and VCM
-     - The waveforms of a short converter run (the model bench) or of the dc bench's own conversions.
+   * - Loop delays, the decision fit, t_dac and dac_tau, VREF and VCM
+     - The waveforms of a short converter run (the model bench) or of the dc bench's own conversions. For every move of at least 10 mV, the times at which the plate difference covers half and 90 % of it after rdy rises give dac_tau as their gap over ln 5 and t_dac as the half time less dac_tau ln 2, and the medians are taken.
 
 The logic bench uses model/nominal.params and model/slow.params, design values with the reason for each, because no corner bears on the register's function. The slow file makes the comparator slow enough that CLKS ends many conversions before the tenth decision.
 

@@ -25,6 +25,7 @@ module cdac #(
   real        target = 0.0;
   real        lag = 0.0;
   realtime    moved = 0.0;
+  logic [17:0] driven;
 
   // this side's capacitances, read once
   initial begin
@@ -37,20 +38,24 @@ module cdac #(
       c_top += N_SIDE ? trim_n[k] : trim_p[k];
   end
 
+  // the bottom plates follow the register's controls through its delay and the drivers
+  always @(ctrl)
+    driven <= #(ps(t_dac)) ctrl;
+
   // bottom-plate charge, Q = sum of C_k V_k
   // a8, a7, b8 and b7 sit at vref when their control is high, else at vss.
   // The other groups go up to vref or dn to vss, else stay at vcm, and the
   // selected trim units are at vref once trimen is high.
   function automatic real charge();
-    return (ctrl[0] ? c[0] * vref : 0.0) + (ctrl[1] ? c[1] * vref : 0.0)
-         + (ctrl[2] ? c[2] * vref : 0.0) + (ctrl[3] ? c[3] * vref : 0.0)
-         + c[4] * (ctrl[4] ? vref : ctrl[5] ? 0.0 : vcm)
-         + c[5] * (ctrl[6] ? vref : ctrl[7] ? 0.0 : vcm)
-         + c[6] * (ctrl[8] ? vref : ctrl[9] ? 0.0 : vcm)
-         + c[7] * (ctrl[10] ? vref : ctrl[11] ? 0.0 : vcm)
-         + c[8] * (ctrl[12] ? vref : ctrl[13] ? 0.0 : vcm)
-         + c[9] * (ctrl[14] ? vref : ctrl[15] ? 0.0 : vcm)
-         + c[10] * (ctrl[16] ? vref : ctrl[17] ? 0.0 : vcm)
+    return (driven[0] ? c[0] * vref : 0.0) + (driven[1] ? c[1] * vref : 0.0)
+         + (driven[2] ? c[2] * vref : 0.0) + (driven[3] ? c[3] * vref : 0.0)
+         + c[4] * (driven[4] ? vref : driven[5] ? 0.0 : vcm)
+         + c[5] * (driven[6] ? vref : driven[7] ? 0.0 : vcm)
+         + c[6] * (driven[8] ? vref : driven[9] ? 0.0 : vcm)
+         + c[7] * (driven[10] ? vref : driven[11] ? 0.0 : vcm)
+         + c[8] * (driven[12] ? vref : driven[13] ? 0.0 : vcm)
+         + c[9] * (driven[14] ? vref : driven[15] ? 0.0 : vcm)
+         + c[10] * (driven[16] ? vref : driven[17] ? 0.0 : vcm)
          + (trimen ? trim_charge : 0.0);
   endfunction
 
@@ -69,7 +74,7 @@ module cdac #(
   // switching events
   // While tracking and in pd the plate is driven, so it follows at once and
   // the charge reference follows the bottom plates.
-  always @(ctrl, trimen, trim_on, smp, pd) begin
+  always @(driven, trimen, trim_on, smp, pd) begin
     real now;
     now = plate($realtime);
     if (trim_on !== trim_seen) begin

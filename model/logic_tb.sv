@@ -62,12 +62,13 @@ module logic_tb;
   // architecture's step table. A decision closer to zero than the settling
   // left from the earlier moves may go either way, and the check then
   // follows the code under test. Each move has decayed by at least the
-  // shortest gap from rdy rising to the next comparator clock.
+  // shortest gap from rdy rising to the next comparator clock, less the
+  // drivers' delay.
   function automatic logic [9:0] approximate(input real held_p, input real held_n, input logic [9:0] observed);
     real         c_p = cap_p_fixed, c_n = cap_n_fixed;
     real         q_p = 0.0, q_n = 0.0;
     real         v, moved, margin;
-    real         decay = (dac_tau > 0.0) ? $exp(-(t_clkc_fall + t_reset + t_settle_short) / dac_tau) : 0.0;
+    real         decay = (dac_tau > 0.0) ? $exp(-(t_clkc_fall + t_reset + t_settle_short - t_dac) / dac_tau) : 0.0;
     int          group;
     logic        higher;
     logic [9:0]  code;

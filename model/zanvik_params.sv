@@ -13,7 +13,7 @@ package zanvik_params;
   real track_tau0, track_tau1, track_tau2, track_pedestal, track_pedestal_gain;
   real comp_offset, comp_noise, comp_t1mv, comp_tau;
   real t_start, t_clkc_fall, t_reset, t_settle_long, t_settle_short, t_done;
-  real dac_tau;
+  real t_dac, dac_tau;
 
   string file_name;
   string names [$];
@@ -156,6 +156,7 @@ package zanvik_params;
     t_settle_long  = take("t_settle_long");
     t_settle_short = take("t_settle_short");
     t_done         = take("t_done");
+    t_dac          = take("t_dac");
     dac_tau        = take("dac_tau");
 
     foreach (names[k])

@@ -142,8 +142,9 @@ def edge_wave(edges, vdd, stop, start_high=False, width=5e-12):
     return np.array(time), np.array(value)
 
 
-def synthetic_conversion(vdd=1.2, tau=0.3e-9):
-    """One warm-up and one conversion with known loop delays and an exponential plate difference."""
+def synthetic_conversion(vdd=1.2, tau=0.3e-9, dead=0.4e-9):
+    """One warm-up and one conversion with known loop delays, and a plate difference that moves
+    dead after each rdy rise with an exponential."""
     period, start = 40e-9, 50e-9
     t_start, t_fall, t_reset, long, short, t_done = 1.0e-9, 0.05e-9, 0.2e-9, 2.2e-9, 1.5e-9, 0.8e-9
     inputs = [0.3 / 3 ** index for index in range(10)]
@@ -174,8 +175,8 @@ def synthetic_conversion(vdd=1.2, tau=0.3e-9):
         difference[time >= start - period * (1 - conversion)] = level
         for index in range(9):
             target = inputs[index + 1] * (-1) ** (index + 1)
-            after = time >= rises[index]
-            difference[after] = target + (level - target) * np.exp(-(time[after] - rises[index]) / tau)
+            after = time >= rises[index] + dead
+            difference[after] = target + (level - target) * np.exp(-(time[after] - rises[index] - dead) / tau)
             level = target
     waves = {
         "clks": edge_wave([start - period, start - 10e-9, start, start + 30e-9], vdd, stop, start_high=True),
@@ -185,7 +186,7 @@ def synthetic_conversion(vdd=1.2, tau=0.3e-9):
         "vref": (time, np.full_like(time, 0.999)), "vcm": (time, np.full_like(time, 0.501)),
     }
     return waves, dict(t_start=t_start, t_clkc_fall=t_fall, t_reset=t_reset, t_settle_long=long,
-                       t_settle_short=short, t_done=t_done, comp_t1mv=t1mv, comp_tau=comp_tau, dac_tau=tau)
+                       t_settle_short=short, t_done=t_done, comp_t1mv=t1mv, comp_tau=comp_tau, t_dac=dead, dac_tau=tau)
 
 
 def test_loop_timing_reads_each_delay_and_the_decision_fit():
@@ -195,9 +196,44 @@ def test_loop_timing_reads_each_delay_and_the_decision_fit():
     for name in ("t_start", "t_clkc_fall", "t_reset", "t_settle_long", "t_settle_short", "t_done",
                  "comp_t1mv", "comp_tau"):
         assert found[name] == pytest.approx(expected[name], rel=0.02, abs=2e-12), name
-    assert found["dac_tau"] == pytest.approx(expected["dac_tau"], rel=0.05)
+    assert found["dac_tau"] == pytest.approx(expected["dac_tau"], rel=0.02)
+    assert found["t_dac"] == pytest.approx(expected["t_dac"], rel=0.02)
     assert found["vref"] == pytest.approx(0.999)
     assert found["vcm"] == pytest.approx(0.501)
+
+
+def test_loop_timing_tells_the_delay_from_the_time_constant():
+    waves, expected = synthetic_conversion(tau=0.1e-9, dead=0.7e-9)
+    found, _ = model_params.loop_timing(waves, 1.2, 0.0)
+    assert found["t_dac"] == pytest.approx(0.7e-9, rel=0.02)
+    assert found["dac_tau"] == pytest.approx(0.1e-9, rel=0.02)
+
+
+def test_loop_timing_refuses_a_plate_that_never_moves():
+    waves, _ = synthetic_conversion()
+    time, _ = waves["topp"]
+    waves["topp"], waves["topn"] = (time, np.full_like(time, 0.5)), (time, np.full_like(time, 0.5))
+    with pytest.raises(model_params.ParameterError, match="DAC move"):
+        model_params.loop_timing(waves, 1.2, 0.0)
+
+
+def test_move_crossings_in_both_directions():
+    time = np.linspace(0, 5e-9, 50001)
+    rise = np.where(time < 1e-9, 0.0, 0.2 * (1 - np.exp(-(time - 1e-9) / 0.5e-9)))
+    half, most = model_params.move_crossings(time, rise, 0.5e-9, 5e-9, 0.0, 0.2)
+    assert half == pytest.approx(1e-9 + 0.5e-9 * math.log(2), abs=1e-12)
+    assert most == pytest.approx(1e-9 + 0.5e-9 * math.log(10), abs=1e-12)
+    fall = -rise
+    assert model_params.move_crossings(time, fall, 0.5e-9, 5e-9, 0.0, -0.2) == pytest.approx((half, most), abs=1e-12)
+    # read against the wrong direction, the move is never covered
+    assert model_params.move_crossings(time, fall, 0.5e-9, 5e-9, 0.0, 0.2) is None
+
+
+def test_move_crossings_need_the_90_percent_point_inside_the_window():
+    time = np.linspace(0, 5e-9, 50001)
+    rise = np.where(time < 1e-9, 0.0, 0.2 * (1 - np.exp(-(time - 1e-9) / 0.5e-9)))
+    assert model_params.move_crossings(time, rise, 0.5e-9, 2.1e-9, 0.0, 0.2) is None
+    assert model_params.move_crossings(time, rise, 0.5e-9, 2.2e-9, 0.0, 0.2) is not None
 
 
 def test_loop_timing_refuses_a_conversion_short_of_decisions():

@@ -19,7 +19,7 @@ NAMES = (["vref", "vcm"]
          + [f"trim_{side}_{bit}" for side in "pn" for bit in TRIM_BITS]
          + ["track_tau0", "track_tau1", "track_tau2", "track_pedestal", "track_pedestal_gain",
             "comp_offset", "comp_noise", "comp_t1mv", "comp_tau",
-            "t_start", "t_clkc_fall", "t_reset", "t_settle_long", "t_settle_short", "t_done", "dac_tau"])
+            "t_start", "t_clkc_fall", "t_reset", "t_settle_long", "t_settle_short", "t_done", "t_dac", "dac_tau"])
 CDAC_CONTROLS = ["a8", "a7", "b8", "b7", "up6", "dn6", "up5", "dn5", "up4", "dn4",
                  "up3", "dn3", "up2", "dn2", "upa1", "dna1", "upb1", "dnb1"]
 # the control that puts each group on vref; the 6 to 2 groups are the A and B halves on one control
@@ -368,11 +368,32 @@ TIMING_SIGNALS = ["clkc", "rdy", "topp", "topn", "vref", "vcm"]
 TIMING_SAVES = ["v(xdut.clkc)", "v(xdut.rdy)", "v(xdut.topp)", "v(xdut.topn)", "v(vref)", "v(vcm)"]
 DECISIONS = 10
 LONG_STEPS = 2
-SETTLED_FLOOR_V = 20e-6
+# moves of at least 5 LSB, whose 10 % remainder stands clear of the plate's ringing
+SETTLING_MOVE_V = 10e-3
+
+
+def move_crossings(time, difference, begin, end, before, final):
+    """Times at which the plate difference has covered half and 90 % of a move, or None.
+
+    The move goes from before to final, starts after begin and is read up to end; a move that
+    does not reach 90 % by end gives None.
+    """
+    window = (time > begin) & (time < end)
+    span, values = time[window], difference[window]
+    sign = 1.0 if final > before else -1.0
+    found = []
+    for share in (0.5, 0.9):
+        level = before + share * (final - before)
+        past = np.nonzero(sign * (values - level) > 0)[0]
+        if past.size == 0 or past[0] == 0:
+            return None
+        k = past[0]
+        found.append(span[k - 1] + (level - values[k - 1]) / (values[k] - values[k - 1]) * (span[k] - span[k - 1]))
+    return tuple(found)
 
 
 def loop_timing(waves, vdd, offset, skip=1):
-    """Loop delays, decision fit, dac_tau, vref and vcm from a converter run's waveforms.
+    """Loop delays, decision fit, the DAC's delay and time constant, vref and vcm from a converter run.
 
     waves holds clks, done, clkc, rdy, topp, topn, vref and vcm; the first skip conversions
     are left out because the first starts from the operating point.
@@ -392,7 +413,9 @@ def loop_timing(waves, vdd, offset, skip=1):
 
     figures_by_name = {name: [] for name in ("t_start", "t_clkc_fall", "t_reset", "t_settle_long",
                                              "t_settle_short", "t_done", "vref", "vcm")}
-    decision_inputs, decision_times, taus, bounds = [], [], [], []
+    decision_inputs, decision_times, taus, delays = [], [], [], []
+    plate_time = top_p[0]
+    plate_difference = top_p[1] - np.interp(plate_time, *top_n)
     conversions = 0
     for start in starts[skip:]:
         later = ends[ends > start]
@@ -419,34 +442,39 @@ def loop_timing(waves, vdd, offset, skip=1):
             settle = rise[index + 1] - ready_down
             figures_by_name["t_settle_long" if index < LONG_STEPS else "t_settle_short"].append(settle)
 
-            # the move that ready[index] starts, read against the plate difference at the next decision
+            # the move that ready[index] starts: a delay through the register and drivers, then
+            # an exponential, read from where the plate difference covers half and 90 % of it
             before = difference(ready[index])
             final = difference(ready[index + 1])
-            left = abs(difference(rise[index + 1]) - final)
-            moved = abs(final - before)
-            span = rise[index + 1] - ready[index]
-            if moved < 20 * SETTLED_FLOOR_V:
+            if abs(final - before) < SETTLING_MOVE_V:
                 continue
-            if left > SETTLED_FLOOR_V:
-                taus.append(span / math.log(moved / left))
-            else:
-                bounds.append(span / math.log(moved / SETTLED_FLOOR_V))
+            covered = move_crossings(plate_time, plate_difference, ready[index], rise[index + 1], before, final)
+            if covered is None:
+                continue
+            half, most = covered
+            constant = (most - half) / math.log(5)
+            taus.append(constant)
+            delays.append(half - ready[index] - constant * math.log(2))
         window = (waves["vref"][0] >= start) & (waves["vref"][0] <= ready[DECISIONS - 1])
         figures_by_name["vref"].append(float(np.mean(waves["vref"][1][window])))
         figures_by_name["vcm"].append(float(np.mean(waves["vcm"][1][window])))
     if not conversions:
         raise ParameterError("no whole conversion in the record")
 
+    if not taus:
+        raise ParameterError("no DAC move covered 90 % of its swing before the next comparator clock")
+
     result = {name: float(np.mean(values)) for name, values in figures_by_name.items()}
     inputs = np.array(decision_inputs)
     usable = inputs > 1e-5
+    if usable.sum() < 2 or np.ptp(inputs[usable]) == 0:
+        raise ParameterError("too few decisions with a plate difference to fit the decision time")
     logs = np.log(1e-3 / inputs[usable])
     tau, t1mv = np.polyfit(logs, np.array(decision_times)[usable], 1)
     if tau <= 0:
         raise ParameterError(f"decision time does not grow as the input falls (slope {tau:.3g} s)")
     result["comp_t1mv"], result["comp_tau"] = float(t1mv), float(tau)
-    # fully settled moves give only a bound, which stands in where no move has a measurable residue
-    result["dac_tau"] = float(np.median(taus)) if taus else float(max(bounds))
+    result["t_dac"], result["dac_tau"] = float(np.median(delays)), float(np.median(taus))
     return result, {"conversions": conversions, "decisions": int(usable.sum()), "settling_moves": len(taus)}
 
 
@@ -550,7 +578,7 @@ class Extraction:
         if "timing" in self.notes:
             timing = self.notes["timing"]
             lines.append(f"loop timing from {timing['conversions']} conversions of the converter, "
-                         f"{timing['decisions']} decisions, dac_tau from {timing['settling_moves']} moves")
+                         f"{timing['decisions']} decisions, t_dac and dac_tau from {timing['settling_moves']} moves")
         return "\n".join(lines)
 
     def run_blocks(self, code):

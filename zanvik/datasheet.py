@@ -532,6 +532,9 @@ def write(run, spec, comparator_spec, root=Path("."), doc=Path("doc")):
         "",
         ".. image:: datasheet_linearity.png",
         "",
+        "The model's capacitors are exactly binary and its DAC has settled at every decision, so these "
+        "figures leave out capacitor mismatch and the top-plate residue that the timing bench prints.",
+        "",
         "The DC transfer on transistors at every corner, against its endpoint line:",
         "",
         ".. image:: datasheet_dc.png",

@@ -158,6 +158,6 @@ The dc bench compares the model with its noise off against the transistors on th
      - The DAC's move delayed by t_dac after the register's controls, then settling with dac_tau, both read from the times at which the plate difference covers half and 90 % of each move of the bench's own conversions
      - ``signoff sim`` dc at every corner on commit 0c06ae7: 0 LSB at tt, slow_cold and slow_hot, and 1 LSB at fast_hot (+0.3 V input, 673 on the transistors and 672 in the model). Met.
 
-The miss of attempt 1 was traced decision by decision on the fast_hot run of the +0.3 V input. Only the fifth decision differed: the transistors read +1.48 LSB at the comparator clock and the model -0.17 LSB, while the same model with a DAC that settles at once read +0.93 LSB and gave 672. The model started each move when rdy rose and took dac_tau from the plate difference left at the next clock against its value at the next decision, which also carries the comparator's kickback, so dac_tau came out at 0.22 ns. On the transistors the plate difference covers half of a move 0.46 to 0.60 ns after rdy rises and then settles with about 0.03 ns, because the move waits for the register and the drivers. With the delay and the time constant apart the model reads the same moves as settled at every corner (t_dac 0.52 ns at fast_hot, 0.75 ns at tt, 1.19 ns at the slow corners, dac_tau 0.030 to 0.044 ns).
+The miss of attempt 1 was traced decision by decision on the +0.3 V input in ``signoff sim`` dc at fast_hot on commit a9a3874. Only the fifth decision differed: the transistors read +1.48 LSB at the comparator clock and the model -0.17 LSB, while the same model with a DAC that settles at once read +0.93 LSB and gave 672. The model started each move when rdy rose and took dac_tau from the plate difference left at the next clock against its value at the next decision, which also carries the comparator's kickback, so dac_tau came out at 0.22 ns. On the transistors the plate difference covers half of a move 0.46 to 0.60 ns after rdy rises and then settles with about 0.03 ns, because the move waits for the register and the drivers. With the delay and the time constant apart the model reads the same moves as settled at every corner (t_dac 0.52 ns at fast_hot, 0.75 ns at tt and 1.19 ns at the slow corners, dac_tau 0.030 to 0.044 ns, in the runs of commit 0c06ae7).
 
-VREF was the first candidate. It stood 3.7 mV low at the fifth clock, which accounts for +0.55 LSB of the transistors' reading there. The reference's response to a charge step, simulated with the bond wire and the decoupling block at fast_hot, falls back within about 1 ns and changes sign within 0.2 ns of the step, so its value at a clock depends on the step's timing to tens of picoseconds. The model leaves it out, and the remaining 1 LSB at fast_hot is of that size.
+VREF was the first candidate. In the same fast_hot run it stood 3.7 mV low at the fifth clock, which accounts for +0.55 LSB of the transistors' reading there. The reference's response to a charge step falls back within about 1 ns and changes sign within 0.2 ns of the step, so its value at a clock depends on the step's timing to tens of picoseconds. That response comes from a hand run of the decoupling block behind the harness's bond wire with a 100 fC current pulse at fast_hot, whose deck is not kept in the project. The model leaves it out, and the remaining 1 LSB at fast_hot is of that size.

@@ -49,4 +49,4 @@ Agreement with the transistors
 
 The dc bench runs the model with its noise off on its own 16 inputs and trim code, and prints model_error_lsb, the largest difference between the model's code and the transistors'. With the DAC's delay and time constant read apart, every code agrees at tt, slow_cold and slow_hot, and one code differs by 1 LSB at fast_hot (``signoff sim`` dc at every corner on commit 0c06ae7). The attempts behind this are in the document Attempts at missed limits, section Model agreement.
 
-After its delay the model's DAC has 6.7 (fast_hot) to 9.9 (slow_cold) time constants before the next comparator clock of a short step, so every move has settled when the comparator decides. It leaves out the slow tail of the groups held at VCM and the ringing of VREF on its bond wire, which the timing bench prints as the top-plate residue (about 0.4 LSB at the slow corners and up to 1 LSB at fast_hot), and its capacitors are exactly binary. Its DNL and INL are therefore those of its capacitance ratios and noise alone, and are optimistic against silicon.
+In the dc runs of the CI run of commit e28f53f, the model's DAC has 6.7 (fast_hot) to 9.9 (slow_cold) time constants after its delay before the next comparator clock of a short step, so every move has settled when the comparator decides. It leaves out the slow tail of the groups held at VCM and the ringing of VREF on its bond wire, which the timing bench of the same run prints as the top-plate residue (-0.45 LSB at tt and slow_cold, -0.39 LSB at slow_hot and +0.98 LSB at fast_hot), and its capacitors are exactly binary. Its DNL and INL are therefore those of its capacitance ratios and noise alone, and are optimistic against silicon.

@@ -31,10 +31,11 @@ rtrim0 t0_src trim0 100
 + v(xdut.xdacn.bot_a8) v(xdut.xdacn.bot_a7) v(xdut.xdacn.bot_b8) v(xdut.xdacn.bot_b7) v(xdut.xdacn.bot_a6) v(xdut.xdacn.bot_b6) v(xdut.xdacn.bot_a5) v(xdut.xdacn.bot_b5) v(xdut.xdacn.bot_a4) v(xdut.xdacn.bot_b4) v(xdut.xdacn.bot_a3) v(xdut.xdacn.bot_b3) v(xdut.xdacn.bot_a2) v(xdut.xdacn.bot_b2) v(xdut.xdacn.bot_a1) v(xdut.xdacn.bot_b1)
 + v(xdut.xcomp.platep4) v(xdut.xcomp.platep3) v(xdut.xcomp.platep2) v(xdut.xcomp.platep1) v(xdut.xcomp.platep0)
 + v(xdut.xcomp.platen4) v(xdut.xcomp.platen3) v(xdut.xcomp.platen2) v(xdut.xcomp.platen1) v(xdut.xcomp.platen0)
++ v(xdut.ack) v(xdut.long)
 
 .control
 run
 linearize
-wrdata timing_wave.txt v(clks) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.smp) v(xdut.clkc) v(xdut.rdy) v(xdut.q) v(vdd) v(vcm) v(vref) v(xdut.xdacp.bot_a8) v(xdut.xdacp.bot_a7) v(xdut.xdacp.bot_b8) v(xdut.xdacp.bot_b7) v(xdut.xdacp.bot_a6) v(xdut.xdacp.bot_b6) v(xdut.xdacp.bot_a5) v(xdut.xdacp.bot_b5) v(xdut.xdacp.bot_a4) v(xdut.xdacp.bot_b4) v(xdut.xdacp.bot_a3) v(xdut.xdacp.bot_b3) v(xdut.xdacp.bot_a2) v(xdut.xdacp.bot_b2) v(xdut.xdacp.bot_a1) v(xdut.xdacp.bot_b1) v(xdut.xdacn.bot_a8) v(xdut.xdacn.bot_a7) v(xdut.xdacn.bot_b8) v(xdut.xdacn.bot_b7) v(xdut.xdacn.bot_a6) v(xdut.xdacn.bot_b6) v(xdut.xdacn.bot_a5) v(xdut.xdacn.bot_b5) v(xdut.xdacn.bot_a4) v(xdut.xdacn.bot_b4) v(xdut.xdacn.bot_a3) v(xdut.xdacn.bot_b3) v(xdut.xdacn.bot_a2) v(xdut.xdacn.bot_b2) v(xdut.xdacn.bot_a1) v(xdut.xdacn.bot_b1) v(xdut.xcomp.platep4) v(xdut.xcomp.platep3) v(xdut.xcomp.platep2) v(xdut.xcomp.platep1) v(xdut.xcomp.platep0) v(xdut.xcomp.platen4) v(xdut.xcomp.platen3) v(xdut.xcomp.platen2) v(xdut.xcomp.platen1) v(xdut.xcomp.platen0)
+wrdata timing_wave.txt v(clks) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.smp) v(xdut.clkc) v(xdut.rdy) v(xdut.q) v(vdd) v(vcm) v(vref) v(xdut.xdacp.bot_a8) v(xdut.xdacp.bot_a7) v(xdut.xdacp.bot_b8) v(xdut.xdacp.bot_b7) v(xdut.xdacp.bot_a6) v(xdut.xdacp.bot_b6) v(xdut.xdacp.bot_a5) v(xdut.xdacp.bot_b5) v(xdut.xdacp.bot_a4) v(xdut.xdacp.bot_b4) v(xdut.xdacp.bot_a3) v(xdut.xdacp.bot_b3) v(xdut.xdacp.bot_a2) v(xdut.xdacp.bot_b2) v(xdut.xdacp.bot_a1) v(xdut.xdacp.bot_b1) v(xdut.xdacn.bot_a8) v(xdut.xdacn.bot_a7) v(xdut.xdacn.bot_b8) v(xdut.xdacn.bot_b7) v(xdut.xdacn.bot_a6) v(xdut.xdacn.bot_b6) v(xdut.xdacn.bot_a5) v(xdut.xdacn.bot_b5) v(xdut.xdacn.bot_a4) v(xdut.xdacn.bot_b4) v(xdut.xdacn.bot_a3) v(xdut.xdacn.bot_b3) v(xdut.xdacn.bot_a2) v(xdut.xdacn.bot_b2) v(xdut.xdacn.bot_a1) v(xdut.xdacn.bot_b1) v(xdut.xcomp.platep4) v(xdut.xcomp.platep3) v(xdut.xcomp.platep2) v(xdut.xcomp.platep1) v(xdut.xcomp.platep0) v(xdut.xcomp.platen4) v(xdut.xcomp.platen3) v(xdut.xcomp.platen2) v(xdut.xcomp.platen1) v(xdut.xcomp.platen0) v(xdut.ack) v(xdut.long)
 .endc
 .end

@@ -1,6 +1,6 @@
 module sar_logic_cosim (
   input  logic [3:0]  in,
-  output logic [48:0] out
+  output logic [49:0] out
 );
 
   sar_logic core (
@@ -13,7 +13,8 @@ module sar_logic_cosim (
     .long_settle (out[36]),
     .done        (out[37]),
     .d           (out[47:38]),
-    .dready      (out[48])
+    .dready      (out[48]),
+    .ack         (out[49])
   );
 
 endmodule

@@ -9,7 +9,7 @@ module sar_logic_tb;
   logic        smp = 1'b0;
   logic        pd;
   logic [17:0] ctrl_p, ctrl_n;
-  logic        long_settle, done, dready;
+  logic        ack, long_settle, done, dready;
   logic [9:0]  d;
 
   int   errors = 0;
@@ -17,6 +17,11 @@ module sar_logic_tb;
   real  v;
   int   expected, previous;
   logic long_at_fall;
+  int   toggles;
+
+  always @(ack)
+    if (!smp && !pd)
+      toggles++;
 
   sar_logic dut (.*);
 
@@ -49,8 +54,8 @@ module sar_logic_tb;
     end
   endtask
 
-  // clockgen reads long while rdy is low, so it may move only while rdy is
-  // high or the register is cleared
+  // clockgen takes long as the comparator clock rises, while rdy is low, so
+  // it may move only while rdy is high or the register is cleared
   always @(long_settle)
     if (rdy === 1'b0 && smp === 1'b0 && pd === 1'b0)
       check(0, "long moved while rdy was low");
@@ -60,25 +65,28 @@ module sar_logic_tb;
     smp = 1'b1;
     #10000;
     check(ctrl_p == 18'b11 && ctrl_n == 18'b11, "start state while tracking");
-    check(!dready && !done && long_settle, "flags while tracking");
+    check(!dready && !done && long_settle && !ack, "flags while tracking");
     smp = 1'b0;
     #300;
     for (int bit_number = 1; bit_number <= decisions; bit_number++) begin
       q = top_plate(ctrl_p, 0.5 + v / 2) > top_plate(ctrl_n, 0.5 - v / 2);
       #100;
 
-      // long over the low time of rdy before this decision
+      // long as the comparator clock rises for this decision, which selects
+      // the delay after it
       if (bit_number == 1)
         check(long_settle, "long before the first decision");
-      else begin
+      else
         check(long_settle == long_at_fall, "long changed while rdy was low");
-        check(long_settle == (bit_number <= 4), "long after a decision");
-      end
+      check(long_settle == (bit_number <= 3), "long at the comparator clock");
 
+      toggles = 0;
       rdy = 1'b1;
       #600;
+      check(toggles == (bit_number < 10 ? 1 : 0), $sformatf("ack toggled %0d times at decision %0d", toggles, bit_number));
+      check(ack == bit_number[0] || bit_number == 10, "ack level");
       check(overlaps(ctrl_p) == 0 && overlaps(ctrl_n) == 0, "up and dn both set");
-      check(long_settle == (bit_number <= 3), "long select");
+      check(long_settle == (bit_number <= 2), "long after a decision");
       check(done == (bit_number == 10) && dready == done, "done flags");
       if (bit_number < 10)
         check(d == previous, "d held during conversion");
@@ -118,7 +126,7 @@ module sar_logic_tb;
     #10000 smp = 1'b0;
     #1000 pd = 1'b1;
     #1000;
-    check(d == 0 && ctrl_p == 18'b11 && ctrl_n == 18'b11 && long_settle, "pd mid conversion");
+    check(d == 0 && ctrl_p == 18'b11 && ctrl_n == 18'b11 && long_settle && !ack, "pd mid conversion");
 
     $display("conversions = %0d", CONVERSIONS + 2);
     $display("switching_errors = %0d", errors);

@@ -275,3 +275,48 @@ def test_settled_copy_lengthens_only_the_ramp(tmp_path):
     assert bench_settled.SETTLED_RAMP in text and bench_settled.RAMP not in text
     assert ".subckt clockgen_settled " in text and " clockgen_settled\n" in text
     assert ".subckt clockgen " not in text
+
+
+def handshake_case(ack_delays, fall_after=0.7e-9, settle=1.0e-9, period=3e-9):
+    """rdy rises every period, falls fall_after later; ack toggles ack_delays[k] after rise k."""
+    ready = np.arange(10) * period + 1e-9
+    falls = ready + fall_after
+    edges = np.array([rise + delay for rise, delay in zip(ready, ack_delays) if delay is not None])
+    clock = np.concatenate([[0.5e-9], np.maximum(falls[:9], edges[:9] if edges.size >= 9 else falls[:9]) + settle])
+    return edges, ready, falls, clock, ready[-1] + period
+
+
+def test_handshake_times_each_step_from_ack_and_from_rdy_when_ack_leads():
+    delays = [0.9e-9, 0.3e-9] + [0.5e-9] * 7 + [None]
+    edges, ready, falls, clock, end = handshake_case(delays)
+    cycles = bench_timing.handshake(edges, ready, falls, clock, end)
+    assert cycles[0]["rdy_to_ack_ns"] == pytest.approx(0.9)
+    assert cycles[0]["started_by"] == "ack"
+    assert cycles[0]["ack_to_clock_ns"] == pytest.approx(1.0)
+    assert cycles[1]["rdy_to_ack_ns"] == pytest.approx(0.3)
+    assert cycles[1]["started_by"] == "rdy"
+    assert cycles[1]["ack_to_clock_ns"] == pytest.approx(1.4)
+    assert cycles[1]["delay_ns"] == pytest.approx(1.0)
+    assert bench_timing.handshake_misses(cycles) == 0
+    assert bench_timing.timed(cycles, "rdy_to_ack_ns")[:2] == pytest.approx([0.9, 0.3])
+
+
+def test_handshake_counts_a_lost_and_an_extra_toggle():
+    delays = [0.5e-9] * 10
+    edges, ready, falls, clock, end = handshake_case(delays)
+    cycles = bench_timing.handshake(edges, ready, falls, clock, end)
+    assert bench_timing.handshake_misses(cycles) == 1
+    edges = np.delete(edges, 4)
+    cycles = bench_timing.handshake(edges, ready, falls, clock, end)
+    assert cycles[4]["toggles"] == 0
+    assert bench_timing.handshake_misses(cycles) == 2
+
+
+def test_handshake_without_any_toggle_or_rdy_fall_fails():
+    edges, ready, falls, clock, end = handshake_case([0.5e-9] * 9 + [None])
+    cycles = bench_timing.handshake(np.array([]), ready, falls, clock, end)
+    assert bench_timing.handshake_misses(cycles) == 9
+    with pytest.raises(ValueError):
+        bench_timing.timed(cycles, "rdy_to_ack_ns")
+    with pytest.raises(ValueError):
+        bench_timing.handshake(edges, ready, falls[:5], clock, end)

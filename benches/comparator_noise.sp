@@ -4,6 +4,9 @@ comparator input-referred noise estimate and input capacitance
 
 .param clockdc=1
 
+* trim code bits, 16 unless the model bench sets its own code
+.param trimbit4=1 trimbit3=0 trimbit2=0 trimbit1=0 trimbit0=0
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -11,28 +14,31 @@ vss vss 0 0
 vp inp 0 dc {vcm} ac 1
 vn inn 0 dc {vcm}
 
-* comparator, for the integration time and the input capacitance
+* converter's bias during a conversion, trimen high and the trim plates driven
+vvref vref 0 {vref}
+vtrimen trimen 0 {vdd}
+vtrim4 trim4 0 {trimbit4*vdd}
+vtrim3 trim3 0 {trimbit3*vdd}
+vtrim2 trim2 0 {trimbit2*vdd}
+vtrim1 trim1 0 {trimbit1*vdd}
+vtrim0 trim0 0 {trimbit0*vdd}
+
+* comparator in its clock, for the integration time and the input capacitance
 vck ck 0 dc {clockdc*vdd} pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rck ck clk 100
-vtrim trimlow 0 0
 vsense inp comparatorinp 0
-vvref vref 0 {vref}
-xdut comparatorinp inn clk vss q rdy vdd trimlow trimlow trimlow trimlow vref vdd vss comparator
+xdut comparatorinp inn clk trimen q rdy trim4 trim3 trim2 trim1 trim0 vref vdd vss comparator
 xloadq q vss cparasitic c=5f
 xloadrdy rdy vss cparasitic c=10f
 
-* preamplifier at its evaluation point
-* A copy of the comparator's tail and input pair with the integrating nodes held near vdd by
-* noiseless resistors, because the latch has no stable small-signal point while it integrates.
-xreplicatail rtail vdd vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xreplicap1 rintp inp rtail vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xreplicap2 rintp inp rtail vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xreplicap3 rintp inp rtail vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xreplican1 rintn inn rtail vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xreplican2 rintn inn rtail vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xreplican3 rintn inn rtail vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-rloadp vdd rintp 1k noisy=0
-rloadn vdd rintn 1k noisy=0
+* the same comparator at its evaluation point
+* Its clock is held high and its integrating nodes near vdd by noiseless resistors, because the
+* latch has no stable small-signal point while it integrates.
+xnoise inp inn vdd trimen qnoise rdynoise trim4 trim3 trim2 trim1 trim0 vref vdd vss comparator
+xloadqnoise qnoise vss cparasitic c=5f
+xloadrdynoise rdynoise vss cparasitic c=10f
+rloadp vdd xnoise.intp 1k noisy=0
+rloadn vdd xnoise.intn 1k noisy=0
 
 .option method=gear reltol=1e-4
 
@@ -48,10 +54,12 @@ set bandwidth = $&bandwidth
 echo "integration_time_ns = $&integration"
 destroy all
 
-* Input-referred density of the pair integrated up to the noise bandwidth of an integrator of
-* that length. The latch's own noise is left out, so this is an estimate.
+* Input-referred density integrated up to the noise bandwidth of an integrator of that length.
+* The latch's regeneration is left out, so this is an estimate.
 op
-noise v(rintp, rintn) vp dec 20 10meg $bandwidth
+let pair_current_ua = (v(vdd) - v(xnoise.intp) + v(vdd) - v(xnoise.intn))/1k*1e6
+echo "evaluation_current_ua = $&pair_current_ua"
+noise v(xnoise.intp, xnoise.intn) vp dec 20 10meg $bandwidth
 setplot noise2
 let noise_uv = inoise_total*1e6
 echo "comparator_noise_uv_rms = $&noise_uv"

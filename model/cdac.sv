@@ -38,7 +38,7 @@ module cdac #(
       c_top += N_SIDE ? trim_n[k] : trim_p[k];
   end
 
-  // the bottom plates follow the register's controls through its delay and the drivers
+  // the bottom plates follow the controls through the drivers
   always @(ctrl)
     driven <= #(ps(t_dac)) ctrl;
 

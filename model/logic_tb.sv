@@ -25,6 +25,7 @@ module logic_tb;
   int lost = 0;
   int either_way = 0;
   int pd_sampling = 0, pd_converting = 0, pd_idle = 0, pd_released_sampling = 0;
+  int cleared_in_decision = 0;
 
   zanvik_model dut (
     .vin  (vin),
@@ -35,11 +36,13 @@ module logic_tb;
     .done (done)
   );
 
-  wire smp         = dut.smp;
-  wire clkc        = dut.clkc;
-  wire rdy         = dut.rdy;
-  wire long_settle = dut.long_settle;
-  wire tenth       = dut.stop;
+  wire smp           = dut.smp;
+  wire clkc          = dut.clkc;
+  wire rdy           = dut.rdy;
+  wire ack           = dut.ack;
+  wire long_settle   = dut.long_settle;
+  wire register_long = dut.register_long;
+  wire tenth         = dut.stop;
 
   task automatic fail(input string what);
     failures++;
@@ -63,12 +66,13 @@ module logic_tb;
   // left from the earlier moves may go either way, and the check then
   // follows the code under test. Each move has decayed by at least the
   // shortest gap from rdy rising to the next comparator clock, less the
-  // drivers' delay.
+  // register's and drivers' delay.
   function automatic logic [9:0] approximate(input real held_p, input real held_n, input logic [9:0] observed);
     real         c_p = cap_p_fixed, c_n = cap_n_fixed;
     real         q_p = 0.0, q_n = 0.0;
     real         v, moved, margin;
-    real         decay = (dac_tau > 0.0) ? $exp(-(t_clkc_fall + t_reset + t_settle_short - t_dac) / dac_tau) : 0.0;
+    real         ramp_start = (t_ack > t_clkc_fall + t_reset) ? t_ack : t_clkc_fall + t_reset;
+    real         decay = (dac_tau > 0.0) ? $exp(-(ramp_start + t_settle_short - t_ack - t_dac) / dac_tau) : 0.0;
     int          group;
     logic        higher;
     logic [9:0]  code;
@@ -134,15 +138,54 @@ module logic_tb;
     return code;
   endfunction
 
+  // controls after the first steps of a code, by the same step table
+  function automatic logic [35:0] controls_after(input logic [9:0] code, input int steps);
+    logic [17:0] p = 18'b11, n = 18'b11;
+    logic        higher;
+    int          group, up;
+
+    for (int step = 1; step <= steps && step <= 9; step++) begin
+      higher = code[10 - step];
+
+      // A of the higher side to vss, B of the lower side to vref
+      if (step <= 2) begin
+        group = step - 1;
+        if (higher) begin
+          p[group] = 1'b0;
+          n[group + 2] = 1'b1;
+        end else begin
+          n[group] = 1'b0;
+          p[group + 2] = 1'b1;
+        end
+
+      // dn on the higher side and up on the lower, b1 on the p side alone
+      end else begin
+        up = 4 + 2 * (step - 3);
+        if (higher) begin
+          p[up + 1] = 1'b1;
+          if (step < 9)
+            n[up] = 1'b1;
+        end else begin
+          p[up] = 1'b1;
+          if (step < 9)
+            n[up + 1] = 1'b1;
+        end
+      end
+    end
+    return {n, p};
+  endfunction
+
   // conversion state
   bit         running = 1'b0;
   bit         finished;
   int         decisions;
-  realtime    started, rdy_rose = -1.0, rdy_fell;
+  realtime    started, rdy_rose = -1.0, rdy_fell, ack_moved;
+  int         toggles;
+  logic [35:0] seen_controls [10];
   realtime    smp_rose = -1.0, pd_rose = 0.0, update_due = -1.0;
   logic [9:0] expected, d_at_start;
   int         done_rises = 0, rises_at_start, rises_at_tenth;
-  int         code_token = 0, lost_token = 0, sampling_token = 0, pd_token = 0, arrival_token = 0;
+  int         code_token = 0, expect_token = 0, lost_token = 0, sampling_token = 0, pd_token = 0, arrival_token = 0;
   logic [9:0] lost_code;
   int         lost_rises;
 
@@ -151,6 +194,7 @@ module logic_tb;
       running = 1'b1;
       finished = 1'b0;
       decisions = 0;
+      toggles = 0;
       started = $realtime;
       d_at_start = d;
       rises_at_start = done_rises;
@@ -161,28 +205,47 @@ module logic_tb;
     if (!running)
       fail("rdy rose outside a conversion");
     decisions++;
+    toggles = 0;
   end
 
-  // long after decisions 1 to 3, as clockgen reads it when rdy falls
   always @(negedge rdy)
-    if (running) begin
+    if (running)
       rdy_fell = $realtime;
-      if (decisions < 10 && long_settle !== (decisions <= 3))
-        fail($sformatf("long is %b as rdy falls after decision %0d", long_settle, decisions));
+
+  // ack as clockgen sees it, clears by smp and pd left out
+  always @(ack)
+    if (running && !smp && !pd) begin
+      toggles++;
+      ack_moved = $realtime;
     end
 
-  // start and settling delays
+  // each comparator clock
+  // long as the clock rises selects the delay after this decision, long for
+  // decisions 1 to 3. Steps 1 to 9 toggle ack once, ack is set after odd
+  // steps, and the delay runs from the later of rdy falling and ack moving.
   always @(posedge clkc)
     if (running) begin
+      realtime from;
+      if (long_settle !== (decisions < 3))
+        fail($sformatf("long is %b as the clock of decision %0d rises", long_settle, decisions + 1));
+      if (ack !== decisions[0])
+        fail($sformatf("ack is %b as the clock of decision %0d rises", ack, decisions + 1));
+      if (decisions < 10)
+        seen_controls[decisions] = {dut.ctrl_n, dut.ctrl_p};
       if (decisions == 0) begin
         if (!near($realtime - started, ps(t_start)))
           fail($sformatf("start delay %0.3f ns", ($realtime - started) / 1000.0));
-      end else if (!near($realtime - rdy_fell, ps(decisions <= 3 ? t_settle_long : t_settle_short)))
-        fail($sformatf("settling delay %0.3f ns after decision %0d", ($realtime - rdy_fell) / 1000.0, decisions));
+      end else if (toggles != 1)
+        fail($sformatf("ack moved %0d times after decision %0d", toggles, decisions));
+      else begin
+        from = (ack_moved > rdy_fell) ? ack_moved : rdy_fell;
+        if (!near($realtime - from, ps(decisions <= 3 ? t_settle_long : t_settle_short)))
+          fail($sformatf("settling delay %0.3f ns after decision %0d", ($realtime - from) / 1000.0, decisions));
+      end
     end
 
-  // long may move only with a rising rdy, or while the register is cleared
-  always @(long_settle)
+  // the register's long may move only with a rising rdy, or while it is cleared
+  always @(register_long)
     if (!smp && !pd && !(rdy === 1'b1 && rdy_rose == $realtime))
       fail("long moved away from a rising edge of rdy");
 
@@ -190,10 +253,19 @@ module logic_tb;
     if (!running || decisions != 10)
       fail($sformatf("done after %0d decisions", decisions));
     finished = 1'b1;
-    expected = approximate(dut.heldp, dut.heldn, dut.code);
+    expect_token <= #(STEP) expect_token + 1;
     update_due = $realtime + ps(t_done);
     rises_at_tenth = done_rises;
     arrival_token <= #(ps(t_done) + 2.0 * STEP) arrival_token + 1;
+  end
+
+  // expected code and controls, once the code latches have taken the tenth decision
+  always @(expect_token) begin
+    expected = approximate(dut.heldp, dut.heldn, dut.code);
+    for (int steps = 0; steps < 10; steps++)
+      if (seen_controls[steps] !== controls_after(expected, steps))
+        fail($sformatf("controls %h after %0d decisions, %h expected for code %0d",
+                       seen_controls[steps], steps, controls_after(expected, steps), expected));
   end
 
   always @(arrival_token)
@@ -204,6 +276,10 @@ module logic_tb;
   always @(posedge smp, posedge pd)
     if (running) begin
       running = 1'b0;
+      if (rdy)
+        cleared_in_decision++;
+      if (finished && toggles != 0)
+        fail($sformatf("ack moved %0d times after the tenth decision", toggles));
       if (!finished && !pd) begin
         lost++;
         lost_code = d_at_start;
@@ -313,6 +389,7 @@ module logic_tb;
 
     $display("pd rises: %0d while sampling, %0d mid-conversion, %0d idle; %0d falls while sampling",
              pd_sampling, pd_converting, pd_idle, pd_released_sampling);
+    $display("conversions cleared while rdy was high: %0d", cleared_in_decision);
     $display("decisions inside the settling margin: %0d", either_way);
     $display("lost = %0d", lost);
     $display("failures = %0d", failures);

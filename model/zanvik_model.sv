@@ -16,8 +16,9 @@ module zanvik_model (
   real         topp, topn;
   logic        smp, trimen, clkc;
   logic        q, rdy;
-  logic [17:0] ctrl_p, ctrl_n;
-  logic        long_settle, stop, dready;
+  logic [17:0] ctrl_p, ctrl_n, register_ctrl_p, register_ctrl_n;
+  logic        ack, long_settle, register_ack, register_long;
+  logic        stop, dready;
   logic [9:0]  code;
 
   assign vinp = vcm + vin / 2.0;
@@ -27,6 +28,7 @@ module zanvik_model (
     .clks        (clks),
     .pd          (pd),
     .rdy         (rdy),
+    .ack         (ack),
     .done        (stop),
     .long_settle (long_settle),
     .smp         (smp),
@@ -73,13 +75,27 @@ module zanvik_model (
     .rdy         (rdy),
     .smp         (smp),
     .pd          (pd),
-    .ctrl_p      (ctrl_p),
-    .ctrl_n      (ctrl_n),
-    .long_settle (long_settle),
+    .ctrl_p      (register_ctrl_p),
+    .ctrl_n      (register_ctrl_n),
+    .ack         (register_ack),
+    .long_settle (register_long),
     .done        (stop),
     .dready      (dready),
     .d           (code)
   );
+
+  // register's delay from rdy to ack, which its controls share by design
+  always @(register_ctrl_p)
+    ctrl_p <= #(ps(t_ack)) register_ctrl_p;
+
+  always @(register_ctrl_n)
+    ctrl_n <= #(ps(t_ack)) register_ctrl_n;
+
+  always @(register_ack)
+    ack <= #(ps(t_ack)) register_ack;
+
+  always @(register_long)
+    long_settle <= #(ps(t_ack)) register_long;
 
   // register clock to output and port buffers, clears included
   always @(code)

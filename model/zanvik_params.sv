@@ -13,7 +13,7 @@ package zanvik_params;
   real track_tau0, track_tau1, track_tau2, track_pedestal, track_pedestal_gain;
   real comp_offset, comp_noise, comp_t1mv, comp_tau;
   real t_start, t_clkc_fall, t_reset, t_settle_long, t_settle_short, t_done;
-  real t_dac, dac_tau;
+  real t_ack, t_dac, dac_tau;
 
   string file_name;
   string names [$];
@@ -156,12 +156,17 @@ package zanvik_params;
     t_settle_long  = take("t_settle_long");
     t_settle_short = take("t_settle_short");
     t_done         = take("t_done");
+    t_ack          = take("t_ack");
     t_dac          = take("t_dac");
     dac_tau        = take("dac_tau");
 
     foreach (names[k])
       if (!used[k])
         $fatal(1, "%s: unknown name %s", file_name, names[k]);
+
+    // clockgen copies ack as rdy rises, so ack must move strictly later
+    if (!(t_ack > 0.0))
+      $fatal(1, "%s: t_ack is %g s, and ack must follow rdy", file_name, t_ack);
     return 1;
   endfunction
 

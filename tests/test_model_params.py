@@ -103,6 +103,34 @@ def test_figures_refuse_a_missing_or_unparsed_value():
     assert model_params.noise_from("comparator_noise_uv_rms = 314.9\n") == pytest.approx(314.9e-6)
     with pytest.raises(model_params.ParameterError):
         model_params.noise_from("comparator_noise_uv_rms = 0\n")
+    with pytest.raises(spice.SimulationError):
+        model_params.noise_from("comparator_noise_uv_rms = nan\n")
+    with pytest.raises(spice.SimulationError):
+        model_params.noise_from("integration_time_ns = 6.7e-11\n")
+
+
+def test_noise_deck_runs_the_comparator_of_the_netlist_at_the_trim_code():
+    deck = model_params.noise_deck("/run/header.spice", "/run/cells.spice", 21)
+    assert '.include "/run/header.spice"\n.include "/run/cells.spice"' in deck
+    assert ".include circuits/" not in deck
+    assert ".param trimbit4=1 trimbit3=0 trimbit2=1 trimbit1=0 trimbit0=1\n" in deck
+    assert "sg13_lv_nmos" not in deck
+    assert "\nxnoise inp inn vdd trimen " in deck
+    assert "rloadp vdd xnoise.intp 1k noisy=0" in deck
+    assert "noise v(xnoise.intp, xnoise.intn) vp " in deck
+    assert ".param trimbit4=0 trimbit3=1 trimbit2=1 trimbit1=1 trimbit0=1\n" in model_params.noise_deck("h", "n", 15)
+    with pytest.raises(ValueError):
+        model_params.noise_deck("h", "n", 32)
+
+
+def test_noise_deck_refuses_a_deck_it_cannot_place(monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    for text in ("title\n.include comparator.spice\n.param trimbit4=1 trimbit3=0 trimbit2=0 trimbit1=0 trimbit0=0\n",
+                 "title\n.include circuits/comparator.spice\n"):
+        (tmp_path / "benches" / "comparator_noise.sp").write_text(text)
+        with pytest.raises(spice.SimulationError):
+            model_params.noise_deck("h", "n", 16)
 
 
 def full_params():
@@ -142,58 +170,65 @@ def edge_wave(edges, vdd, stop, start_high=False, width=5e-12):
     return np.array(time), np.array(value)
 
 
-def synthetic_conversion(vdd=1.2, tau=0.3e-9, dead=0.4e-9):
-    """One warm-up and one conversion with known loop delays, and a plate difference that moves
-    dead after each rdy rise with an exponential."""
+def synthetic_conversion(vdd=1.2, tau=0.15e-9, dead=0.1e-9, t_ack=0.65e-9, ack_steps=9):
+    """One warm-up and one conversion with known loop delays.
+
+    ack toggles t_ack after rdy rises at the first ack_steps steps, each settling delay runs from
+    the later of rdy falling and ack, and the plate difference moves dead after ack with an
+    exponential.
+    """
     period, start = 40e-9, 50e-9
-    t_start, t_fall, t_reset, long, short, t_done = 1.0e-9, 0.05e-9, 0.2e-9, 2.2e-9, 1.5e-9, 0.8e-9
+    t_start, t_fall, t_reset, long, short, t_done = 1.0e-9, 0.05e-9, 0.2e-9, 1.6e-9, 0.9e-9, 0.8e-9
     inputs = [0.3 / 3 ** index for index in range(10)]
     t1mv, comp_tau = 0.9e-9, 0.12e-9
-    clock, ready, done = [], [], []
+    clock, ready, done, ack = [], [], [], []
     for offset in (start - period, start):
         moment = offset + t_start
         for index in range(10):
             decision = t1mv + comp_tau * math.log(1e-3 / inputs[index])
-            clock += [moment]
-            ready += [moment + decision]
+            rose = moment + decision
+            clock += [moment, rose + t_fall]
+            ready += [rose, rose + t_fall + t_reset]
+            if index < ack_steps:
+                ack.append(rose + t_ack)
             if index < 9:
-                fall = moment + decision + t_fall
-                clock += [fall]
-                ready += [fall + t_reset]
-                moment = fall + t_reset + (long if index < 2 else short)
-            else:
-                clock += [moment + decision + t_fall]
-                ready += [moment + decision + t_fall + t_reset]
+                moment = max(rose + t_fall + t_reset, rose + t_ack) + (long if index < 3 else short)
         done.append(ready[-2] + t_done)
     stop = start + period - 1e-9
     time = np.linspace(0, stop, 200001)
     difference = np.zeros_like(time)
-    last_ready = [ready[index] for index in range(0, len(ready), 2)]
     for conversion in range(2):
-        rises = last_ready[conversion * 10:(conversion + 1) * 10]
+        toggles = ack[conversion * ack_steps:(conversion + 1) * ack_steps]
         level = inputs[0]
         difference[time >= start - period * (1 - conversion)] = level
-        for index in range(9):
+        for index in range(min(9, ack_steps)):
             target = inputs[index + 1] * (-1) ** (index + 1)
-            after = time >= rises[index] + dead
-            difference[after] = target + (level - target) * np.exp(-(time[after] - rises[index] - dead) / tau)
+            after = time >= toggles[index] + dead
+            difference[after] = target + (level - target) * np.exp(-(time[after] - toggles[index] - dead) / tau)
             level = target
+    # sampling clears ack, so an odd number of toggles ends with a fall as CLKS rises
+    ack_edges = []
+    for conversion, clks_rise in enumerate((start - 10e-9, start + 30e-9)):
+        ack_edges += ack[conversion * ack_steps:(conversion + 1) * ack_steps]
+        if ack_steps % 2:
+            ack_edges.append(clks_rise + 0.3e-9)
     waves = {
         "clks": edge_wave([start - period, start - 10e-9, start, start + 30e-9], vdd, stop, start_high=True),
-        "clkc": edge_wave(clock, vdd, stop), "rdy": edge_wave(ready, vdd, stop),
+        "clkc": edge_wave(clock, vdd, stop), "rdy": edge_wave(ready, vdd, stop), "ack": edge_wave(ack_edges, vdd, stop),
         "done": edge_wave([done[0], start - 10e-9 + 0.1e-9, done[1], start + 30e-9 + 0.1e-9], vdd, stop),
         "topp": (time, 0.5 + difference / 2), "topn": (time, 0.5 - difference / 2),
         "vref": (time, np.full_like(time, 0.999)), "vcm": (time, np.full_like(time, 0.501)),
     }
     return waves, dict(t_start=t_start, t_clkc_fall=t_fall, t_reset=t_reset, t_settle_long=long,
-                       t_settle_short=short, t_done=t_done, comp_t1mv=t1mv, comp_tau=comp_tau, t_dac=dead, dac_tau=tau)
+                       t_settle_short=short, t_done=t_done, t_ack=t_ack, comp_t1mv=t1mv, comp_tau=comp_tau,
+                       t_dac=dead, dac_tau=tau)
 
 
 def test_loop_timing_reads_each_delay_and_the_decision_fit():
     waves, expected = synthetic_conversion()
     found, notes = model_params.loop_timing(waves, 1.2, 0.0)
     assert notes["conversions"] == 1
-    for name in ("t_start", "t_clkc_fall", "t_reset", "t_settle_long", "t_settle_short", "t_done",
+    for name in ("t_start", "t_clkc_fall", "t_reset", "t_settle_long", "t_settle_short", "t_done", "t_ack",
                  "comp_t1mv", "comp_tau"):
         assert found[name] == pytest.approx(expected[name], rel=0.02, abs=2e-12), name
     assert found["dac_tau"] == pytest.approx(expected["dac_tau"], rel=0.02)
@@ -202,11 +237,57 @@ def test_loop_timing_reads_each_delay_and_the_decision_fit():
     assert found["vcm"] == pytest.approx(0.501)
 
 
-def test_loop_timing_tells_the_delay_from_the_time_constant():
-    waves, expected = synthetic_conversion(tau=0.1e-9, dead=0.7e-9)
+def test_loop_timing_takes_the_later_of_rdy_falling_and_ack():
+    # ack at 0.65 ns comes after rdy falls at 0.25 ns, and at 0.1 ns before it
+    for t_ack in (0.65e-9, 0.1e-9):
+        waves, expected = synthetic_conversion(t_ack=t_ack)
+        found, _ = model_params.loop_timing(waves, 1.2, 0.0)
+        assert found["t_ack"] == pytest.approx(t_ack, rel=0.02)
+        assert found["t_settle_long"] == pytest.approx(1.6e-9, rel=0.01)
+        assert found["t_settle_short"] == pytest.approx(0.9e-9, rel=0.01)
+        assert found["t_dac"] == pytest.approx(0.1e-9, rel=0.02)
+
+
+def test_loop_timing_takes_three_long_steps():
+    assert model_params.LONG_STEPS == 3
+    waves, _ = synthetic_conversion()
     found, _ = model_params.loop_timing(waves, 1.2, 0.0)
-    assert found["t_dac"] == pytest.approx(0.7e-9, rel=0.02)
-    assert found["dac_tau"] == pytest.approx(0.1e-9, rel=0.02)
+    # a long step counted as short would move the short mean by 0.7 ns / 7, and a short one
+    # counted as long the long mean by 0.7 ns / 3
+    assert found["t_settle_short"] == pytest.approx(0.9e-9, abs=20e-12)
+    assert found["t_settle_long"] == pytest.approx(1.6e-9, abs=20e-12)
+
+
+def test_loop_timing_refuses_a_step_without_ack_or_a_tenth_with_it():
+    waves, _ = synthetic_conversion(ack_steps=8)
+    with pytest.raises(model_params.ParameterError, match="after decision 9"):
+        model_params.loop_timing(waves, 1.2, 0.0)
+    waves, _ = synthetic_conversion(ack_steps=10)
+    with pytest.raises(model_params.ParameterError, match="tenth"):
+        model_params.loop_timing(waves, 1.2, 0.0)
+    waves, _ = synthetic_conversion()
+    time, _ = waves["ack"]
+    waves["ack"] = (time, np.zeros_like(time))
+    with pytest.raises(model_params.ParameterError, match="ack moved 0 times"):
+        model_params.loop_timing(waves, 1.2, 0.0)
+
+
+def test_ack_toggles_counts_edges_in_each_step():
+    ready = np.array([1.0, 3.0, 5.0, 7.0, 9.0, 11.0, 13.0, 15.0, 17.0, 19.0])
+    clock = ready - 0.5
+    edges = ready[:9] + 0.3
+    assert model_params.ack_toggles(edges, ready, clock, 21.0) == pytest.approx(list(edges))
+    with pytest.raises(model_params.ParameterError, match="2 times after decision 4"):
+        model_params.ack_toggles(np.sort(np.append(edges, 7.2)), ready, clock, 21.0)
+    with pytest.raises(model_params.ParameterError, match="tenth"):
+        model_params.ack_toggles(np.append(edges, 20.0), ready, clock, 21.0)
+
+
+def test_loop_timing_tells_the_delay_from_the_time_constant():
+    waves, expected = synthetic_conversion(tau=0.08e-9, dead=0.35e-9)
+    found, _ = model_params.loop_timing(waves, 1.2, 0.0)
+    assert found["t_dac"] == pytest.approx(0.35e-9, rel=0.02)
+    assert found["dac_tau"] == pytest.approx(0.08e-9, rel=0.02)
 
 
 def test_loop_timing_refuses_a_plate_that_never_moves():
@@ -242,3 +323,14 @@ def test_loop_timing_refuses_a_conversion_short_of_decisions():
     waves["rdy"] = (time, np.where(time > 60e-9, 0.0, value))
     with pytest.raises(model_params.ParameterError):
         model_params.loop_timing(waves, 1.2, 0.0)
+
+
+def test_tracking_deck_holds_clockgen_idle_on_its_twelve_ports():
+    deck, _ = model_params.tracking_deck("h", "n", 1.08, 3e-12)
+    lines = [line.split() for line in deck.splitlines() if line.startswith("xclock")]
+    assert len(lines) == 3
+    for index, fields in enumerate(lines, 1):
+        # clks pd rdy ack done long smp smpb trimen clkc vdd vss
+        assert fields[1:13] == [f"clks_{index}", "lo", "lo", "lo", "lo", "lo", f"smp_{index}", f"smpb_{index}",
+                                f"trimen_{index}", f"clkc_{index}", "vdd", "0"]
+        assert fields[13] == "clockgen"

@@ -91,3 +91,15 @@ def test_a_failed_or_silent_model_run_is_an_error(icarus, tmp_path):
     icarus(write=False)
     with pytest.raises(model.ModelError):
         model.dc_codes(tmp_path, "dc", params(), 15, [0.0])
+
+
+def test_the_built_model_converts_with_nominal_timing_and_refuses_an_ack_at_rdy(tmp_path):
+    nominal = model_params.read(model.ROOT / "model" / "nominal.params")
+    codes = model.dc_codes(tmp_path, "nominal", nominal, 16, [0.3, -0.3, 0.0])
+    assert all(in_time for _, in_time in codes)
+    high, low, middle = (code for code, _ in codes)
+    assert high - middle > 100 and middle - low > 100
+    assert abs(high + low - 2 * middle) <= 2
+    with pytest.raises(model.ModelError):
+        model.dc_codes(tmp_path, "at_rdy", {**nominal, "t_ack": 0.0}, 16, [0.3])
+    assert "t_ack" in (tmp_path / "at_rdy.log").read_text()

@@ -39,8 +39,8 @@ def main():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(extraction.report())
     print(extraction.describe())
-    print("comparator noise is an estimate from .noise of the input pair: ngspice has no periodic noise "
-          "analysis and its devices are silent in transient")
+    print("comparator noise is an estimate from .noise of the comparator's netlist at its evaluation point: "
+          "ngspice has no periodic noise analysis and its devices are silent in transient")
 
     frequency = CYCLES / POINTS * RATE_HZ
     tone_codes = model.run(folder, "model_sine", params, code, "sine",

@@ -19,7 +19,8 @@ NAMES = (["vref", "vcm"]
          + [f"trim_{side}_{bit}" for side in "pn" for bit in TRIM_BITS]
          + ["track_tau0", "track_tau1", "track_tau2", "track_pedestal", "track_pedestal_gain",
             "comp_offset", "comp_noise", "comp_t1mv", "comp_tau",
-            "t_start", "t_clkc_fall", "t_reset", "t_settle_long", "t_settle_short", "t_done", "t_dac", "dac_tau"])
+            "t_start", "t_clkc_fall", "t_reset", "t_settle_long", "t_settle_short", "t_done", "t_ack", "t_dac",
+            "dac_tau"])
 CDAC_CONTROLS = ["a8", "a7", "b8", "b7", "up6", "dn6", "up5", "dn5", "up4", "dn4",
                  "up3", "dn3", "up2", "dn2", "upa1", "dna1", "upb1", "dnb1"]
 # the control that puts each group on vref; the 6 to 2 groups are the A and B halves on one control
@@ -301,7 +302,7 @@ def tracking_deck(header, netlist, vdd, array_f, sample_ns=12.05):
     for index, pair in enumerate(tracking_channels(), 1):
         lines = [f"* pair {index}",
                  f"rclks{index} clks_src clks_{index} 100",
-                 f"xclock{index} clks_{index} lo lo lo lo smp_{index} smpb_{index} trimen_{index} clkc_{index} vdd 0 clockgen",
+                 f"xclock{index} clks_{index} lo lo lo lo lo smp_{index} smpb_{index} trimen_{index} clkc_{index} vdd 0 clockgen",
                  f"xwsmp{index} smp_{index} 0 cparasitic c=20f",
                  f"xwsmpb{index} smpb_{index} 0 cparasitic c=20f"]
         tops = []
@@ -347,11 +348,18 @@ def tracking_from(values, vcm, sample_ns):
                                                           "delays": dict(zip(levels, delays))}
 
 
-def noise_deck(header, netlist):
+NOISE_TRIM = re.compile(r"(?m)^\.param trimbit4=\S+ trimbit3=\S+ trimbit2=\S+ trimbit1=\S+ trimbit0=\S+$")
+
+
+def noise_deck(header, netlist, code):
+    """The comparator noise deck on the bench's own netlist, at the converter's trim code."""
     text = (spice.ROOT / "benches" / "comparator_noise.sp").read_text()
     include = ".include circuits/comparator.spice"
-    if include not in text:
-        raise spice.SimulationError("benches/comparator_noise.sp no longer includes circuits/comparator.spice")
+    if text.count(include) != 1 or len(NOISE_TRIM.findall(text)) != 1:
+        raise spice.SimulationError("benches/comparator_noise.sp no longer includes circuits/comparator.spice "
+                                    "once with one line of trim bits")
+    bits = " ".join(f"trimbit{4 - index}={int(level)}" for index, level in enumerate(trim.bits(code)))
+    text = NOISE_TRIM.sub(f".param {bits}", text)
     return text.replace(include, f'.include "{header}"\n.include "{netlist}"')
 
 
@@ -364,10 +372,10 @@ def noise_from(text):
 
 
 # waveforms of a converter run that the loop timing is read from
-TIMING_SIGNALS = ["clkc", "rdy", "topp", "topn", "vref", "vcm"]
-TIMING_SAVES = ["v(xdut.clkc)", "v(xdut.rdy)", "v(xdut.topp)", "v(xdut.topn)", "v(vref)", "v(vcm)"]
+TIMING_SIGNALS = ["clkc", "rdy", "ack", "topp", "topn", "vref", "vcm"]
+TIMING_SAVES = ["v(xdut.clkc)", "v(xdut.rdy)", "v(xdut.ack)", "v(xdut.topp)", "v(xdut.topn)", "v(vref)", "v(vcm)"]
 DECISIONS = 10
-LONG_STEPS = 2
+LONG_STEPS = 3
 # moves of at least 5 LSB, whose 10 % remainder stands clear of the plate's ringing
 SETTLING_MOVE_V = 10e-3
 
@@ -392,11 +400,33 @@ def move_crossings(time, difference, begin, end, before, final):
     return tuple(found)
 
 
+def ack_toggles(edges, ready, clock, end):
+    """The one ack edge of each of steps 1 to 9, between rdy rising and the next comparator clock.
+
+    The tenth decision must leave ack alone up to the conversion's end. A step with no edge or
+    with more than one, or an edge after the tenth, is an error.
+    """
+    toggles = []
+    for index in range(DECISIONS):
+        stop = clock[index + 1] if index + 1 < DECISIONS else end
+        moved = edges[(edges > ready[index]) & (edges < stop)]
+        if index + 1 < DECISIONS and moved.size != 1:
+            raise ParameterError(f"ack moved {moved.size} times after decision {index + 1} at "
+                                 f"{ready[index] * 1e9:.3f} ns")
+        if index + 1 == DECISIONS and moved.size:
+            raise ParameterError(f"ack moved after the tenth decision at {ready[index] * 1e9:.3f} ns")
+        if moved.size:
+            toggles.append(float(moved[0]))
+    return toggles
+
+
 def loop_timing(waves, vdd, offset, skip=1):
     """Loop delays, decision fit, the DAC's delay and time constant, vref and vcm from a converter run.
 
-    waves holds clks, done, clkc, rdy, topp, topn, vref and vcm; the first skip conversions
-    are left out because the first starts from the operating point.
+    waves holds clks, done, clkc, rdy, ack, topp, topn, vref and vcm; the first skip conversions
+    are left out because the first starts from the operating point. The settling delays run
+    from the later of rdy falling and ack toggling, and the DAC's delay from ack, which moves
+    with the controls of its step.
     """
     level = vdd / 2
     starts = crossings(waves["clks"], level, rising=False)
@@ -406,13 +436,15 @@ def loop_timing(waves, vdd, offset, skip=1):
     ready_rise = crossings(waves["rdy"], level, rising=True)
     ready_fall = crossings(waves["rdy"], level, rising=False)
     done_rise = crossings(waves["done"], level, rising=True)
+    ack_edges = np.sort(np.concatenate([crossings(waves["ack"], level, rising=True),
+                                        crossings(waves["ack"], level, rising=False)]))
     top_p, top_n = waves["topp"], waves["topn"]
 
     def difference(instant):
         return value_at(top_p, instant) - value_at(top_n, instant)
 
     figures_by_name = {name: [] for name in ("t_start", "t_clkc_fall", "t_reset", "t_settle_long",
-                                             "t_settle_short", "t_done", "vref", "vcm")}
+                                             "t_settle_short", "t_done", "t_ack", "vref", "vcm")}
     decision_inputs, decision_times, taus, delays = [], [], [], []
     plate_time = top_p[0]
     plate_difference = top_p[1] - np.interp(plate_time, *top_n)
@@ -428,6 +460,7 @@ def loop_timing(waves, vdd, offset, skip=1):
         if rise.size < DECISIONS or ready.size < DECISIONS or done.size != 1:
             raise ParameterError(f"conversion at {start * 1e9:.1f} ns: {rise.size} comparator clocks, "
                                  f"{ready.size} decisions and {done.size} DONE pulses")
+        toggles = ack_toggles(ack_edges, ready, rise, end)
         conversions += 1
         figures_by_name["t_start"].append(rise[0] - start)
         figures_by_name["t_done"].append(done[0] - ready[DECISIONS - 1])
@@ -439,11 +472,12 @@ def loop_timing(waves, vdd, offset, skip=1):
             ready_down = unready[unready > clock_down][0]
             figures_by_name["t_clkc_fall"].append(clock_down - ready[index])
             figures_by_name["t_reset"].append(ready_down - clock_down)
-            settle = rise[index + 1] - ready_down
+            figures_by_name["t_ack"].append(toggles[index] - ready[index])
+            settle = rise[index + 1] - max(ready_down, toggles[index])
             figures_by_name["t_settle_long" if index < LONG_STEPS else "t_settle_short"].append(settle)
 
-            # the move that ready[index] starts: a delay through the register and drivers, then
-            # an exponential, read from where the plate difference covers half and 90 % of it
+            # the move that ready[index] starts: the drivers' delay after the controls, then an
+            # exponential, read from where the plate difference covers half and 90 % of it
             before = difference(ready[index])
             final = difference(ready[index + 1])
             if abs(final - before) < SETTLING_MOVE_V:
@@ -454,7 +488,7 @@ def loop_timing(waves, vdd, offset, skip=1):
             half, most = covered
             constant = (most - half) / math.log(5)
             taus.append(constant)
-            delays.append(half - ready[index] - constant * math.log(2))
+            delays.append(half - toggles[index] - constant * math.log(2))
         window = (waves["vref"][0] >= start) & (waves["vref"][0] <= ready[DECISIONS - 1])
         figures_by_name["vref"].append(float(np.mean(waves["vref"][1][window])))
         figures_by_name["vcm"].append(float(np.mean(waves["vcm"][1][window])))
@@ -546,7 +580,8 @@ class Extraction:
         self.timer.lap("tracking")
 
     def noise(self):
-        self.params["comp_noise"] = noise_from(spice.run(self.folder, "model_noise", noise_deck(self.header, self.netlist)))
+        deck = noise_deck(self.header, self.netlist, self.code)
+        self.params["comp_noise"] = noise_from(spice.run(self.folder, "model_noise", deck))
         self.timer.lap("noise")
 
     def offset(self, code):
@@ -578,7 +613,8 @@ class Extraction:
         if "timing" in self.notes:
             timing = self.notes["timing"]
             lines.append(f"loop timing from {timing['conversions']} conversions of the converter, "
-                         f"{timing['decisions']} decisions, t_dac and dac_tau from {timing['settling_moves']} moves")
+                         f"{timing['decisions']} decisions, t_dac and dac_tau from {timing['settling_moves']} moves, "
+                         f"each settling delay from the later of rdy falling and ack toggling")
         return "\n".join(lines)
 
     def run_blocks(self, code):
@@ -591,8 +627,9 @@ class Extraction:
     def file_notes(self):
         corner = os.environ.get("SIGNOFF_CORNER", "unknown")
         notes = [f"block simulations at {corner}, trim code {self.code}",
-                 "comp_noise is an estimate from .noise of the input pair, because ngspice has no periodic "
-                 "noise analysis and its devices are silent in transient",
+                 "comp_noise is an estimate from .noise of the comparator's netlist at its evaluation point, "
+                 "because ngspice has no periodic noise analysis and its devices are silent in transient",
+                 "t_ack is rdy rising to ack, which the controls share, and t_dac runs from ack to the DAC's move",
                  "comp_offset is added to the top-plate difference (P minus N) before its sign is taken: minus the "
                  "offset bench's input at the trim code and minus the trim arrays' shift in that bench",
                  "track_tau is referred to CLKS falling at the macro's pin"]

@@ -29,10 +29,12 @@ rsmpn smp_source smpn 100
 rsmpbn smpb_source smpbn 100
 xswp vinp topp smpp smpbp pd vdd_sine vss bootstrap
 xswn vinn topn smpn smpbn pd vdd_sine vss bootstrap
-xcp topp vss cap_cmim w=40.8u l=40.8u
-xcn topn vss cap_cmim w=40.8u l=40.8u
-xwp topp vss cparasitic c=60f
-xwn topn vss cparasitic c=60f
+* each top plate carries a dac array of 2.7 um units (2.91 pF), and about 95 fF of trim arrays (64 fF),
+* comparator input pair (25 fF) and wire
+xcp topp vss cap_cmim w=44u l=44u
+xcn topn vss cap_cmim w=44u l=44u
+xwp topp vss cparasitic c=95f
+xwn topn vss cparasitic c=95f
 
 * on-resistance, 100 uA drawn from top while tracking
 vr0 r0_source 0 0
@@ -50,12 +52,12 @@ rsmpbr10 smpbt_source smpbr10 100
 xswr0 r0_in r0_top smpr0 smpbr0 pd vdd_test vss bootstrap
 xswr5 r5_in r5_top smpr5 smpbr5 pd vdd_test vss bootstrap
 xswr10 r10_in r10_top smpr10 smpbr10 pd vdd_test vss bootstrap
-xcr0 r0_top vss cap_cmim w=40.8u l=40.8u
-xcr5 r5_top vss cap_cmim w=40.8u l=40.8u
-xcr10 r10_top vss cap_cmim w=40.8u l=40.8u
-xwr0 r0_top vss cparasitic c=60f
-xwr5 r5_top vss cparasitic c=60f
-xwr10 r10_top vss cparasitic c=60f
+xcr0 r0_top vss cap_cmim w=44u l=44u
+xcr5 r5_top vss cap_cmim w=44u l=44u
+xcr10 r10_top vss cap_cmim w=44u l=44u
+xwr0 r0_top vss cparasitic c=95f
+xwr5 r5_top vss cparasitic c=95f
+xwr10 r10_top vss cparasitic c=95f
 ir0 r0_top 0 pulse(0 100u 31n 100p 100p 8.8n {period})
 ir5 r5_top 0 pulse(0 100u 31n 100p 100p 8.8n {period})
 ir10 r10_top 0 pulse(0 100u 31n 100p 100p 8.8n {period})
@@ -71,10 +73,10 @@ rsmpr smpt_source smpr 100
 rsmpbr smpbt_source smpbr 100
 xswf fall_in fall_top smpf smpbf pd vdd_test vss bootstrap
 xswr rise_in rise_top smpr smpbr pd vdd_test vss bootstrap
-xcf fall_top vss cap_cmim w=40.8u l=40.8u
-xcr rise_top vss cap_cmim w=40.8u l=40.8u
-xwf fall_top vss cparasitic c=60f
-xwr rise_top vss cparasitic c=60f
+xcf fall_top vss cap_cmim w=44u l=44u
+xcr rise_top vss cap_cmim w=44u l=44u
+xwf fall_top vss cparasitic c=95f
+xwr rise_top vss cparasitic c=95f
 
 * recovery from power-down with an empty boost capacitor and a 1.0 V input
 * pd falls 1 ns before the first tracking phase, so only the second sample has had a full hold to recharge
@@ -87,8 +89,8 @@ rpdw pdwake_source pdwake 100
 rsmpw smpw_source smpw 100
 rsmpbw smpbw_source smpbw 100
 xsww wake_in wake_top smpw smpbw pdwake vdd_wake vss bootstrap
-xcw wake_top vss cap_cmim w=40.8u l=40.8u
-xww wake_top vss cparasitic c=60f
+xcw wake_top vss cap_cmim w=44u l=44u
+xww wake_top vss cparasitic c=95f
 .ic v(xsww.boost)=0 v(xsww.base)=0 v(wake_top)=0
 
 .control

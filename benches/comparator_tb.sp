@@ -1,6 +1,7 @@
 comparator testbench: decision time, q ahead of rdy, energy
 
 .include circuits/comparator.spice
+.include circuits/clockgen.spice
 
 .param dv=1m code4=1 code3=0 code2=0 code1=0 code0=0 mode=1
 
@@ -37,9 +38,13 @@ rtrim0 trimsrc0 trim0 100
 vvref vref 0 {vref}
 xdut inp inn clk vss q rdy trim4 trim3 trim2 trim1 trim0 vref vdd vss comparator
 
-* register d pin and clockgen input
-xloadq q vss cparasitic c=5f
-xloadrdy rdy vss cparasitic c=10f
+* register pins with their wires, and clockgen's rdy input
+* clockgen samples, so its clkc stays low, and it has its own supply so that the energy is the comparator's
+.include build/rtl/sar_delays.inc
+xloadq q vss cparasitic c={sar_cin_q + 5f}
+xloadrdy rdy vss cparasitic c={sar_cin_rdy + 5f}
+vddclock vddclock 0 {vdd}
+xclockgen vddclock vss rdy vss vss vss smp smpb trimenclock clkcclock vddclock vss clockgen
 
 .option method=gear reltol=1e-4
 

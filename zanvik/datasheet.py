@@ -509,8 +509,9 @@ def write(run, spec, comparator_spec, root=Path("."), doc=Path("doc")):
         "------",
         "",
         "A conversion starts when CLKS falls. The sampling clock smp follows CLKS, clockgen raises the "
-        "comparator clock clkc after its start delay, every decision raises rdy, and the register stores "
-        "the bit on that edge while clockgen drops clkc and raises it again after the settling delay. "
+        "comparator clock clkc after its start delay, and every decision raises rdy. The register sets "
+        "the new controls on that edge and toggles ack with them, while clockgen drops clkc and raises it "
+        "again a settling delay after the later of rdy falling and ack toggling. "
         "After the tenth decision D is updated and DONE rises. Capture D on the falling edge of DONE.",
         "",
         ".. image:: datasheet_conversion.png",

@@ -60,3 +60,17 @@ With 4.3 and 25 um, ``signoff sim signoff/zanvik.toml timing`` with the extracte
      - 11.6
 
 The residue row is met at tt, slow_cold and slow_hot. fast_hot keeps its VREF ringing after steps 4 and 5. The last decision at slow_cold misses the 28.5 ns aim by 0.25 ns, although it stays under the 30 ns limit. Resizing cannot close both, because rppd and the ramp capacitor add about 25 ps per um of short section to each of nine cycles at slow_cold for 19 ps at tt. A delay timed from the rise of rdy would leave the comparator's reset, and its clock load, out of the delay, but long then changes during the ramp.
+
+Comparator clock pulse when PD falls during sampling
+----------------------------------------------------
+
+The start delay's line was driven by smpi, which is low in power-down as well as in the hold phase, so only the pd input of the enable gate kept clkc low in power-down.
+When PD fell while CLKS was high, pd released the enable gate two gates before smpi rose, and a tt run of the clockgen loop with PD high from 15 to 45 ns showed a clkc pulse of 1.09 V and about 0.3 ns at 45.3 ns, inside the sampling phase.
+The line is now driven by a nand of the gated clock and pdb, so it is high in power-down and while sampling, and the same run shows no clkc edge between PD falling and the end of sampling.
+
+Free latches at the operating point
+-----------------------------------
+
+The first copy of long was a flop with nothing that set it in sampling, so its slave loop was a free latch at the operating point, and the slow_cold run of the clockgen loop failed gmin and source stepping and then the transient operating point.
+Sampling and PD now set the copy to long, as the cleared register gives, like the copy of ack, and that run then passed.
+After the run gate was widened the same failure came back from the comparator's output latch, which has no defined state either, and the bench now starts with q and rdy low, as the comparator's own bench starts with q low.

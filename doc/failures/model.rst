@@ -13,5 +13,4 @@ Register set over its clear while rdy is high
 
 With the handshake register, the logic bench failed only in conversions that smp or pd ended while rdy was high: 75 failures in the nominal run and 57 in the slow run of make logic-test on the working tree before commit, all within 45 ns of the 6 and 5 such clears. Each control and ack is a nand2 latch whose set wins over its clear, and the nand3 set gates stay open while rdy is high. The clear moves every flag whose gate is off, the enables move with them, and decisions are taken again under the clear while rdy stays high, in the zero-delay RTL as far as the tenth. The done latch then pulsed, so the lost conversion gave a DONE, and the bench also compared its controls and code as those of a finished conversion. Once rdy fell the register was clear again.
 
-A copy of the register with rdy held off every set, strobe and toggle gate while smp or pd is high (rdy and not the clear, one gate on rdy's fan-out) gave no failure in either run, with the same 6 and 5 clears. The change belongs to the register and is not made in it yet.
-
+A copy of the register with rdy held off every set, strobe and toggle gate while smp or pd is high gave no failure in either run, with the same 6 and 5 clears, but it puts one more gate on rdy's way to the controls. The register instead drops every enable with the clear, which keeps the path from rdy to the controls as it was. make logic-test then gives 0 failures in 1427 checked conversions (working tree of commit 9e36b77).

@@ -43,7 +43,8 @@ settled: build
 flow: synth
 	bash flow/run_flow.sh
 
-# delays include and power figure of the routed register, in build/routed
+# delays include and power figure of the routed register with its SPEF, in
+# build/routed
 ROUTED := build/flow/results/ihp-sg13g2/sar_logic/base
 routed: flow $(RTL_BUILD)/sg13g2_stdcell_icarus.v
 	mkdir -p build/routed
@@ -57,7 +58,7 @@ routed: flow $(RTL_BUILD)/sg13g2_stdcell_icarus.v
 	CELL_LIB_DIR=$(CELL_DIR)/lib RTL_BUILD=build/routed SAR_NETLIST=$(ROUTED)/6_final.v \
 	  SAR_SPEF=$(ROUTED)/6_final.spef sta -no_init -exit flow/sar_logic_power.tcl > build/routed/power.log 2>&1 || \
 	  { cat build/routed/power.log; exit 1; }
-	grep -E 'to output' build/routed/delays.log
+	grep -E 'to output|to DONE|after the controls' build/routed/delays.log
 	cat build/routed/sar_power_routed.txt
 
 # datasheet, its plots and the README's results table from the outputs of make signoff

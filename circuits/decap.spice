@@ -34,19 +34,13 @@ xcsupply28 supply_bank vss cap_cmim w=30u l=30u
 xcsupply29 supply_bank vss cap_cmim w=30u l=30u
 xcsupply30 supply_bank vss cap_cmim w=30u l=30u
 
-* reference bank, 7 x 1.35 pF on the pin and 37 x 1.35 pF behind damping
+* reference bank, 1 x 1.35 pF on the pin and 43 x 1.35 pF behind damping
 * a step of 32 units from vcm draws about 0.2 pC, and the bank must hold vref within 3 mV of it
 * through the decision that follows, because 64 more units sit at vref on one side than the other.
-* the direct part takes each step's charge at once, and about 7.5 ohm, twice sqrt(1 nH / 60 pF),
-* damps the whole bank with the bond wire.
+* about 7.5 ohm, twice sqrt(1 nH / 60 pF), damps the whole bank with the bond wire. Units on the pin
+* ring with the bond wire past that resistor, so only one is kept there.
 xrref vref ref_bank vss rsil w=3.2u l=2u
 xcrefpin1 vref vss cap_cmim w=30u l=30u
-xcrefpin2 vref vss cap_cmim w=30u l=30u
-xcrefpin3 vref vss cap_cmim w=30u l=30u
-xcrefpin4 vref vss cap_cmim w=30u l=30u
-xcrefpin5 vref vss cap_cmim w=30u l=30u
-xcrefpin6 vref vss cap_cmim w=30u l=30u
-xcrefpin7 vref vss cap_cmim w=30u l=30u
 xcref1 ref_bank vss cap_cmim w=30u l=30u
 xcref2 ref_bank vss cap_cmim w=30u l=30u
 xcref3 ref_bank vss cap_cmim w=30u l=30u
@@ -84,6 +78,12 @@ xcref34 ref_bank vss cap_cmim w=30u l=30u
 xcref35 ref_bank vss cap_cmim w=30u l=30u
 xcref36 ref_bank vss cap_cmim w=30u l=30u
 xcref37 ref_bank vss cap_cmim w=30u l=30u
+xcref38 ref_bank vss cap_cmim w=30u l=30u
+xcref39 ref_bank vss cap_cmim w=30u l=30u
+xcref40 ref_bank vss cap_cmim w=30u l=30u
+xcref41 ref_bank vss cap_cmim w=30u l=30u
+xcref42 ref_bank vss cap_cmim w=30u l=30u
+xcref43 ref_bank vss cap_cmim w=30u l=30u
 
 * common-mode bank, 11 x 1.35 pF
 xrcm vcm cm_bank vss rsil w=3u l=2u

@@ -1,9 +1,65 @@
 sar_logic flow
 ==============
 
-The register is placed and routed by the stock OpenROAD-flow-scripts of the kit (platform ihp-sg13g2) from the netlist of ``make synth``, which the flow takes as it is (SYNTH_NETLIST_FILES), so that each gated clock stays one nand with rdy on one input.
-``flow/run_flow.sh`` runs the flow in build/flow with flow/config.mk and never writes into $FLOW_HOME.
+The register is the latch register of rtl/sar_logic.sv: each control is set by a nand3 of rdy, its decision's enable and q into a cross-coupled nand2 latch, and each port takes its own copy of the latch's set side.
+It is placed and routed by the stock OpenROAD-flow-scripts of the kit (platform ihp-sg13g2) from the netlist of ``make synth``, which the flow takes as it is (SYNTH_NETLIST_FILES), so that each gate on rdy stays the single kit cell that rtl/sar_logic.sv names.
+``flow/run_flow.sh`` runs the flow in build/flow with flow/compact.mk and never writes into $FLOW_HOME.
 The flow bench (``signoff sim signoff/zanvik.toml flow``, python3 -m zanvik.bench_flow) runs it afresh, then reads 6_final.odb with the flow's extracted SPEF in OpenROAD once for each Liberty corner, with that corner alone loaded, and prints the figures below.
+
+Register
+--------
+
+rdy reaches the gates through four sg13g2_buf_2 of at most eight gate inputs each and one sg13g2_inv_1, all in rtl/sar_logic.sv, so no clock tree is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Loads
+   * - rdy buffer 0
+     - set gates of steps 1 to 3, ack's gates of step 1 and steps 3 to 9
+   * - rdy buffer 1
+     - set gates of steps 4 to 7
+   * - rdy buffer 2
+     - set gates of steps 8 and 9, ack's reset gate, decision gates 9 and 10
+   * - rdy buffer 3
+     - decision gates 1 to 8
+   * - rdy inverted
+     - three sg13g2_nor2_2 gates of the code latches
+
+ack is set and reset by nand3 gates into a nand latch and driven by a copy of its set side, like a control.
+Step 1 sets it through two more gates, as the complementary outputs that are the latest controls of steps 1 and 2 are set.
+The code, done and dready are sg13g2_dlhrq_1 latches, opened by the nor2 gates and reset by pd (the code) or by the clear (done and dready), and dready passes one buffer after its latch, so that DONE cannot rise before D.
+
+Loads
+-----
+
+flow/sar_logic_delays.tcl loads each output with the gate width that it drives in the next block, at the input capacitance per um of the kit's sg13g2_inv_1 in the typical Liberty view (1.76 fF per um), plus 50 um of wire at the platform's 0.173 fF per um.
+The widths are read from circuits/cdac.spice for the controls (both arrays take the same subcircuit) and from circuits/clockgen.spice for done and long, and ack carries the load of the most loaded control.
+D and DONE carry the 10 fF of the benches' output loads and the wire.
+In make delays of the working tree on 2026-12-25, clockgen's ack, done and long pins drove 5.10, 0.90 and 0.60 um, and the loads were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Load (fF)
+   * - up6 and dn6
+     - 28.85
+   * - up5 and dn5
+     - 20.07
+   * - up4 to up2, dn4 to dn2, upa1, dna1, upb1, dnb1
+     - 15.68
+   * - a8, a7, b8, b7
+     - 11.29
+   * - ack
+     - 28.85
+   * - d0 to d9, dready
+     - 18.65
+   * - done
+     - 10.23
+   * - long
+     - 9.71
 
 Floorplan
 ---------
@@ -13,16 +69,16 @@ Floorplan
 
    * - Setting
      - Value
-   * - Die
-     - 115.7 by 115.7 um
+   * - Configuration
+     - flow/compact.mk over flow/config.mk
    * - Core
-     - 75.4 by 71.8 um, 35 % utilisation at the floorplan, 42 % of cells after routing (2263 um²)
-   * - Core margin
-     - 20 um, holding the stock TopMetal1 and TopMetal2 ring and grid
-   * - Placement density
-     - 0.60
+     - 65 % utilisation, 3 um margin, placement density 0.75, no timing-driven placement
+   * - Supply
+     - Metal1 rails and TopMetal1 stripes of flow/pdn.tcl, the stripes being the supply pins
    * - Ports
-     - placed by the flow's pin placer on Metal2 and Metal3, with no port buffers
+     - controls, ack and long on the top edge toward the DAC and clockgen, q and rdy on the left, smp, pd, D, done and dready at the bottom (flow/io_pins.tcl), no port buffers
+   * - Clock nets
+     - no tree, flow/clock_split.tcl splits a clock net over 8 loads, which the register no longer has
    * - Routing
      - Metal2 to Metal5 on tracks of 0.48 by 0.42 um (flow/make_tracks.tcl), layer adjustment 0.3
    * - Cells set aside
@@ -31,14 +87,6 @@ Floorplan
      - sg13g2_fill_1 and sg13g2_fill_2, no decap cells
 
 The flow repairs both corners (CORNERS = slow fast) with a hold margin of 50 ps, on two threads.
-
-Clocks
-------
-
-rdy is the clock at its port, and each of the ten nand outputs carries a combinational, inverted generated clock from it (gated1 to gated10, numbered in the order that the SDC finds the gates through the clock tree, not by decision).
-The bit-pair flops and done take their clocks through one inverter each, the flag latches straight from the nand, and the code latches through the or with pd.
-Trees are built only on nets with more loads than Liberty's fanout limit of 8, which are rdy (ten gates) and the clock of the code latches (ten latches), from sg13g2_buf_1 (flow/pre_cts.tcl).
-At the slow corner rdy reaches the bit-pair flops 0.51 to 0.67 ns after its port, early and late with the derate.
 
 Constraints
 -----------
@@ -69,78 +117,76 @@ The slow values are the lesser of slow_cold and slow_hot, the fast ones those of
      - 1.371
      - 0.659
 
-q arrives its lead before the next rise of rdy and holds until the next comparator clock.
-The code latch of d0 takes q a cycle later, at the tenth rdy, and has a two-cycle setup from q.
-smp and pd settle at least the first comparator clock ahead of the first rdy, and move no sooner than 10 ns after the last.
-The controls, long and done must settle before the next comparator clock, and D within a cycle of rdy, because it is read at the falling edge of DONE.
-Every enable must move after rdy falls and settle before it rises again, as a data check from rdy's pin of its gate.
-Cell and net delays are derated by 5 % early and late, inputs are driven by sg13g2_buf_4 and outputs carry 10 fF.
-
+rdy is the clock at its port.
+Each decision gate and each code gate carries a combinational generated clock (gated1 to gated13, numbered in the order that the SDC finds the gates, not by decision), and rdy stops as a clock at the 21 set gates of the bit pairs and of ack, from which it goes on as data.
+Every input of a gate other than rdy, the enables, q, its inverse and clear_n, must move after rdy falls and settle before it rises, as a data check from rdy's pin of that gate, and its arc is cut.
+The controls, ack, long and done must settle before the next comparator clock, settle after rdy rose, and D within a cycle of rdy, or of the tenth rdy for d0, which takes q through its latch.
+smp and pd settle at least the first comparator clock ahead of the first rdy, the code latches see them nine cycles later, and the outputs they clear are not timed against rdy.
+Cell and net delays are derated by 5 % early and late, inputs are driven by sg13g2_buf_4 and outputs carry 29 fF, the largest control load.
 The flow loads both corners in one session, so the SDC then takes the setup figures from the slow corner and the hold figure from the fast one.
 The bench sets SAR_CORNER, and each corner is timed with its own figures.
 
 Results
 -------
 
-Figures of ``signoff sim signoff/zanvik.toml flow`` at commit 8b6560f (the run of commit 202a175 on the merged register gives setup 0, hold 0.156 ns, 0 violations, 13407 um² and 184.09 uW):
+``make delays`` and ``make power`` of the working tree on 2026-12-25, on the synthesised netlist with the loads above:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - setup_slack_ns, slow corner
-     - 0
-   * - hold_slack_ns, fast corner
-     - 0.1717
-   * - violations (router, antennas, slew, capacitance, fanout)
-     - 0
-   * - area_um2 (die)
-     - 13383
-   * - power_uw at tt
-     - 182.62
-   * - CPU time of the bench
-     - 91 s (72.9 s user, 18.1 s system), 75 s of wall time
-
-The setup figure is zero because the flag latches borrow time as they open, and OpenSTA gives a borrowing latch zero slack.
-The borrowed time is counted on the paths behind the latches, the enable checks and the outputs.
-The least slack of each kind of check, in the same run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check (slack, ns)
+   * - Figure (ns)
      - slow
+     - typ
      - fast
-   * - q setup at the bit-pair flops
+     - slow at 1.35 V
+   * - rdy to the latest control (sar_tck_dac)
+     - 0.625
+     - 0.397
+     - 0.273
+     - 0.402
+   * - rdy to long
+     - 0.592
+     - 0.376
      - 0.260
-     - 0.108
-   * - q hold at the bit-pair flops
-     - 0.887
-     - 0.405
-   * - Enables settled before rdy rises
-     - 0.631
-     - 0.321
-   * - Enables held until rdy falls
-     - 0.420
-     - 0.172
-   * - Latch hold
-     - 0.467
-     - 0.191
-   * - Controls and long before the next comparator clock
-     - 0.173
-     - 0.104
-   * - Clear recovery
-     - 0.962
-     - 0.486
+     - 0.382
+   * - rdy to DONE
+     - 0.717
+     - 0.453
+     - 0.302
+     - 0.464
+   * - rdy to D
+     - 0.656
+     - 0.415
+     - 0.276
+     - 0.425
+   * - ack after its step's latest control, least
+     - 0.021
+     - 0.008
+     - 0.000
+     - 0.005
+   * - ack after its step's latest control, most
+     - 0.218
+     - 0.124
+     - 0.080
+     - 0.124
+   * - Latch hold margin
+     - 0.129
+     - 0.077
+     - 0.055
+     - 0.075
 
-The routed controls follow rdy by 1.316 ns at the slow corner and 0.550 ns at the fast one, against the 0.718 and 0.299 ns of ``make delays`` that the converter benches use, and the routed register takes 183 uW at tt against 126 uW in ``make power``.
-Both are open, and are described in the document sar_logic flow failures.
+The register takes 168 uW at tt in make power.
+The include carries a fourth view, the kit's slow Liberty view at 1.35 V and 125 C, as sar_*_slowhigh, which liberty_corner = -2 selects, for the crossings outside CI.
+
+The routed register does not yet replace these figures.
+The resizer rebuilds it with fan-out buffers and hold chains, as the document sar_logic flow failures describes, so ``make build`` still writes build/rtl/sar_delays.inc and build/rtl/sar_power.txt from the synthesised netlist, and ``make routed`` runs the flow and stops where flow/sar_logic_delays.tcl cannot find the latch pairs.
+Neither the flow bench nor ``make routed`` has given routed figures for this register.
 
 Floorplans tried
 ----------------
 
-Delays are those of flow/sar_logic_delays.tcl on the routed netlist with its SPEF, timed exactly as ``make delays`` times the synthesised one (no derate), and power is flow/sar_logic_power.tcl at tt.
+The floorplans below were tried on the earlier register with flip-flops for the bit pairs, before the latch register.
+Delays are those of flow/sar_logic_delays.tcl on the routed netlist with its SPEF, timed exactly as ``make delays`` times the synthesised one (no derate and 10 fF loads), and power is flow/sar_logic_power.tcl at tt.
 The runs are of the merged register (code latches closed by smp), each a fresh run of the flow in build/, made with the scripts of commit 202a175.
 
 .. list-table::
@@ -195,9 +241,8 @@ The runs are of the merged register (code latches closed by smp), each a fresh r
      - 160.3
      - -0.041, 0.098
 
-No floorplan meets the aim of 10 % on delays and power.
-The compact ones miss q setup at the bit-pair flops at the slow corner with the derate, so flow/config.mk stays the default and ``FLOW_CONFIG=compact.mk bash flow/run_flow.sh`` runs floorplan C.
-In B and C the smp race of the code latches is lost (the bits clear 0.18 and 0.07 ns before the latches close at slow), which flow/sar_logic_delays.tcl stops on.
+No floorplan met the aim of 10 % on delays and power.
+The compact ones missed q setup at the bit-pair flops at the slow corner with the derate, which the latch register no longer has, and floorplan C is now the default (``FLOW_CONFIG=config.mk bash flow/run_flow.sh`` runs floorplan A).
 In A the margin is 0.027 ns at slow against 0.591 ns in the synthesised netlist.
 
 ``make routed`` runs the flow and writes build/routed/sar_delays_routed.inc and build/routed/sar_power_routed.txt in the formats of build/rtl/sar_delays.inc and build/rtl/sar_power.txt.

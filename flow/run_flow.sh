@@ -6,4 +6,4 @@ run="$root/build/flow"
 
 mkdir -p "$run"
 cd "$run"
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/${FLOW_CONFIG:-config.mk}" WORK_HOME="$run" "$@"
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/${FLOW_CONFIG:-compact.mk}" WORK_HOME="$run" "$@"

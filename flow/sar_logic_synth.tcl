@@ -10,15 +10,18 @@ foreach cell $exclude {
 }
 
 read_liberty -lib $lib
-# each clock gate stays a module of its own until the cells are mapped, so
-# that abc cannot merge rdy into the enable decode, where it could glitch
-read_slang --keep-hierarchy rtl/sar_logic.sv
+# Each gate on rdy and each latch gate stays a module of its own until the
+# cells are mapped, so that abc cannot merge rdy into the enable decode, where
+# it could glitch, or fold a latch's loop into other logic.
+set leaves {sar_logic_gate* sar_logic_code_gate* sar_logic_set* sar_logic_nand2* sar_logic_nand3*
+  sar_logic_inverter* sar_logic_buffer* sar_logic_hold*}
+read_slang --keep-hierarchy -D SYNTHESIS rtl/sar_logic.sv
 hierarchy -check -top sar_logic
-setattr -mod -set keep_hierarchy 1 sar_logic_gate*
+setattr -mod -set keep_hierarchy 1 {*}$leaves
 synth -top sar_logic -flatten
 
-# reset flops for the bit pairs and done, plain latches for the flags and the code
-dfflegalize -cell {$_DFF_PN0_} 01 -cell {$_DLATCH_P_} x
+# plain latches for the flags, the code latches are the kit's own
+dfflegalize -cell {$_DLATCH_P_} x
 dfflibmap -liberty $lib {*}$dont_use
 opt -purge
 
@@ -43,11 +46,28 @@ map_logic {A:keep_hierarchy=1 %n} 6.0
 map_logic {A:keep_hierarchy=1} 6.0
 opt_clean -purge
 
-# each gated clock is a single nand with rdy on one input
+# the buffers of rdy's fan-out, eight gates each
+insbuf -buf sg13g2_buf_2 A X sar_logic_buffer*
+
+# each gate is a single cell of the smallest size
 select -assert-count 10 sar_logic_gate*/t:*
 select -assert-count 10 sar_logic_gate*/t:sg13g2_nand2_1
+select -assert-count 21 sar_logic_set*/t:*
+select -assert-count 21 sar_logic_set*/t:sg13g2_nand3_1
+select -assert-count 4 sar_logic_nand3*/t:*
+select -assert-count 4 sar_logic_nand3*/t:sg13g2_nand3_1
+select -assert-count 67 sar_logic_nand2*/t:*
+select -assert-count 67 sar_logic_nand2*/t:sg13g2_nand2_1
+select -assert-count 5 sar_logic_buffer*/t:*
+select -assert-count 5 sar_logic_buffer*/t:sg13g2_buf_2
+select -assert-count 3 sar_logic_code_gate*/t:*
+select -assert-count 3 sar_logic_code_gate*/t:sg13g2_nor2_2
+select -assert-count 1 sar_logic_inverter*/t:*
+select -assert-count 1 sar_logic_inverter*/t:sg13g2_inv_1
+select -assert-count 12 sar_logic_hold*/t:*
+select -assert-count 12 sar_logic_hold*/t:sg13g2_dlhrq_1
 
-setattr -mod -unset keep_hierarchy sar_logic_gate*
+setattr -mod -unset keep_hierarchy {*}$leaves
 flatten
 hierarchy -top sar_logic
 opt_clean -purge

@@ -65,15 +65,17 @@ $(RTL_BUILD)/sar_logic_cells.spice: $(RTL_BUILD)/sar_logic_synth.v flow/sar_logi
 	python3 flow/sar_logic_cells.py $(RTL_BUILD)/sar_logic_synth.json \
 	  $(CELL_DIR)/spice/sg13g2_stdcell.spice $@
 
-# clock to output, clear to output, q setup and hold, enable and latch margins at three views
+# clock to output, clear to output, q setup and hold, enable and latch margins
+# of the synthesised netlist at four views, with the real output loads
 delays: $(RTL_BUILD)/sar_delays.inc
 
-$(RTL_BUILD)/sar_delays.inc: $(RTL_BUILD)/sar_logic_synth.v flow/sar_logic_delays.tcl
-	CELL_LIB_DIR=$(CELL_DIR)/lib RTL_BUILD=$(RTL_BUILD) \
+$(RTL_BUILD)/sar_delays.inc: $(RTL_BUILD)/sar_logic_synth.v flow/sar_logic_delays.tcl \
+                             circuits/cdac.spice circuits/clockgen.spice benches/harness.inc
+	CELL_LIB_DIR=$(CELL_DIR)/lib RTL_BUILD=$(RTL_BUILD) SAR_DELAYS=$@ \
 	  sta -no_init -exit flow/sar_logic_delays.tcl > $(RTL_BUILD)/delays.log 2>&1 || \
 	  { cat $(RTL_BUILD)/delays.log; exit 1; }
 	test -s $@
-	grep -E 'to output|setup|rdy low|latch hold|code latches' $(RTL_BUILD)/delays.log
+	grep -E 'to output|to DONE|after the controls|setup|rdy low|latch hold|code latches' $(RTL_BUILD)/delays.log
 
 # the kit's cell models without their specify blocks, for Icarus
 $(RTL_BUILD)/sg13g2_stdcell_icarus.v: flow/icarus_cells.py
@@ -88,7 +90,7 @@ $(RTL_BUILD)/sar_power.txt: $(RTL_BUILD)/sar_logic_synth.v $(RTL_BUILD)/sg13g2_s
 	iverilog -g2012 -o $(RTL_BUILD)/sar_logic_power_tb.vvp $(CELL_DIR)/verilog/sg13g2_udp.v \
 	  $(RTL_BUILD)/sg13g2_stdcell_icarus.v $(RTL_BUILD)/sar_logic_synth.v rtl/sar_logic_power_tb.sv
 	cd $(RTL_BUILD) && vvp -n sar_logic_power_tb.vvp > power_tb.log
-	CELL_LIB_DIR=$(CELL_DIR)/lib RTL_BUILD=$(RTL_BUILD) \
+	CELL_LIB_DIR=$(CELL_DIR)/lib RTL_BUILD=$(RTL_BUILD) SAR_POWER=$@ \
 	  sta -no_init -exit flow/sar_logic_power.tcl > $(RTL_BUILD)/power.log 2>&1 || \
 	  { cat $(RTL_BUILD)/power.log; exit 1; }
 	cat $@

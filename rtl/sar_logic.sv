@@ -12,7 +12,7 @@ module sar_logic (
   output logic [9:0]  d
 );
 
-  logic        clear, clear_n, q_n;
+  logic        clear, clear_n, pd_n, q_n;
   logic [10:1] flag;
   logic [10:1] taken;
   logic [10:1] enable;
@@ -20,13 +20,30 @@ module sar_logic (
   logic [9:1]  p_higher, p_lower;
   logic [9:1]  n_higher, n_lower;
   logic [9:0]  decided;
-  logic [9:0]  code;
   logic        odd_step, even_step;
-  logic        code_open;
+  logic [3:0]  rdy_branch;
+  logic        rdy_n;
+  logic [2:0]  code_open;
+  logic        code_block, ready_held;
+  logic [1:0]  p_copy [9:1];
+  logic [1:0]  n_copy [9:1];
 
   assign clear   = pd | smp;
   assign clear_n = ~clear;
+  assign pd_n    = ~pd;
   assign q_n     = ~q;
+
+  // rdy fan-out
+  // Four equal buffers of at most eight gates each, within Liberty's fanout
+  // limit, stand in for a clock tree. Branch 0 takes the set gates of steps 1
+  // to 3 and ack's set gates, branch 1 steps 4 to 7, branch 2 steps 8 and 9,
+  // ack's reset gate and decisions 9 and 10, and branch 3 decisions 1 to 8.
+  // An inverter takes the three gates of the code latches.
+  for (genvar branch = 0; branch < 4; branch++) begin : rdy_tree
+    sar_logic_buffer buffer (.a(rdy), .y(rdy_branch[branch]));
+  end
+
+  sar_logic_inverter rdy_inverter (.a(rdy), .y(rdy_n));
 
   // one rdy pulse per decision
   // Each decision's flag is a latch, open while that decision's gate is
@@ -34,13 +51,17 @@ module sar_logic (
   // only while rdy is low, and the set gates below cannot glitch. Odd
   // decisions keep the flag inverted, so that each enable is one nor or and
   // of two flags.
+  // The clear also drops every enable. A clear while rdy is high would
+  // otherwise open the next decisions' enables through the cleared flags,
+  // and their set gates, which win over the clear, would run the register
+  // up to done.
   for (genvar k = 1; k <= 10; k++) begin : decision
     if (k == 1)
-      assign enable[k] = flag[k];
+      assign enable[k] = clear_n & flag[k];
     else if (k % 2 == 0)
-      assign enable[k] = ~(flag[k - 1] | flag[k]);
+      assign enable[k] = clear_n & ~(flag[k - 1] | flag[k]);
     else
-      assign enable[k] = flag[k - 1] & flag[k];
+      assign enable[k] = clear_n & flag[k - 1] & flag[k];
 
     // each flag closes a loop through its own gate, which Verilator reports
     // verilator lint_off UNOPTFLAT
@@ -48,7 +69,7 @@ module sar_logic (
     // verilator lint_on UNOPTFLAT
 
     sar_logic_gate gate (
-      .clock   (rdy),
+      .clock   (rdy_branch[k >= 9 ? 2 : 3]),
       .enable  (enable[k]),
       .gated_n (gated_n)
     );
@@ -70,14 +91,14 @@ module sar_logic (
     logic set_p_n, set_n_n;
 
     sar_logic_set set_p (
-      .clock  (rdy),
+      .clock  (rdy_branch[k <= 3 ? 0 : (k <= 7 ? 1 : 2)]),
       .enable (enable[k]),
       .data   (q),
       .set_n  (set_p_n)
     );
 
     sar_logic_set set_n (
-      .clock  (rdy),
+      .clock  (rdy_branch[k <= 3 ? 0 : (k <= 7 ? 1 : 2)]),
       .enable (enable[k]),
       .data   (q_n),
       .set_n  (set_n_n)
@@ -97,31 +118,48 @@ module sar_logic (
       .out_n   (n_lower[k])
     );
 
+    // Each port takes its own copy of the set side, outside the loop, so
+    // that the loop and the code logic carry no port load.
+    for (genvar copy = 0; copy < 2; copy++) begin : port_copy
+      if (copy == 0 || (k >= 3 && k <= 8)) begin : driver
+        sar_logic_nand2 p_side (.a(set_p_n), .b(p_lower[k]), .y(p_copy[k][copy]));
+        sar_logic_nand2 n_side (.a(set_n_n), .b(n_lower[k]), .y(n_copy[k][copy]));
+      end else begin : unused
+        assign p_copy[k][copy] = 1'b0;
+        assign n_copy[k][copy] = 1'b0;
+      end
+    end
+
     assign taken[k] = p_higher[k] | n_higher[k];
   end
 
   // msb groups, higher side drops a, lower side raises b, a8 and a7 start at vref
-  assign ctrl_p[3:0] = {n_higher[2], n_higher[1], p_lower[2], p_lower[1]};
-  assign ctrl_n[3:0] = {p_higher[2], p_higher[1], n_lower[2], n_lower[1]};
+  assign ctrl_p[3:0] = {n_copy[2][0], n_copy[1][0], p_lower[2], p_lower[1]};
+  assign ctrl_n[3:0] = {p_copy[2][0], p_copy[1][0], n_lower[2], n_lower[1]};
 
   // vcm groups 6 to 2, then a1, up on the lower side and dn on the higher
   for (genvar group = 0; group < 6; group++) begin : vcm_group
-    assign ctrl_p[5 + 2 * group -: 2] = {p_higher[group + 3], n_higher[group + 3]};
-    assign ctrl_n[5 + 2 * group -: 2] = {n_higher[group + 3], p_higher[group + 3]};
+    assign ctrl_p[5 + 2 * group -: 2] = {p_copy[group + 3][0], n_copy[group + 3][0]};
+    assign ctrl_n[5 + 2 * group -: 2] = {n_copy[group + 3][1], p_copy[group + 3][1]};
   end
 
   // b1 moves on the p side only
-  assign ctrl_p[17:16] = {p_higher[9], n_higher[9]};
+  assign ctrl_p[17:16] = {p_copy[9][0], n_copy[9][0]};
   assign ctrl_n[17:16] = 2'b00;
 
   // ack toggles with the controls of steps 1 to 9
-  // Set at odd steps and reset at even ones, through a gate and latch like
-  // those of the controls. The tenth decision leaves it alone.
-  assign odd_step  = enable[1] | enable[3] | enable[5] | enable[7] | enable[9];
+  // Set at odd steps and reset at even ones by nand3 gates into a nand latch,
+  // as the controls are set, and driven by a copy of its set side. The
+  // latest controls of steps 1 and 2 are complementary outputs, three gates
+  // from rdy, so step 1 sets ack through a buffer after its gate. The tenth
+  // decision leaves it alone.
+  assign odd_step  = enable[3] | enable[5] | enable[7] | enable[9];
   assign even_step = enable[2] | enable[4] | enable[6] | enable[8];
 
   sar_logic_toggle toggle (
-    .clock   (rdy),
+    .set_clock   (rdy_branch[0]),
+    .reset_clock (rdy_branch[2]),
+    .first   (enable[1]),
     .odd     (odd_step),
     .even    (even_step),
     .clear_n (clear_n),
@@ -134,48 +172,107 @@ module sar_logic (
   assign long_settle = ~taken[3];
 
   // tenth decision
-  sar_logic_latch latch_done (
-    .set_n   (strobe_n[10]),
-    .clear_n (clear_n),
-    .out     (done),
-    .out_n   ()
+  // The code, done and dready are latches opened by three nor2 gates of rdy
+  // inverted, four latches each, so that D follows the tenth rdy by an
+  // inverter, a gate and a latch. dready passes a buffer after its latch, so
+  // that DONE cannot rise before D. smp blocks the gates directly, and closes
+  // the latches before it has cleared the bits at their inputs. done and
+  // dready take clear_n, which is high whenever the gates can open, and clear
+  // with it.
+  assign code_block = smp | flag[9] | flag[10];
+
+  for (genvar group = 0; group < 3; group++) begin : code_gate
+    sar_logic_code_gate gate (
+      .clock_n (rdy_n),
+      .block   (code_block),
+      .gate    (code_open[group])
+    );
+  end
+
+  sar_logic_hold hold_done (
+    .gate    (code_open[2]),
+    .data    (clear_n),
+    .reset_n (clear_n),
+    .out     (done)
   );
 
+  sar_logic_hold hold_ready (
+    .gate    (code_open[2]),
+    .data    (clear_n),
+    .reset_n (clear_n),
+    .out     (ready_held)
+  );
+
+  sar_logic_buffer ready_buffer (.a(ready_held), .y(dready));
+
   assign taken[10] = done;
-  assign dready    = done;
 
   // output code on the tenth decision
-  // The code latches are open while the tenth gate is on, and in pd, where
-  // the cleared bits give zero. d0 is gated by the decision-9 pair, which is
-  // low in pd and steady while the latches close.
+  // d0 is gated by the decision-9 pair, which is low in pd, and pd resets
+  // the latches.
   for (genvar k = 1; k <= 9; k++) begin : code_bit
     assign decided[10 - k] = p_higher[k];
   end
 
   assign decided[0] = q & taken[9];
 
-  // A tenth decision just before CLKS rises leaves the latches open while
-  // smp clears the bits, so smp closes them first and D keeps the new code.
-  assign code_open = pd | (~strobe_n[10] & ~smp);
-
-  always_latch
-    if (code_open)
-      code = decided;
-
-  assign d = code;
+  for (genvar bit_index = 0; bit_index < 10; bit_index++) begin : code_latch
+    sar_logic_hold hold (
+      .gate    (code_open[bit_index / 4]),
+      .data    (decided[bit_index]),
+      .reset_n (pd_n),
+      .out     (d[bit_index])
+    );
+  end
 
 endmodule
 
 // gates and latches below are kept as modules through synthesis, so that
-// each stays the single cell or cell pair that its timing assumes
+// each stays the single cell that its timing assumes. Synthesis takes the
+// kit's cell with the latest input on the pin nearest the output.
 
 module sar_logic_gate (
   input  logic clock,
+  // the enable closes a loop through the flag latch, which Verilator reports
+  // verilator lint_off UNOPTFLAT
   input  logic enable,
+  // verilator lint_on UNOPTFLAT
   output logic gated_n
 );
 
+`ifdef SYNTHESIS
+  sg13g2_nand2_1 kit_cell (.A(clock), .B(enable), .Y(gated_n));
+`else
   assign gated_n = ~(clock & enable);
+`endif
+
+endmodule
+
+// the gate of four code latches, of twice the drive
+module sar_logic_code_gate (
+  input  logic clock_n,
+  input  logic block,
+  output logic gate
+);
+
+`ifdef SYNTHESIS
+  sg13g2_nor2_2 kit_cell (.A(clock_n), .B(block), .Y(gate));
+`else
+  assign gate = ~(clock_n | block);
+`endif
+
+endmodule
+
+module sar_logic_inverter (
+  input  logic a,
+  output logic y
+);
+
+`ifdef SYNTHESIS
+  sg13g2_inv_1 kit_cell (.A(a), .Y(y));
+`else
+  assign y = ~a;
+`endif
 
 endmodule
 
@@ -186,7 +283,40 @@ module sar_logic_set (
   output logic set_n
 );
 
+`ifdef SYNTHESIS
+  sg13g2_nand3_1 kit_cell (.A(clock), .B(enable), .C(data), .Y(set_n));
+`else
   assign set_n = ~(clock & enable & data);
+`endif
+
+endmodule
+
+module sar_logic_nand2 (
+  input  logic a,
+  input  logic b,
+  output logic y
+);
+
+`ifdef SYNTHESIS
+  sg13g2_nand2_1 kit_cell (.A(a), .B(b), .Y(y));
+`else
+  assign y = ~(a & b);
+`endif
+
+endmodule
+
+module sar_logic_nand3 (
+  input  logic a,
+  input  logic b,
+  input  logic c,
+  output logic y
+);
+
+`ifdef SYNTHESIS
+  sg13g2_nand3_1 kit_cell (.A(a), .B(b), .C(c), .Y(y));
+`else
+  assign y = ~(a & b & c);
+`endif
 
 endmodule
 
@@ -202,16 +332,25 @@ module sar_logic_latch (
   logic held, held_n;
   // verilator lint_on UNOPTFLAT
 
-  assign held   = ~(set_n & held_n);
-  assign held_n = ~(held & clear_n);
-  assign out    = held;
-  assign out_n  = held_n;
+  sar_logic_nand2 set_side   (.a(set_n), .b(held_n), .y(held));
+  sar_logic_nand2 clear_side (.a(held), .b(clear_n), .y(held_n));
+
+  assign out   = held;
+  assign out_n = held_n;
 
 endmodule
 
 // ack, set by a low set pulse at odd steps and reset at even ones
+// The set of step 1 passes two more gates, as a complementary output
+// of a control does. The first of them also takes the set of steps 3 to 9,
+// and the second, a nand3, the reset, which is high whenever a set can pass
+// and does not move as the clear is released, and clear_n. The reset gate takes the set of steps 3
+// to 9 in place of clear_n, so that the two cannot overlap, and that set gate
+// carries at least the load of a control's set gate.
 module sar_logic_toggle (
-  input  logic clock,
+  input  logic set_clock,
+  input  logic reset_clock,
+  input  logic first,
   input  logic odd,
   input  logic even,
   input  logic clear_n,
@@ -219,13 +358,55 @@ module sar_logic_toggle (
 );
 
   // verilator lint_off UNOPTFLAT
-  logic set_n, reset_n, held, held_n;
+  logic first_n, first_held, first_late_n, odd_n, even_n, held, held_n;
   // verilator lint_on UNOPTFLAT
 
-  assign set_n   = ~(clock & odd);
-  assign reset_n = ~(clock & even);
-  assign held    = ~(set_n & held_n);
-  assign held_n  = ~(held & reset_n & clear_n);
-  assign out     = held;
+  sar_logic_set first_gate (.clock(set_clock), .enable(first), .data(clear_n), .set_n(first_n));
+  // rdy on the middle input of the gate of steps 3 to 9, a little slower
+  // than the controls' gates, which take it on the input nearest the output
+  sar_logic_set odd_gate   (.clock(odd), .enable(set_clock), .data(clear_n), .set_n(odd_n));
+  sar_logic_set even_gate  (.clock(reset_clock), .enable(even), .data(odd_n), .set_n(even_n));
+
+  sar_logic_nand2 first_set   (.a(first_n), .b(odd_n), .y(first_held));
+  sar_logic_nand3 first_clear (.a(first_held), .b(even_n), .c(clear_n), .y(first_late_n));
+
+  sar_logic_nand3 set_side   (.a(odd_n), .b(first_late_n), .c(held_n), .y(held));
+  sar_logic_nand3 clear_side (.a(even_n), .b(held), .c(clear_n), .y(held_n));
+  sar_logic_nand3 out_side   (.a(held_n), .b(first_late_n), .c(odd_n), .y(out));
+
+endmodule
+
+module sar_logic_buffer (
+  input  logic a,
+  output logic y
+);
+
+  assign y = a;
+
+endmodule
+
+// d latch with a high gate and a low reset
+// Synthesis takes the kit's latch, since Yosys maps the behaviour below to a
+// plain latch with its reset folded into the gate and the data.
+module sar_logic_hold (
+  input  logic gate,
+  input  logic data,
+  input  logic reset_n,
+  output logic out
+);
+
+`ifdef SYNTHESIS
+  sg13g2_dlhrq_1 latch (.D(data), .GATE(gate), .RESET_B(reset_n), .Q(out));
+`else
+  // done and dready take clear_n as both data and reset, which Verilator
+  // folds into a plain assignment
+  // verilator lint_off NOLATCH
+  always_latch
+    if (!reset_n)
+      out = 1'b0;
+    else if (gate)
+      out = data;
+  // verilator lint_on NOLATCH
+`endif
 
 endmodule

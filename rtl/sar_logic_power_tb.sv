@@ -9,7 +9,7 @@ module sar_logic_power_tb;
   logic        smp = 1'b0;
   logic        pd = 1'b1;
   logic [17:0] ctrl_p, ctrl_n;
-  logic        long_settle, done, dready;
+  logic        ack, long_settle, done, dready;
   logic [9:0]  d;
   int          seed = 11;
 

@@ -7,13 +7,13 @@ module sar_logic_reset_tb;
   logic        smp = 1'b0;
   logic        pd;
   logic [17:0] ctrl_p, ctrl_n;
-  logic        long_settle, done, dready;
+  logic        ack, long_settle, done, dready;
   logic [9:0]  d;
   int          unknowns = 0;
 
   sar_logic dut (.*);
 
-  function automatic int count_unknown(input logic [48:0] bits);
+  function automatic int count_unknown(input logic [49:0] bits);
     int count = 0;
     foreach (bits[i])
       count += $isunknown(bits[i]);
@@ -22,7 +22,7 @@ module sar_logic_reset_tb;
 
   task automatic check(input string phase);
     int found;
-    found = count_unknown({ctrl_p, ctrl_n, long_settle, done, dready, d});
+    found = count_unknown({ctrl_p, ctrl_n, ack, long_settle, done, dready, d});
     if (found != 0)
       $display("%0d unknown output bits %s", found, phase);
     unknowns += found;

@@ -39,8 +39,13 @@ die_area_um2 = 13383.0
 """
 DELAYS = """slow rdy to output 1.439 ns (dac 1.275, long 1.246, code 1.439), smp/pd to output 1.257 ns
 slow q setup 0.013 ns, q hold 0.573 ns
+slow rdy to DONE 0.717 ns, to D 0.656 ns, D before DONE by 0.016 ns at least
 typ  rdy to output 0.895 ns (dac 0.788, long 0.769, code 0.895), smp/pd to output 0.771 ns
+typ  rdy to DONE 0.453 ns, to D 0.415 ns, D before DONE by 0.007 ns at least
 fast rdy to output 0.577 ns (dac 0.510, long 0.499, code 0.577), smp/pd to output 0.503 ns
+fast rdy to DONE 0.302 ns, to D 0.276 ns, D before DONE by 0.004 ns at least
+slowhigh rdy to output 0.464 ns (dac 0.402, long 0.382, code 0.464), smp/pd to output 1.344 ns
+slowhigh rdy to DONE 0.464 ns, to D 0.425 ns, D before DONE by 0.003 ns at least
 """
 ROUTE = """[INFO DRT-0199]   Number of violations = 44.
 [INFO DRT-0199]   Number of violations = 3.
@@ -64,6 +69,31 @@ def test_known_answer():
     assert found["tck_code_fast_ns"] == pytest.approx(0.577)
     assert found["tclr_slow_ns"] == pytest.approx(1.257)
     assert "tck_dac_typ_ns" not in found
+    assert found["rdy_to_control_slow_ns"] == pytest.approx(1.275)
+    assert found["rdy_to_control_fast_ns"] == pytest.approx(0.510)
+    assert found["rdy_to_done_slow_ns"] == pytest.approx(0.717)
+    assert found["rdy_to_done_fast_ns"] == pytest.approx(0.302)
+    assert "rdy_to_done_typ_ns" not in found
+
+
+def test_handshake_delays_in_either_order():
+    lines = DELAYS.splitlines()
+    backward = "\n".join(reversed(lines)) + "\n"
+    assert bench_flow.handshake_delays(backward) == bench_flow.handshake_delays(DELAYS)
+
+
+def test_missing_or_garbled_handshake_delays_fail():
+    done_lines = [line for line in DELAYS.splitlines() if "DONE" in line]
+    with pytest.raises(ValueError):
+        bench_flow.handshake_delays(DELAYS.replace(done_lines[2] + "\n", ""))
+    with pytest.raises(ValueError):
+        bench_flow.handshake_delays(DELAYS.replace("to D 0.656", "to D n/a"))
+    with pytest.raises(ValueError):
+        bench_flow.handshake_delays(DELAYS + done_lines[0] + "\n")
+    with pytest.raises(ValueError):
+        bench_flow.handshake_delays(DELAYS.replace("rdy to DONE 0.302", "rdy to DONE -0.302"))
+    with pytest.raises(ValueError):
+        bench_flow.handshake_delays(DELAYS.replace("slow rdy to DONE 0.717", "slow rdy to DONE inf"))
 
 
 def test_delays_in_either_corner_order():

@@ -20,8 +20,10 @@ GROUP = re.compile(r"^(max|min)_delay/(setup|hold) group (.+)$")
 WORST = re.compile(r"^worst slack (max|min) (\S+)$")
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 CORNER_COUNTS = ("slew_violations", "capacitance_violations", "fanout_violations")
-DELAY_LINE = re.compile(r"^(slow|typ|fast) +rdy to output (\S+) ns \(dac (\S+), long (\S+), code (\S+)\), "
+DELAY_LINE = re.compile(r"^(slow|typ|fast|slowhigh) +rdy to output (\S+) ns \(dac (\S+), long (\S+), code (\S+)\), "
                         r"smp/pd to output (\S+) ns$")
+DONE_LINE = re.compile(r"^(slow|typ|fast|slowhigh) +rdy to DONE (\S+) ns, to D (\S+) ns, "
+                       r"D before DONE by (\S+) ns at least$")
 DELAY_CORNERS = ("slow", "fast")
 
 
@@ -115,6 +117,40 @@ def routed_delays(text):
             for corner in DELAY_CORNERS for name, value in found[corner].items()}
 
 
+def handshake_delays(text):
+    """Routed rdy-to-control and rdy-to-DONE at each view, from the delays log."""
+    controls = {}
+    done = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if "rdy to output" in line:
+            match = DELAY_LINE.match(line)
+            if not match:
+                raise ValueError(f"garbled delay line: {line}")
+            if match.group(1) in controls:
+                raise ValueError(f"delays of {match.group(1)} printed twice")
+            controls[match.group(1)] = number(match.group(3))
+        elif "rdy to DONE" in line:
+            match = DONE_LINE.match(line)
+            if not match:
+                raise ValueError(f"garbled DONE line: {line}")
+            corner = match.group(1)
+            if corner in done:
+                raise ValueError(f"DONE of {corner} printed twice")
+            to_done, to_code, lead = map(number, match.groups()[1:])
+            if to_done <= 0 or to_code <= 0:
+                raise ValueError(f"DONE or D at {corner} is not after rdy")
+            done[corner] = to_done
+    missing = [corner for corner in DELAY_CORNERS if corner not in controls or corner not in done]
+    if missing:
+        raise ValueError(f"no rdy-to-control or rdy-to-DONE of {', '.join(missing)} in the log")
+    figures = {}
+    for corner in DELAY_CORNERS:
+        figures[f"rdy_to_control_{corner}_ns"] = controls[corner]
+        figures[f"rdy_to_done_{corner}_ns"] = done[corner]
+    return figures
+
+
 def route_violations(text):
     """Violations that the detailed router left, its last count."""
     counts = ROUTE_COUNT.findall(text)
@@ -137,6 +173,7 @@ def routed_figures(slow, fast, route_log, power_text, delays_text):
         "area_um2": slow_counts["die_area_um2"],
         "power_uw": figures(power_text, ["sar_power_mw"])["sar_power_mw"] * 1000.0,
         **routed_delays(delays_text),
+        **handshake_delays(delays_text),
     }
 
 
@@ -194,7 +231,7 @@ def main():
     print(f"area_um2 = {found['area_um2']:.1f}")
     print(f"power_uw = {found['power_uw']:.2f}")
     for name, value in found.items():
-        if name.startswith(("tck_", "tclr_")):
+        if name.startswith(("tck_", "tclr_", "rdy_to_")):
             print(f"{name} = {value:.4f}")
     return 0
 

@@ -84,3 +84,9 @@ A die of 61.6 by 61.6 um with no clock tree brought the controls from 1.275 to 0
 The capture clock of the bit-pair flops then comes 0.2 to 0.3 ns sooner, while q still reaches them through the resizer's buffers for its 20 loads, and q setup is missed by 5 to 18 ps at slow with the derate.
 The same run loses the race of smp against the code latches, which the SDC does not constrain.
 Not fixed. The compact floorplan is kept in flow/compact.mk and the default stays the 115.8 um die.
+
+Resizer rebuilds the routed register
+------------------------------------
+
+The first run of the flow on the latch register (compact floorplan, working tree on 2026-12-25) finished in 31 s, but the resizer had added 27 sg13g2_buf_1, 3 sg13g2_buf_4 and 5 sg13g2_dlygate4sd3_1 as fan-out buffers and hold chains, and sized 14 nand2 gates up. clear_n drives 31 gate inputs, and q, q inverted and pd inverted 10 each, over Liberty's fanout limit of 8. The hold chains follow the flag latches, whose hold slack is -0.003 to -0.076 ns with the 5 % derate when the flow loads both corners (0.055 ns at the fast view without derate in make delays). flow/sar_logic_delays.tcl could not find the latch pairs in that netlist, so make build still writes the include from the synthesised netlist.
+Not fixed. The fan-outs need balanced buffers in rtl/sar_logic.sv like rdy's, and the flag latches a hold margin that survives the derate, before the flow can leave the register as synthesised.

@@ -65,3 +65,19 @@ Code cleared by a late tenth decision
 -------------------------------------
 
 The self-checking logic bench around the model, run with a slow comparator, found 89 conversions whose tenth decision came less than the high time of rdy (0.25 ns in that run) before CLKS rose. The rising smp cleared the bits while the code latches were still open on the tenth gated clock, so D took the new code, DONE pulsed, and D then fell to zero, where the port table holds it until the next conversion ends. The transistor benches never placed a tenth decision that close to CLKS, but a near-zero residue at slow_cold can. The code latches now close on smp as well (code_open = pd or the tenth gated clock and not smp), and make delays prints the race between smp closing the latches and smp clearing the bits at their inputs: the bits clear 0.59 ns after the latches close at the slow view and 0.22 ns after at the fast view. The logic bench then gave no failure.
+
+ack ahead of the controls
+-------------------------
+
+The first toggle set ack through a nand2 of rdy straight into its latch, two gates from rdy, while the latest control of steps 1 and 2 is a complementary output, three gates from rdy, and those of steps 3 to 8 passed a buffer for their second port. With 10 fF loads ack led its step's controls by up to 0.33 ns at the slow view. A toggle fed from the controls' complementary outputs trailed them by up to 0.35 ns, 1.218 ns at slow, and was dropped.
+The toggle is now set and reset by nand3 gates like the controls' set gates and drives ack through a copy of its set side, as each control port is driven. Step 1 sets it through two more gates, as a complementary output is set, the set gate of steps 3 to 9 carries four gate inputs against a control's three, and it takes rdy on its middle input. make delays of the working tree on 2026-12-25, real loads, gives ack after its step's latest control by at least 0.021, 0.008, 0.000 and 0.005 ns at the slow, typical, fast and 1.35 V slow views, the least at step 3. ack trails by up to 0.22 ns at steps 4, 6 and 8, where it falls three gates from rdy against the controls' two.
+
+Set pulse on the release of the clear
+-------------------------------------
+
+A first version of ack's step-1 path had clear_n on both of its extra nand2 gates. As the clear is released the second gate sees clear_n rise one gate before its other input falls, and pulses low, which sets ack at the start of a conversion; the zero-delay simulation of make rtl-check did not finish. The second gate takes the reset gate's output instead, which is high whenever a set can pass and steady as the clear is released.
+
+Code latches slower than DONE allows
+------------------------------------
+
+The code latches as sg13g2_dllrq_1 on one tenth gate of thirteen loads gave D 1.004 ns after rdy at the slow view, and two gates of six latches 0.703 ns, with DONE before D by 0.038 ns and the smp race lost by 0.004 ns at the fast view. The kit's dllrq_1 takes 0.40 ns from its gate at 19 fF and 0.15 ns input slew against 0.34 ns for dlhrq_1. The code, done and dready are now dlhrq_1 latches on three nor2_2 gates of rdy inverted and a block of smp and flags 9 and 10, with dready one buffer after its latch. make delays of the working tree on 2026-12-25 gives D 0.656 ns and DONE 0.717 ns after rdy at the slow view, D before DONE by 0.016 ns at least, and the latches close 0.130 ns before smp clears their inputs.

@@ -3,7 +3,7 @@ JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build circuits sine test signoff pytest clean crossings settled flow routed datasheet
+.PHONY: all build circuits sine test signoff pytest clean crossings settled raised flow routed datasheet
 
 all: build sine
 
@@ -38,6 +38,11 @@ crossings: build
 settled: build
 	@mkdir -p build; for corner in tt slow_cold; do \
 	  signoff sim benches/blocks.toml settled --corner $$corner | tee build/settled-$$corner.log; done
+
+# the register's delays raised by half against the settled codes, outside CI
+raised: build
+	@mkdir -p build; for corner in tt fast_hot; do \
+	  signoff sim benches/blocks.toml raised --corner $$corner | tee build/raised-$$corner.log; done
 
 # the register through the kit's OpenROAD flow, in build/flow
 flow: synth

@@ -123,6 +123,25 @@ The timing bench prints the change of the top-plate difference between every com
 The row stays pending at -0.92 LSB (fast_hot), its best figure with the extracted comparator and the present register. A residue under 1 LSB still leaves every code within the 2 LSB of validity, but the 0.5 LSB margin the plan asks for is not reached at the fast corners, where the settling delays are shortest and the bond wire's ringing does not scale with the corner. A settling delay with a floor set by the bond wire, rather than one that shrinks with the process, is the next step.
 
 
+With the handshake of the document Bit cycle, the settling delays start at the later of rdy falling and ack toggling, and the register of nand-set latches has rdy and q pins of its own. The attempts below were run with that clockgen on clones of commit df07204 (the register's synthesised delays, ``signoff sim`` timing at each corner, schematic blocks with the extracted comparator).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure and run
+   * - 8
+     - Ramp sections of 4.3 and 27 um, then 4.3 and 36 um, then 5.5 and 8 um short sections with 36 um, register pins of 94.6 fF (rdy) and 29.6 fF (q)
+     - Worst residue -0.501 / -0.298 / 0.213 / -0.786 LSB (tt, slow_cold, slow_hot, fast_hot) with 27 um; 0.180 LSB at fast_hot with 36 um, where tt reaches -0.505 and slow_cold's last decision 32.46 ns. Longer short sections did not help tt (-0.510 and +0.505 LSB).
+   * - 9
+     - Ramp sections of 4.3 and 31 um (the committed clockgen)
+     - -0.498 / -0.298 / 0.195 / 0.424 LSB, all within the row, with 0.002 LSB of margin at tt.
+   * - 10
+     - rdy and q pins projected for a buffered register (15 and 8 fF), then the VREF bank split 2 and 1 units on the pin with the rest behind its damping resistor (document Decoupling failures, section Reference ringing with the buffered register)
+     - With 7 units on the pin: 0.230 / -0.306 / -0.511 / -0.941 LSB. With 1 unit: -0.457 / -0.336 / 0.430 / -0.242 LSB, every corner within the row, the committed bank.
+
+
 Total power (aim of 0.45 mW at tt)
 ----------------------------------
 
@@ -161,3 +180,24 @@ The dc bench compares the model with its noise off against the transistors on th
 The miss of attempt 1 was traced decision by decision on the +0.3 V input in ``signoff sim`` dc at fast_hot on commit a9a3874. Only the fifth decision differed: the transistors read +1.48 LSB at the comparator clock and the model -0.17 LSB, while the same model with a DAC that settles at once read +0.93 LSB and gave 672. The model started each move when rdy rose and took dac_tau from the plate difference left at the next clock against its value at the next decision, which also carries the comparator's kickback, so dac_tau came out at 0.22 ns. On the transistors the plate difference covers half of a move 0.46 to 0.60 ns after rdy rises and then settles with about 0.03 ns, because the move waits for the register and the drivers. With the delay and the time constant apart the model reads the same moves as settled at every corner (t_dac 0.52 ns at fast_hot, 0.75 ns at tt and 1.19 ns at the slow corners, dac_tau 0.030 to 0.044 ns, in the runs of commit 0c06ae7).
 
 VREF was the first candidate. In the same fast_hot run it stood 3.7 mV low at the fifth clock, which accounts for +0.55 LSB of the transistors' reading there. The reference's response to a charge step falls back within about 1 ns and changes sign within 0.2 ns of the step, so its value at a clock depends on the step's timing to tens of picoseconds. That response comes from a hand run of the decoupling block behind the harness's bond wire with a 100 fC current pulse at fast_hot, whose deck is not kept in the project. The model leaves it out, and the remaining 1 LSB at fast_hot is of that size.
+
+ack after the controls (architecture, Bit cycle)
+------------------------------------------------
+
+ack must never toggle before the latest control of its own step, at any Liberty view, and should follow it by little, because an ack later than rdy's fall (about 0.70 ns after rdy rises at slow_cold) starts every settling delay. The figure is ack's earliest edge through its own step's gates less that step's latest control, from make delays on the synthesised netlist; a negative figure means that ack leads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure and run
+   * - 1
+     - ack a nand2 latch set at odd steps and reset at even ones by nand2 gates of rdy, flat 10 fF loads
+     - Leads by up to 0.331 ns at the slow view (0.137 ns at the fast view).
+   * - 2
+     - ack derived from the controls' complementary latch outputs (nand2, a21oi, nor4, nand3)
+     - Even steps trail by 0.34 to 0.35 ns and the latest edge comes 1.218 ns after rdy at the slow view. Reverted.
+   * - 3
+     - nand3 set and reset gates, an output gate of the same kind as the controls' loaded like the most loaded control (28.85 fF), the odd-step input on the middle pin (the last of six variants)
+     - Least margin 0.021 / 0.008 / -0.000 ns at the slow, typical and fast views, all at step 3, but the even steps trail by up to 0.218 ns and the latest edge is 0.94 ns after rdy at the slow view. In the timing bench at slow_cold that ack started every settling delay, and the last decision rose from 28.15 to 30.41 ns.

@@ -115,6 +115,11 @@ if {![info exists ::env(SAR_DELAYS_VIEW)]} {
     }
     puts [format "%-4s ack after the controls by %.3f ns at least (step and margin: %s)" \
       $corner $least [join $words {, }]]
+    set words {}
+    foreach step [dict keys $step_ports] {
+      lappend words [format "%d %.3f" $step [figure ack_step${step}_late $corner]]
+    }
+    puts [format "%-4s ack latest by step: %s" $corner [join $words {, }]]
   }
 
   # The gate enables come from the flags, which open as rdy falls. The latest
@@ -285,13 +290,14 @@ if {[llength $decision_gates] != 10 || [llength $code_gates] != 3 || [llength $s
     [llength $set_gates] set gates and [llength $toggle_gates] ack gates on rdy, not 10, 3, 18 and 3"
 }
 
-# latches, each a pair of nand gates that drive an input of each other
+# latches, each a pair of nand gates that drive an input of each other,
+# through the buffers that the routed netlist adds
 set halves [dict create]
 foreach cell [get_cells -filter "ref_name =~ sg13g2_nand*"] {
-  foreach pin [get_pins -of_objects [get_nets -of_objects [output_of $cell]] -filter "direction == input"] {
+  foreach pin [loads_through_buffers [get_nets -of_objects [output_of $cell]]] {
     set other [get_cells -of_objects $pin]
     if {[string match sg13g2_nand* [get_property $other ref_name]]} {
-      foreach back [get_pins -of_objects [get_nets -of_objects [output_of $other]] -filter "direction == input"] {
+      foreach back [loads_through_buffers [get_nets -of_objects [output_of $other]]] {
         if {[name_of [get_cells -of_objects $back]] eq [name_of $cell]} {
           dict set halves [name_of $cell] $back
         }
@@ -373,27 +379,50 @@ foreach pin $set_feedback {
     }
   }
 }
-if {[llength $copy_feedback] != 31} {
-  error "found [llength $copy_feedback] port copies of the set sides, not 31"
+if {[llength $copy_feedback] != 30} {
+  error "found [llength $copy_feedback] port copies of the set sides, not 30"
 }
 
-# ack's gates: the reset gate drives the clear side of ack's latch, the gate
-# of steps 3 to 9 its set side, and the step-1 gate reaches the set side
-# through two nand2 gates
+# ack's gates, named by their role, the set gates of step 1 and of steps 3
+# to 9 on the set side of ack's latch and the reset gate reaching its clear
+# side through pairs of inverters
 set toggle_role [dict create]
 foreach gate $toggle_gates {
   set cell [lindex $gate 0]
-  set role first
-  foreach load [get_pins -of_objects [get_nets -of_objects [output_of $cell]] -filter "direction == input"] {
-    set other [name_of [get_cells -of_objects $load]]
-    if {[dict exists $halves $other]} {
-      set role [expr {[name_of [dict get $halves $other]] in $clear_feedback ? "even" : "odd"}]
-    }
+  if {![regexp {toggle\.(first|odd|even)_gate} [name_of $cell] -> role]} {
+    error "ack gate [name_of $cell] has no role in its name"
   }
   if {[dict exists $toggle_role $role]} {
     error "two ack gates found for the $role steps"
   }
+  set net [get_nets -of_objects [output_of $cell]]
+  set stages 0
+  while {$role eq "even"} {
+    set load [get_pins -of_objects $net -filter "direction == input"]
+    set inverter [get_cells -of_objects $load]
+    if {[llength $load] != 1 || ![string match sg13g2_inv_* [get_property $inverter ref_name]]} {
+      break
+    }
+    set net [get_nets -of_objects [output_of $inverter]]
+    incr stages
+  }
+  if {$role eq "even" && ($stages == 0 || $stages % 2 != 0)} {
+    error "ack's reset gate [name_of $cell] passes $stages inverters, not a pair or more"
+  }
+  set side {}
+  foreach load [get_pins -of_objects $net -filter "direction == input"] {
+    set other [name_of [get_cells -of_objects $load]]
+    if {[dict exists $halves $other]} {
+      set side [expr {[name_of [dict get $halves $other]] in $clear_feedback ? "clear" : "set"}]
+    }
+  }
+  if {$side ne [expr {$role eq "even" ? "clear" : "set"}]} {
+    error "ack's $role gate [name_of $cell] reaches the [expr {$side eq {} ? "no" : $side}] side of a latch"
+  }
   dict set toggle_role $role $cell
+}
+if {[dict size $toggle_role] != 3} {
+  error "found ack gates for [dict keys $toggle_role], not first, odd and even"
 }
 
 # moves of the set and clock views
@@ -410,18 +439,31 @@ if {$view in {set clock}} {
   }
 }
 
+# rdy reaches both halves of ack's latch, so the set and clock views open
+# its loop at the set side's fed-back pin themselves, as the clear view does
+# below, and time ack's rise through the clear side.
+proc open_loop_at {name} {
+  set pin [get_pins $name]
+  set net [get_nets -of_objects $pin]
+  set cell [get_property [get_cells -of_objects $pin] ref_name]
+  set lib_pin [get_lib_pins sg13g2_stdcell_typ_1p20V_25C/$cell/[get_property $pin lib_pin_name]]
+  disconnect_pin $net $pin
+  set_load [get_property $lib_pin capacitance] $net
+}
+if {$view in {set clock}} {
+  if {[llength [lsort -unique $toggle_feedback]] != 1} {
+    error "found [llength [lsort -unique $toggle_feedback]] set sides of ack's latch, not 1"
+  }
+  open_loop_at [lindex $toggle_feedback 0]
+}
+
 # OpenSTA closes the loops of the clear view on their set sides too, which
 # would cut the clears from the set sides' outputs, so this view opens each
 # loop at the clear side's fed-back pin instead and puts that pin's
 # capacitance on the net as wire load.
 if {$view eq "clear"} {
   foreach name $clear_feedback {
-    set pin [get_pins $name]
-    set net [get_nets -of_objects $pin]
-    set cell [get_property [get_cells -of_objects $pin] ref_name]
-    set lib_pin [get_lib_pins sg13g2_stdcell_typ_1p20V_25C/$cell/[get_property $pin lib_pin_name]]
-    disconnect_pin $net $pin
-    set_load [get_property $lib_pin capacitance] $net
+    open_loop_at $name
   }
 }
 set enable_pins {}
@@ -639,6 +681,8 @@ if {$view eq "set"} {
       set gate [dict get $toggle_role [expr {$step == 1 ? "first" : "odd"}]]
       say ack_step${step}_early $corner [arrival $corner min -rise_from [get_ports rdy] \
         -through [output_of $gate] -rise_to [get_ports ack]]
+      say ack_step${step}_late $corner [arrival $corner max -rise_from [get_ports rdy] \
+        -through [output_of $gate] -rise_to [get_ports ack]]
     }
 
     # q must reach each set gate before rdy does, and hold until rdy has
@@ -723,6 +767,8 @@ if {$view eq "clear"} {
     foreach step {2 4 6 8} {
       say ack_step${step}_early $corner [arrival $corner min -rise_from [get_ports rdy] \
         -through [output_of [dict get $toggle_role even]] -fall_to [get_ports ack]]
+      say ack_step${step}_late $corner [arrival $corner max -rise_from [get_ports rdy] \
+        -through [output_of [dict get $toggle_role even]] -fall_to [get_ports ack]]
     }
 
     # smp closes the code latches while it clears the bits at their inputs
@@ -777,13 +823,18 @@ if {$view eq "clock"} {
     # A flag latch closes as its gated clock falls, while the bit pair at its
     # input moves two gates later, and the code latches close as rdy falls.
     # The hold margin is the least of these races.
-    set paths [find_timing_paths -corner $corner -path_delay min -to [all_registers -level_sensitive -data_pins]]
-    if {[llength $paths] == 0} {
-      error "no hold path to the latches"
-    }
+    # The clears are released 10 ns after the last rdy, which the flow's
+    # constraints check, so their paths are left out here.
+    set paths [find_timing_paths -corner $corner -path_delay min -group_path_count 1000 \
+      -endpoint_path_count 20 -to [all_registers -level_sensitive -data_pins]]
     set slack $period
     foreach path $paths {
-      set slack [expr {min($slack, [get_property $path slack])}]
+      if {[name_of [get_property $path startpoint]] ni {smp pd a_clear}} {
+        set slack [expr {min($slack, [get_property $path slack])}]
+      }
+    }
+    if {$slack >= $period} {
+      error "no hold path to the latches"
     }
     say latch_hold $corner $slack
   }

@@ -14,7 +14,7 @@ read_liberty -lib $lib
 # cells are mapped, so that abc cannot merge rdy into the enable decode, where
 # it could glitch, or fold a latch's loop into other logic.
 set leaves {sar_logic_gate* sar_logic_code_gate* sar_logic_set* sar_logic_nand2* sar_logic_nand3*
-  sar_logic_inverter* sar_logic_buffer* sar_logic_hold*}
+  sar_logic_inverter* sar_logic_driver* sar_logic_buffer* sar_logic_hold*}
 read_slang --keep-hierarchy -D SYNTHESIS rtl/sar_logic.sv
 hierarchy -check -top sar_logic
 setattr -mod -set keep_hierarchy 1 {*}$leaves
@@ -54,16 +54,18 @@ select -assert-count 10 sar_logic_gate*/t:*
 select -assert-count 10 sar_logic_gate*/t:sg13g2_nand2_1
 select -assert-count 21 sar_logic_set*/t:*
 select -assert-count 21 sar_logic_set*/t:sg13g2_nand3_1
-select -assert-count 4 sar_logic_nand3*/t:*
-select -assert-count 4 sar_logic_nand3*/t:sg13g2_nand3_1
-select -assert-count 67 sar_logic_nand2*/t:*
-select -assert-count 67 sar_logic_nand2*/t:sg13g2_nand2_1
-select -assert-count 5 sar_logic_buffer*/t:*
-select -assert-count 5 sar_logic_buffer*/t:sg13g2_buf_2
+select -assert-count 2 sar_logic_nand3*/t:*
+select -assert-count 2 sar_logic_nand3*/t:sg13g2_nand3_1
+select -assert-count 66 sar_logic_nand2*/t:*
+select -assert-count 66 sar_logic_nand2*/t:sg13g2_nand2_1
+select -assert-count 12 sar_logic_buffer*/t:*
+select -assert-count 12 sar_logic_buffer*/t:sg13g2_buf_2
 select -assert-count 3 sar_logic_code_gate*/t:*
 select -assert-count 3 sar_logic_code_gate*/t:sg13g2_nor2_2
-select -assert-count 1 sar_logic_inverter*/t:*
-select -assert-count 1 sar_logic_inverter*/t:sg13g2_inv_1
+select -assert-count 11 sar_logic_inverter*/t:*
+select -assert-count 11 sar_logic_inverter*/t:sg13g2_inv_1
+select -assert-count 1 sar_logic_driver*/t:*
+select -assert-count 1 sar_logic_driver*/t:sg13g2_inv_2
 select -assert-count 12 sar_logic_hold*/t:*
 select -assert-count 12 sar_logic_hold*/t:sg13g2_dlhrq_1
 

@@ -75,7 +75,7 @@ $(RTL_BUILD)/sar_delays.inc: $(RTL_BUILD)/sar_logic_synth.v flow/sar_logic_delay
 	  sta -no_init -exit flow/sar_logic_delays.tcl > $(RTL_BUILD)/delays.log 2>&1 || \
 	  { cat $(RTL_BUILD)/delays.log; exit 1; }
 	test -s $@
-	grep -E 'to output|to DONE|after the controls|setup|rdy low|latch hold|code latches' $(RTL_BUILD)/delays.log
+	grep -E 'to output|to DONE|after the controls|ack latest|rdy to ack|setup|rdy low|latch hold|code latches' $(RTL_BUILD)/delays.log
 
 # the kit's cell models without their specify blocks, for Icarus
 $(RTL_BUILD)/sg13g2_stdcell_icarus.v: flow/icarus_cells.py

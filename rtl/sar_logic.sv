@@ -12,7 +12,9 @@ module sar_logic (
   output logic [9:0]  d
 );
 
-  logic        clear, clear_n, pd_n, q_n;
+  logic        clear, clear_n, q_n;
+  logic [4:0]  clear_branch;
+  logic [1:0]  q_branch, q_n_branch, pd_n_branch;
   logic [10:1] flag;
   logic [10:1] taken;
   logic [10:1] enable;
@@ -30,8 +32,25 @@ module sar_logic (
 
   assign clear   = pd | smp;
   assign clear_n = ~clear;
-  assign pd_n    = ~pd;
-  assign q_n     = ~q;
+
+  // clear, q and pd fan-out
+  // Buffers of at most eight gates each, as on rdy, so that the flow adds
+  // none. Branches 0 and 1 of the clear take the pairs of decisions 1 to 8,
+  // branch 2 the pair of decision 9 and ack, branch 3 done, dready and the
+  // enables of decisions 1 to 4, and branch 4 the other enables. q and its
+  // inverse reach the set gates through one stage each, as rdy does, and
+  // the comparator sees four gates on q.
+  for (genvar branch = 0; branch < 5; branch++) begin : clear_tree
+    sar_logic_buffer buffer (.a(clear_n), .y(clear_branch[branch]));
+  end
+
+  for (genvar branch = 0; branch < 2; branch++) begin : q_tree
+    sar_logic_buffer buffer (.a(q), .y(q_branch[branch]));
+    sar_logic_inverter inverter (.a(q), .y(q_n_branch[branch]));
+    sar_logic_inverter pd_inverter (.a(pd), .y(pd_n_branch[branch]));
+  end
+
+  assign q_n = q_n_branch[0];
 
   // rdy fan-out
   // Four equal buffers of at most eight gates each, within Liberty's fanout
@@ -57,11 +76,11 @@ module sar_logic (
   // up to done.
   for (genvar k = 1; k <= 10; k++) begin : decision
     if (k == 1)
-      assign enable[k] = clear_n & flag[k];
+      assign enable[k] = clear_branch[k <= 4 ? 3 : 4] & flag[k];
     else if (k % 2 == 0)
-      assign enable[k] = clear_n & ~(flag[k - 1] | flag[k]);
+      assign enable[k] = clear_branch[k <= 4 ? 3 : 4] & ~(flag[k - 1] | flag[k]);
     else
-      assign enable[k] = clear_n & flag[k - 1] & flag[k];
+      assign enable[k] = clear_branch[k <= 4 ? 3 : 4] & flag[k - 1] & flag[k];
 
     // each flag closes a loop through its own gate, which Verilator reports
     // verilator lint_off UNOPTFLAT
@@ -93,27 +112,27 @@ module sar_logic (
     sar_logic_set set_p (
       .clock  (rdy_branch[k <= 3 ? 0 : (k <= 7 ? 1 : 2)]),
       .enable (enable[k]),
-      .data   (q),
+      .data   (q_branch[k <= 5 ? 0 : 1]),
       .set_n  (set_p_n)
     );
 
     sar_logic_set set_n (
       .clock  (rdy_branch[k <= 3 ? 0 : (k <= 7 ? 1 : 2)]),
       .enable (enable[k]),
-      .data   (q_n),
+      .data   (q_n_branch[k <= 5 ? 0 : 1]),
       .set_n  (set_n_n)
     );
 
     sar_logic_latch latch_p (
       .set_n   (set_p_n),
-      .clear_n (clear_n),
+      .clear_n (clear_branch[k <= 4 ? 0 : (k <= 8 ? 1 : 2)]),
       .out     (p_higher[k]),
       .out_n   (p_lower[k])
     );
 
     sar_logic_latch latch_n (
       .set_n   (set_n_n),
-      .clear_n (clear_n),
+      .clear_n (clear_branch[k <= 4 ? 0 : (k <= 8 ? 1 : 2)]),
       .out     (n_higher[k]),
       .out_n   (n_lower[k])
     );
@@ -130,7 +149,10 @@ module sar_logic (
       end
     end
 
-    assign taken[k] = p_higher[k] | n_higher[k];
+    // The flags take the pair from its lower sides, a gate after the higher
+    // ones, which gives the flag latch, closed by rdy through one gate, its
+    // hold margin.
+    assign taken[k] = ~(p_lower[k] & n_lower[k]);
   end
 
   // msb groups, higher side drops a, lower side raises b, a8 and a7 start at vref
@@ -162,14 +184,14 @@ module sar_logic (
     .first   (enable[1]),
     .odd     (odd_step),
     .even    (even_step),
-    .clear_n (clear_n),
+    .clear_n (clear_branch[2]),
     .out     (ack)
   );
 
   // long settling after decisions 1 to 3
   // The decision-3 pair is clear until the third rdy. clockgen takes long as
   // the comparator clock rises, a whole cycle after it settled.
-  assign long_settle = ~taken[3];
+  assign long_settle = ~(p_higher[3] | n_higher[3]);
 
   // tenth decision
   // The code, done and dready are latches opened by three nor2 gates of rdy
@@ -191,15 +213,15 @@ module sar_logic (
 
   sar_logic_hold hold_done (
     .gate    (code_open[2]),
-    .data    (clear_n),
-    .reset_n (clear_n),
+    .data    (clear_branch[3]),
+    .reset_n (clear_branch[3]),
     .out     (done)
   );
 
   sar_logic_hold hold_ready (
     .gate    (code_open[2]),
-    .data    (clear_n),
-    .reset_n (clear_n),
+    .data    (clear_branch[3]),
+    .reset_n (clear_branch[3]),
     .out     (ready_held)
   );
 
@@ -214,13 +236,13 @@ module sar_logic (
     assign decided[10 - k] = p_higher[k];
   end
 
-  assign decided[0] = q & taken[9];
+  assign decided[0] = q_branch[1] & (p_higher[9] | n_higher[9]);
 
   for (genvar bit_index = 0; bit_index < 10; bit_index++) begin : code_latch
     sar_logic_hold hold (
       .gate    (code_open[bit_index / 4]),
       .data    (decided[bit_index]),
-      .reset_n (pd_n),
+      .reset_n (pd_n_branch[bit_index / 5]),
       .out     (d[bit_index])
     );
   end
@@ -341,12 +363,10 @@ module sar_logic_latch (
 endmodule
 
 // ack, set by a low set pulse at odd steps and reset at even ones
-// The set of step 1 passes two more gates, as a complementary output
-// of a control does. The first of them also takes the set of steps 3 to 9,
-// and the second, a nand3, the reset, which is high whenever a set can pass
-// and does not move as the clear is released, and clear_n. The reset gate takes the set of steps 3
-// to 9 in place of clear_n, so that the two cannot overlap, and that set gate
-// carries at least the load of a control's set gate.
+// ack is the clear side of a nand latch through an inverter, so that each of
+// its edges follows one path. The set passes the set side and the clear side,
+// as a complementary output of a control does, and the reset passes two
+// inverters ahead of the clear side to take as long.
 module sar_logic_toggle (
   input  logic set_clock,
   input  logic reset_clock,
@@ -358,21 +378,40 @@ module sar_logic_toggle (
 );
 
   // verilator lint_off UNOPTFLAT
-  logic first_n, first_held, first_late_n, odd_n, even_n, held, held_n;
+  logic first_n, odd_n, even_n, even_late_n, held, held_n;
+  logic [4:0] even_late;
   // verilator lint_on UNOPTFLAT
 
-  sar_logic_set first_gate (.clock(set_clock), .enable(first), .data(clear_n), .set_n(first_n));
-  // rdy on the middle input of the gate of steps 3 to 9, a little slower
-  // than the controls' gates, which take it on the input nearest the output
-  sar_logic_set odd_gate   (.clock(odd), .enable(set_clock), .data(clear_n), .set_n(odd_n));
-  sar_logic_set even_gate  (.clock(reset_clock), .enable(even), .data(odd_n), .set_n(even_n));
+  // rdy on the input farthest from the output of the step-1 gate, whose
+  // complementary controls it must follow
+  sar_logic_set first_gate (.clock(first), .enable(clear_n), .data(set_clock), .set_n(first_n));
+  sar_logic_set odd_gate   (.clock(set_clock), .enable(odd), .data(clear_n), .set_n(odd_n));
+  sar_logic_set even_gate  (.clock(reset_clock), .enable(even), .data(clear_n), .set_n(even_n));
 
-  sar_logic_nand2 first_set   (.a(first_n), .b(odd_n), .y(first_held));
-  sar_logic_nand3 first_clear (.a(first_held), .b(even_n), .c(clear_n), .y(first_late_n));
+  sar_logic_inverter even_delay   (.a(even_n), .y(even_late[0]));
+  sar_logic_inverter even_restore (.a(even_late[0]), .y(even_late[1]));
+  sar_logic_inverter even_delay_2 (.a(even_late[1]), .y(even_late[2]));
+  sar_logic_inverter even_restore_2 (.a(even_late[2]), .y(even_late[3]));
+  sar_logic_inverter even_delay_3 (.a(even_late[3]), .y(even_late[4]));
+  sar_logic_inverter even_restore_3 (.a(even_late[4]), .y(even_late_n));
 
-  sar_logic_nand3 set_side   (.a(odd_n), .b(first_late_n), .c(held_n), .y(held));
-  sar_logic_nand3 clear_side (.a(even_n), .b(held), .c(clear_n), .y(held_n));
-  sar_logic_nand3 out_side   (.a(held_n), .b(first_late_n), .c(odd_n), .y(out));
+  sar_logic_nand3 set_side   (.a(first_n), .b(odd_n), .c(held_n), .y(held));
+  sar_logic_nand3 clear_side (.a(even_late_n), .b(held), .c(clear_n), .y(held_n));
+  sar_logic_driver driver    (.a(held_n), .y(out));
+
+endmodule
+
+// ack's output inverter, of twice the drive for its load
+module sar_logic_driver (
+  input  logic a,
+  output logic y
+);
+
+`ifdef SYNTHESIS
+  sg13g2_inv_2 kit_cell (.A(a), .Y(y));
+`else
+  assign y = ~a;
+`endif
 
 endmodule
 

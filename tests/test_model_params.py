@@ -331,6 +331,8 @@ def test_tracking_deck_holds_clockgen_idle_on_its_twelve_ports():
     assert len(lines) == 3
     for index, fields in enumerate(lines, 1):
         # clks pd rdy ack done long smp smpb trimen clkc vdd vss
-        assert fields[1:13] == [f"clks_{index}", "lo", "lo", "lo", "lo", "lo", f"smp_{index}", f"smpb_{index}",
+        assert fields[1:13] == [f"clks_{index}", "pd_clock", "lo", "lo", "lo", "lo", f"smp_{index}", f"smpb_{index}",
                                 f"trimen_{index}", f"clkc_{index}", "vdd", "0"]
         assert fields[13] == "clockgen"
+    # power-down is released before the sampling clock first rises
+    assert "vpdclock pd_clock 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)" in deck

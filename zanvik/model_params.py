@@ -273,11 +273,16 @@ vvref vref_dc 0 {{vref}}
 * the operating point is taken in hold, where the boost capacitors are charged
 vclks clks_src 0 pulse(0 {{vdd}} 2n 100p 100p 9.9n 40n)
 
+* clockgen's power-down sets its copies of ack and long at the operating point, which hold leaves free
+vpdclock pd_clock 0 pwl(0 {{vdd}} 1n {{vdd}} 1.1n 0)
+
 {pairs}
 
 * the held values differ by a few mV between the ramps, so the default reltol of 1e-3 is too coarse,
 * and 1e-5 loses the operating point
-.options method=gear reltol=1e-4
+* the floating top plates in hold leave the operating point with clockgen's copies unsolved, so every
+* node gets 1 Tohm to ground (1 pA, about 1 uV on the plates over the hold)
+.options method=gear reltol=1e-4 rshunt=1e12
 .tran 10p 14.5n 0 20p
 .control
 run
@@ -302,7 +307,7 @@ def tracking_deck(header, netlist, vdd, array_f, sample_ns=12.05):
     for index, pair in enumerate(tracking_channels(), 1):
         lines = [f"* pair {index}",
                  f"rclks{index} clks_src clks_{index} 100",
-                 f"xclock{index} clks_{index} lo lo lo lo lo smp_{index} smpb_{index} trimen_{index} clkc_{index} vdd 0 clockgen",
+                 f"xclock{index} clks_{index} pd_clock lo lo lo lo smp_{index} smpb_{index} trimen_{index} clkc_{index} vdd 0 clockgen",
                  f"xwsmp{index} smp_{index} 0 cparasitic c=20f",
                  f"xwsmpb{index} smpb_{index} 0 cparasitic c=20f"]
         tops = []

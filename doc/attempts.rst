@@ -201,3 +201,35 @@ ack must never toggle before the latest control of its own step, at any Liberty 
    * - 3
      - nand3 set and reset gates, an output gate of the same kind as the controls' loaded like the most loaded control (28.85 fF), the odd-step input on the middle pin (the last of six variants)
      - Least margin 0.021 / 0.008 / -0.000 ns at the slow, typical and fast views, all at step 3, but the even steps trail by up to 0.218 ns and the latest edge is 0.94 ns after rdy at the slow view. In the timing bench at slow_cold that ack started every settling delay, and the last decision rose from 28.15 to 30.41 ns.
+   * - 4
+     - ack from the inverter of the latch's clear side, one inverter pair on the reset path
+     - Latest edge 0.737 ns at the slow view, but ack leads the step-2 controls by 0.062 ns (0.036 ns at the fast view).
+   * - 5
+     - An inv_2 driver and two inverter pairs on the reset path
+     - Latest edge 0.711 ns, still leading step 2 by 0.034 ns at the slow view and step 1 by 0.002 ns at the fast view.
+   * - 6
+     - An inv_2 driver, three inverter pairs, rdy on the step-1 gate's input farthest from its output (the committed register)
+     - ack follows every step's latest control by 0.037 to 0.188 / 0.021 / 0.006 / 0.015 ns at the slow, typical, fast and 1.35 V slow views, and its latest edge is 0.742 ns at the slow view, 0.04 ns past rdy's fall at slow_cold. One inverter pair is too coarse a step between attempts 5 and 6.
+
+All figures of this section come from make delays on the synthesised netlist with real loads, in work copies of the register before commit eb750d5, which holds attempt 6.
+
+Register power with real loads (power, 0.5 mW at tt)
+----------------------------------------------------
+
+With each control loaded by its driver's gate capacitance and a wire estimate, the register of nand-set latches takes more than its budget of 110 uW at tt (make power on the synthesised netlist, OpenSTA at the typical view with the activity of rtl/sar_logic_power_tb.sv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure and run
+   * - 1
+     - nand-set latches, rdy unbuffered, flat 10 fF loads
+     - 81.3 uW
+   * - 2
+     - rdy buffered, one output gate a port, code and done in latches, real loads (28.85 fF at most)
+     - 168 uW
+   * - 3
+     - Attempt 2 with the clear, q and pd fan-outs buffered and ack's driver (the committed register)
+     - 177 uW, which takes the power row to about 0.537 mW at tt. Not yet cut.

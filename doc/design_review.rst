@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn, by hand calculation from the kit's model, Liberty, mismatch and rule files. A second reading of the plan added four cases (C1 to C4), and the review of the revised plan after the first converter added R12 to R16. Each fault below was fixed in the plan or in the design, and each has the test or run that covers it. Figures name the run that made them. The CI run is the run of ``bash .ci/run`` on a clean clone of commit ec1a7c1, with the comparator extracted and the other blocks as schematics; figures marked as the first converter's come from its CI run.
+The plan was reviewed against the requirements before any circuit was drawn, by hand calculation from the kit's model, Liberty, mismatch and rule files. A second reading of the plan added four cases (C1 to C4), the review of the revised plan after the first converter added R12 to R16, and the architecture's second revision added R17 to R20. D1 to D8 are the findings of running the first converter's benches with the routed register's delays. Each fault below was fixed in the plan or in the design, except where its row names signoff/pending, and each has the test or run that covers it. Figures name the run that made them. The CI run is the run of ``bash .ci/run`` on a clean clone of commit ec1a7c1, with the comparator extracted and the other blocks as schematics; figures marked as the first converter's come from its CI run.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,63 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - serious
      - long is not (p4 or n4), the decision-4 bit pair, which moves on a rising edge of rdy. Step 3 takes the long delay too (the short delay left 1.1 LSB of residue after step 3 at slow_cold).
      - rtl/sar_logic_tb.sv checks that long holds through every low time of rdy and is 1 after decisions 1 to 3 (make rtl-check, switching_errors = 0; a trial copy with long from flag 2 gave 6006 errors). The self-checking logic bench around the model (model/logic_tb.sv, make logic-test) checks long against rdy and both settling delays in 1282 conversions, and the planted fault long_from_flag, long from the decision-4 flag, gives 4433 failures there (hand run on commit d92527b). The timing bench prints both settling delays: 2.23 and 1.57 ns at slow_cold.
+   * - R17
+     - An ack that only rises cannot serve nine steps. A cell that toggles falls at step 2 and leaves the ramp precharged until CLKS rises, an or of per-step cells stays high from step 1, and gating by the flags ends ack before a slow routed control.
+     - serious
+     - Two-phase handshake: ack toggles once a step, clockgen copies it as rdy rises and holds its ramp while rdy is high or ack equals the copy. The tenth decision toggles nothing. Sampling and PD clear ack and the register and set the copy, so the ramp has run down for the first clock (document Bit cycle).
+     - make logic-test: 0 failures in 1427 checked conversions, with one toggle of ack a step and none at the tenth checked at every comparator clock, PD and CLKS at random phases (commit eb750d5). Timing bench at every corner: handshake_misses 0; rdy to ack at most 0.484, 0.760, 0.762 and 0.332 ns and ack to the next clock at least 0.443, 0.720, 0.707 and 0.312 ns at tt, slow_cold, slow_hot and fast_hot (``signoff sim`` timing on commit eb750d5). clockgen block bench: the copy's hold margin against the earliest ack is 0.136 ns at fast_hot (``signoff sim`` clockgen on the working tree of commit df07204, earliest ack 0.123 ns; the committed register's earliest ack at the fast view is 0.271 ns).
+   * - R18
+     - long, a nor of the decision-4 pair, settles one gate after the storage cells, after clockgen has read it at step 4 at slow_cold, so step 4 takes the long delay and DONE lands as CLKS rises.
+     - serious
+     - long comes from the decision-3 pair and clockgen takes it as clkc rises, a whole cycle after it settled.
+     - make logic-test checks long at every rising edge of clkc (0 failures, commit eb750d5), and the planted fault long_from_flag, long from the decision-3 flag, is caught there. Timing bench at every corner: long_misses 0, and each cycle's printout names the delay it took (``signoff sim`` timing on commit eb750d5).
+   * - R19
+     - The 0.65 ns register budget rested on a latch that saves nothing (dlhq_1 and dfrbpq_1 take 0.38 ns at the slow view with 23 fF), and routing added 0.56 ns. The budget also took the synthesised 0.8 ns for DONE, where routing gave 1.44 ns.
+     - serious
+     - Each control is set by a nand3 of rdy, the enable and q into a nand2 latch cleared by sampling and PD, every gate kept as its own module through synthesis, with a compact floorplan and no clock tree.
+     - make build on commit eb750d5, synthesised netlist with real loads, slow view: rdy to the controls 0.626 ns with rdy's buffering, rdy to DONE 0.717 ns. The routed figures are open (signoff/pending, routed_register). Timing bench: last decision 28.55 ns and DONE 29.28 ns at slow_cold (``signoff sim`` timing on commit eb750d5).
+   * - R20
+     - Computing every trim step from the offsets at code 0 and the five single-bit codes adds their bisection errors, up to four resolutions at the step from 15 to 16.
+     - minor
+     - Not built yet: the offset bench still bisects all 32 codes, so each step is the difference of two directly bisected codes. The five-pair bisection and its check against a full sweep come with the offset bench's CPU cut, listed in signoff/pending.
+     - offset bench prints the offset at every code and the largest step at every corner (CI run).
+   * - D1
+     - With the routed register's delays the first converter stopped converting: controls 1.275 ns after rdy at the slow view, residue -16.35 LSB at slow_cold and +15.83 LSB at fast_hot, sine fit error 15.06 LSB at slow_cold, wrong codes ending in 0000 or 1111.
+     - serious
+     - Bit cycle started by ack (R17), routed register in every converter bench.
+     - Timing bench with the register's delays at every corner: residue -0.491, -0.299, +0.454 and +0.173 LSB and last decision 16.66, 28.55, 26.05 and 11.41 ns at tt, slow_cold, slow_hot and fast_hot (``signoff sim`` timing on commit eb750d5). The benches still take the synthesised register's delays, loaded as routed (signoff/pending, routed_register).
+   * - D2
+     - The power row held only with the synthesised register: 0.5345 mW at tt with the routed register's 184 uW.
+     - serious
+     - Register rewritten with latches set by gates (R19) and timed and loaded as routed.
+     - power bench at tt: missed, with the register at 177 uW (signoff/pending, zanvik:spec:power, and the document Attempts at missed limits).
+   * - D3
+     - long reached clockgen 0.82 ns (synthesised) and 1.25 ns (routed) after rdy rose, after rdy had fallen at about 0.74 ns at slow_cold, and the model gave long the DAC's delay.
+     - serious
+     - long from the decision-3 pair, taken by clockgen as clkc rises (R18), in the circuit and in the model.
+     - As R18. The model's clockgen takes long as clkc rises (model/clockgen.sv), and the logic bench checks it.
+   * - D4
+     - The register's outputs were timed with a flat 10 fF, where a control drives up to 11.5 um of driver gate (about 17 fF) and its wire.
+     - serious
+     - OpenSTA loads each control with its driver's gate capacitance from the DAC netlist and a wire estimate.
+     - make delays prints each control's load: the gate width it drives in the DAC netlist at 1.76 fF/um, and 50 um of wire at 0.173 fF/um, up to 28.85 fF; ack takes the most loaded control's load (commit eb750d5).
+   * - D5
+     - The crossing ss, 1.32 V, -20 C was judged with the register's delays of the 1.08 V, 125 C view, and even the typical view left +2.27 LSB of residue there.
+     - serious
+     - Each crossing takes the kit's Liberty view nearest to its process and supply, and the handshake removes the race between the register and clockgen.
+     - make crossings with the register's view named for each crossing in the document Crossings. Not run yet with the handshake clockgen (signoff/pending, crossings:spec:residue).
+   * - D6
+     - The comparator's block bench loaded q with 5 fF and rdy with 10 fF, where the converter gives about 23 and 48 fF.
+     - minor
+     - Block benches load each block with its next stage: q and rdy with the register's pins and wires and clockgen's rdy input, smp with the two bootstrap switches, clkc with the comparator.
+     - comparator and clockgen block benches (benches/blocks.toml), which include the register's pin loads from its delays include.
+   * - D7
+     - The model's loop timing put step 3 among the short steps (0.843 ns used against 0.759 ns for steps 4 to 9 at slow_hot), and its test assumed the same.
+     - minor
+     - The model takes the long delay after decisions 1 to 3, as the register gives it, and its test says 3.
+     - tests/test_model_params.py (LONG_STEPS of 3); the model bench prints the long and short delays it read.
+   * - D8
+     - The model's noise came from a typed copy of the comparator with a 6 um tail where the comparator has 12 um (315 against 297 uV rms at slow_hot).
+     - minor
+     - .noise runs on a second instance of the comparator's own netlist, biased as in a conversion with the searched trim code.
+     - A hand run of the noise deck at slow_hot on the extracted comparator gave 317.5 uV rms, against 314.9 uV with the old copy (working tree of commit 9e36b77); the model bench prints the figure it uses at slow_hot.

@@ -169,3 +169,11 @@ def test_garbled_figures_fail():
 def test_router_count_is_the_last():
     assert bench_flow.route_violations(ROUTE) == 0
     assert bench_flow.route_violations(ROUTE + "[INFO DRT-0199]   Number of violations = 7.\n") == 7
+
+
+def test_routed_figures_without_the_delays_log_leave_out_only_the_delays():
+    found = bench_flow.routed_figures(corner_log(), corner_log(), ROUTE, "sar_power_mw = 0.20293\n", None)
+    assert found["power_uw"] == pytest.approx(202.93)
+    assert not [name for name in found if name.startswith(("tck_", "tclr_", "rdy_to_"))]
+    with_delays = bench_flow.routed_figures(corner_log(), corner_log(), ROUTE, "sar_power_mw = 0.20293\n", DELAYS)
+    assert [name for name in with_delays if name.startswith("tck_")]

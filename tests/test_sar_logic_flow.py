@@ -194,7 +194,8 @@ def test_ack_margin_is_the_least_step(base_log):
 
 
 def test_ack_margin_follows_its_own_step_gate(netlist, base_log, tmp_path):
-    slowed = delay_pin(netlist, r"\toggle.odd_gate.kit_cell", "B", "late_odd", 2)
+    # rdy reaches the odd-step gate on its pin A
+    slowed = delay_pin(netlist, r"\toggle.odd_gate.kit_cell", "A", "late_odd", 2)
     least, steps = ack_margins(delays_log(tmp_path / "odd", slowed))
     _, before = ack_margins(base_log)
     for step in (3, 5, 7, 9):
@@ -256,10 +257,17 @@ def test_latch_margin_is_the_least_latch_hold_slack(netlist, tmp_path):
     script = tmp_path / "report.tcl"
     script.write_text(f"source {ROOT / 'flow' / 'sar_logic_delays.tcl'}\n"
                       "report_checks -corner fast -path_delay min -digits 4"
+                      " -group_path_count 1000 -endpoint_path_count 20"
                       " -to [all_registers -level_sensitive -data_pins]\n")
     result = run_sta(script, tmp_path, SAR_DELAYS_VIEW="clock")
     assert result.returncode == 0, result.stdout + result.stderr
-    slack = min(float(value) for value in re.findall(r"^ +(\S+) +slack \((?:MET|VIOLATED)\)", result.stdout, re.M))
+    # the clears are released 10 ns after the last rdy, so their paths are not latch races
+    slacks = []
+    for block in result.stdout.split("Startpoint: ")[1:]:
+        found = re.search(r"^ +(\S+) +slack \((?:MET|VIOLATED)\)", block, re.M)
+        if found and block.split()[0] not in ("smp", "pd", "a_clear"):
+            slacks.append(float(found[1]))
+    slack = min(slacks)
     assert view_figures(result.stdout)[("latch_hold", "fast")] == pytest.approx(slack, abs=0.001)
     assert 0.02 < slack < 1.0
 

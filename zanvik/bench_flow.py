@@ -160,7 +160,11 @@ def route_violations(text):
 
 
 def routed_figures(slow, fast, route_log, power_text, delays_text):
-    """The bench's figures from the two corner logs, the router's log, the power report and the delays log."""
+    """The bench's figures from the two corner logs, the router's log, the power report and the delays log.
+
+    delays_text is None where the delays script could not time the routed netlist, and the delay
+    figures are then left out.
+    """
     names = CORNER_COUNTS + ("antenna_violations", "die_area_um2")
     slow_counts = figures(slow, names)
     fast_counts = figures(fast, names)
@@ -172,8 +176,8 @@ def routed_figures(slow, fast, route_log, power_text, delays_text):
         "violations": int(violations),
         "area_um2": slow_counts["die_area_um2"],
         "power_uw": figures(power_text, ["sar_power_mw"])["sar_power_mw"] * 1000.0,
-        **routed_delays(delays_text),
-        **handshake_delays(delays_text),
+        **(routed_delays(delays_text) if delays_text is not None else {}),
+        **(handshake_delays(delays_text) if delays_text is not None else {}),
     }
 
 
@@ -219,9 +223,16 @@ def main():
     run(["sta", "-no_init", "-exit", str(ROOT / "flow" / "sar_logic_power.tcl")], POWER / "power.log", env=env)
 
     # clock and clear to output at the three views, as make delays times the synthesised netlist
+    # The delays script does not yet find the latch pairs behind the resizer's buffers, which
+    # signoff/pending lists as routed_register, so its failure is printed and not a figure.
     env = dict(env, SAR_DELAYS=str(POWER / "sar_delays_routed.inc"))
-    delays_log = run(["sta", "-no_init", "-exit", str(ROOT / "flow" / "sar_logic_delays.tcl")],
-                     POWER / "delays.log", env=env)
+    try:
+        delays_log = run(["sta", "-no_init", "-exit", str(ROOT / "flow" / "sar_logic_delays.tcl")],
+                         POWER / "delays.log", env=env)
+    except RuntimeError as error:
+        reason = [line for line in str(error).splitlines() if line.startswith("Error:")]
+        print(f"routed delays not measured: {reason[-1] if reason else 'the delays script failed'}")
+        delays_log = None
 
     found = routed_figures(corner_logs["slow"], corner_logs["fast"], (LOGS / "5_2_route.log").read_text(),
                            (POWER / "sar_power_routed.txt").read_text(), delays_log)

@@ -452,7 +452,7 @@ def write(run, spec, comparator_spec, root=Path("."), doc=Path("doc")):
     merit = walden_fj(sndr, power)
     flow_log = command_log(spec, "flow", "tt")
     routed = {name: figure(flow_log, name, "flow") for name in
-              ("area_um2", "power_uw", "tck_dac_slow_ns", "tck_dac_fast_ns")}
+              ("area_um2", "power_uw")}
     register_mw = figure(read_text(Path(spec) / "power" / "tt" / "post.log"), "register_mw", "power tt")
     codes = trim_codes(spec)
 
@@ -495,15 +495,14 @@ def write(run, spec, comparator_spec, root=Path("."), doc=Path("doc")):
         "",
         f"The Walden figure of merit, P / (2^ENOB fs), is {merit:.1f} fJ a conversion step, from the model's "
         f"SNDR of {sndr:.2f} dB at slow_hot and the transistors' power of {power:.3f} mW at tt (with the "
-        "register's OpenSTA power). The model's comparator noise is an estimate from .noise of its input "
-        "pair, because ngspice has no periodic noise analysis and its devices are silent in transient.",
+        "register's OpenSTA power). The model's comparator noise is an estimate from .noise on the comparator's "
+        "own netlist held at its evaluation point, because ngspice has no periodic noise analysis and its devices are silent in transient.",
         "",
         f"The register placed and routed by the kit's OpenROAD flow takes {routed['area_um2']:.0f} um² and "
-        f"{routed['power_uw']:.0f} uW at tt (OpenSTA on the routed netlist), and drives its controls "
-        f"{routed['tck_dac_slow_ns']:.3f} ns after rdy at the slow Liberty view and "
-        f"{routed['tck_dac_fast_ns']:.3f} ns at the fast one. The power row above adds the synthesised "
-        f"netlist's {register_mw * 1000:.0f} uW, and the transistor benches use the synthesised netlist's "
-        "delays, so both are optimistic against the routed register, which is listed as open.",
+        f"{routed['power_uw']:.0f} uW at tt (OpenSTA on the routed netlist). The transistor benches take the "
+        "register's delays from its synthesised netlist, timed with each control loaded by its driver's gates "
+        f"and a wire estimate, and the power row adds that netlist's {register_mw * 1000:.0f} uW. The routed "
+        "netlist's delays are not measured yet, which signoff/pending lists.",
         "",
         "Timing",
         "------",

@@ -34,10 +34,10 @@ The code, done and dready are sg13g2_dlhrq_1 latches, opened by the nor2 gates a
 Loads
 -----
 
-flow/sar_logic_delays.tcl loads each output with the gate width that it drives in the next block, at the input capacitance per um of the kit's sg13g2_inv_1 in the typical Liberty view (1.76 fF per um), plus 50 um of wire at the platform's 0.173 fF per um.
+flow/sar_logic_delays.tcl loads each output with the gate width that it drives in the next block, at the input capacitance per um of the kit's sg13g2_inv_1 in the typical Liberty view (1.76 fF per um), plus an estimated 50 um of wire at the platform's 0.173 fF per um, which the routed netlist is to replace.
 The widths are read from circuits/cdac.spice for the controls (both arrays take the same subcircuit) and from circuits/clockgen.spice for done and long, and ack carries the load of the most loaded control.
 D and DONE carry the 10 fF of the benches' output loads and the wire.
-In make delays of the working tree on 2026-12-25, clockgen's ack, done and long pins drove 5.10, 0.90 and 0.60 um, and the loads were:
+In make delays on commit eb750d5, clockgen's ack, done and long pins drove 5.10, 0.90 and 0.60 um, and the loads were:
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ The bench sets SAR_CORNER, and each corner is timed with its own figures.
 Results
 -------
 
-``make delays`` and ``make power`` of the working tree on 2026-12-25, on the synthesised netlist with the loads above:
+``make delays`` and ``make power`` of ``make build`` on commit eb750d5, on the synthesised netlist with the loads above:
 
 .. list-table::
    :header-rows: 1
@@ -142,13 +142,13 @@ Results
    * - rdy to the latest control (sar_tck_dac)
      - 0.625
      - 0.397
-     - 0.273
-     - 0.402
+     - 0.274
+     - 0.403
    * - rdy to long
-     - 0.592
-     - 0.376
-     - 0.260
-     - 0.382
+     - 0.582
+     - 0.369
+     - 0.255
+     - 0.374
    * - rdy to DONE
      - 0.717
      - 0.453
@@ -159,28 +159,39 @@ Results
      - 0.415
      - 0.276
      - 0.425
+   * - rdy to ack, latest
+     - 0.742
+     - 0.470
+     - 0.321
+     - 0.484
    * - ack after its step's latest control, least
+     - 0.037
      - 0.021
-     - 0.008
-     - 0.000
-     - 0.005
+     - 0.006
+     - 0.015
    * - ack after its step's latest control, most
-     - 0.218
-     - 0.124
-     - 0.080
-     - 0.124
+     - 0.188
+     - 0.111
+     - 0.071
+     - 0.108
+   * - smp or pd to output
+     - 1.582
+     - 1.011
+     - 0.673
+     - 1.021
    * - Latch hold margin
-     - 0.129
-     - 0.077
-     - 0.055
-     - 0.075
+     - 0.226
+     - 0.139
+     - 0.095
+     - 0.141
 
-The register takes 168 uW at tt in make power.
+The register takes 177 uW at tt in make power, against its budget of 110 uW (signoff/pending, zanvik:spec:power).
 The include carries a fourth view, the kit's slow Liberty view at 1.35 V and 125 C, as sar_*_slowhigh, which liberty_corner = -2 selects, for the crossings outside CI.
 
 The routed register does not yet replace these figures.
-The resizer rebuilds it with fan-out buffers and hold chains, as the document sar_logic flow failures describes, so ``make build`` still writes build/rtl/sar_delays.inc and build/rtl/sar_power.txt from the synthesised netlist, and ``make routed`` runs the flow and stops where flow/sar_logic_delays.tcl cannot find the latch pairs.
-Neither the flow bench nor ``make routed`` has given routed figures for this register.
+The flow bench on commit eb750d5 routes it on the compact floorplan in 3604 um² with setup and hold met at both views (hold slack 0.166 ns at the fast view) and no violation, and it then takes 230 uW at tt.
+The resizer still adds buffers and size-ups for setup at the enable data checks, so ``make build`` writes build/rtl/sar_delays.inc and build/rtl/sar_power.txt from the synthesised netlist, and flow/sar_logic_delays.tcl stops on the routed netlist, where the port copies of the set sides lie behind those buffers.
+The flow bench prints that its routed delays are not measured, and signoff/pending lists the item as routed_register.
 
 Floorplans tried
 ----------------

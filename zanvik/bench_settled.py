@@ -11,6 +11,9 @@ SETTLED_PERIOD_NS = 80.0
 # ramp capacitor of the settling delays, six times the area; the fixed part of the loop stays
 RAMP = "xrampc ramp vss cap_cmim w=5u l=5u"
 SETTLED_RAMP = "xrampc ramp vss cap_cmim w=12.25u l=12.25u"
+# six times the precharge too, so that the larger ramp still reaches vdd while rdy is high
+PRECHARGE = "xprecharge ramp run vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+SETTLED_PRECHARGE = "xprecharge ramp run vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u"
 # edges decided after steps 1, 2, 3 and 4
 STEP_EDGES = (256, 768, 384, 640, 192, 96)
 EDGE_DISTANCE_LSB = 1.5
@@ -22,9 +25,10 @@ def settled_top(folder):
     """clockgen with the long ramp, and a top level that uses it, written into folder."""
     clockgen = (spice.ROOT / "circuits" / "clockgen.spice").read_text()
     top = (spice.ROOT / "circuits" / "zanvik.spice").read_text()
-    if clockgen.count(RAMP) != 1 or top.count(" clockgen\n") != 1:
+    if clockgen.count(RAMP) != 1 or clockgen.count(PRECHARGE) != 1 or top.count(" clockgen\n") != 1:
         raise spice.SimulationError("clockgen or the top level no longer has the lines the settled copy changes")
-    clockgen = clockgen.replace(RAMP, SETTLED_RAMP).replace(".subckt clockgen ", ".subckt clockgen_settled ")
+    clockgen = clockgen.replace(RAMP, SETTLED_RAMP).replace(PRECHARGE, SETTLED_PRECHARGE)
+    clockgen = clockgen.replace(".subckt clockgen ", ".subckt clockgen_settled ")
     top = top.replace(" clockgen\n", " clockgen_settled\n")
     path = folder / "zanvik_settled.spice"
     path.write_text(clockgen + "\n" + top)

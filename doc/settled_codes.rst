@@ -20,3 +20,26 @@ A code is valid within 2 LSB of the settled code for the same input. ``make sett
      - -0.95 V (7 against 5), and six inputs by 1 LSB, five of them towards mid-scale
 
 Every code lies within the 2 LSB, with no margin at -0.95 V at slow_cold. Most differences have the sign of a slightly smaller span in the product.
+
+Register delays raised by half
+------------------------------
+
+``make raised`` converts the timing bench's five inputs (a quarter LSB above the edges of codes 512, 682 and 341 at trim code 16, and mid-scale at trim codes 0 and 31) with a copy of the register whose clock-to-output and clear delays are raised 1.5 times at every Liberty view, and compares each code with the settled code of the same input (benches/blocks.toml's raised bench, zanvik/bench_raised.py). The settled copy of clockgen has its ramp capacitor and its precharge device six times larger, because with the handshake clockgen's higher detector trip point a larger ramp alone was not recharged while rdy was high and ran out at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Last decision (ns)
+     - Largest difference from the settled code (LSB)
+     - Worst residue (LSB)
+   * - tt
+     - 18.05
+     - 0
+     - +0.519
+   * - fast_hot
+     - 12.45
+     - 0
+     - +0.350
+
+Every code equals its settled code at both corners (``signoff sim benches/blocks.toml raised`` at tt and fast_hot on commit 4a58367, schematic blocks). The residue at tt is 0.02 LSB over the 0.5 LSB aim, against -0.49 LSB with the register's own delays, because the later controls leave the fifth decision's short delay closer to VREF's ringing. This stands in signoff/pending as raised_register.

@@ -42,4 +42,4 @@ Register delays raised by half
      - 0
      - +0.350
 
-Every code equals its settled code at both corners (``signoff sim benches/blocks.toml raised`` at tt and fast_hot on commit 4a58367, schematic blocks). The residue at tt is 0.02 LSB over the 0.5 LSB aim, against -0.49 LSB with the register's own delays, because the later controls leave the fifth decision's short delay closer to VREF's ringing. This stands in signoff/pending as raised_register.
+Every code equals its settled code at both corners (``signoff sim benches/blocks.toml raised`` at tt and fast_hot on commit 4a58367, schematic blocks). The residue at tt is 0.02 LSB over the 0.5 LSB aim, at the fifth decision of the alternating codes, the same cycle that sets the residue with the register's own delays (-0.49 LSB at tt), where VREF still moves during the decision. This stands in signoff/pending as raised_register.

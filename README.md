@@ -70,7 +70,7 @@ From the CI run of e28f53f.
 | Spaces beside wide Metal1 to Metal5 and TopMetal2 lines below the kit's wide-line rules | at most 0 spaces | 0 spaces | tt | comparator layout | met |
 <!-- end of results table -->
 
-The results table, the figures below and the datasheet come from the CI run of e28f53f, before the bit cycle was timed from the register's ack (document Bit cycle). They are to be regenerated from the next whole CI run. The converter of the handshake meets last_decision, residue, function, linearity and model_agreement at every corner in ``signoff sim`` runs on commit eb750d5 (figures in the design review, rows R17 to R19 and D1), misses the power row with 0.535 mW at tt because its register takes 177 uW, and takes its register's delays from the synthesised netlist loaded as routed, not yet from the routed netlist (signoff/pending). In the CI run of e28f53f: Power is 0.478 mW at tt, of which the register's OpenSTA power on the synthesised netlist is 0.126 mW. The register placed and routed by the kit's OpenROAD flow (flow bench) takes 13,407 um² and 0.184 mW at tt, and drives its controls 1.275 ns after rdy at the slow Liberty view against the 0.718 ns of the synthesised netlist that the converter benches use, so the converter's power and settling figures are optimistic against the routed register. This stands open in signoff/pending (routed_register), with the floorplans tried in the document sar_logic flow.
+The results table, the figures below and the datasheet come from the CI run of e28f53f, before the bit cycle was timed from the register's ack (document Bit cycle). They are to be regenerated from the next whole CI run. The converter of the handshake meets last_decision, residue, linearity and model_agreement at every corner and function at slow_cold and fast_hot in ``signoff sim`` runs on commit eb750d5 (figures in the design review, rows R17 to R19 and D1), misses the power row with 0.535 mW at tt because its register takes 177 uW, and takes its register's delays from the synthesised netlist loaded as routed, not yet from the routed netlist (signoff/pending). In the CI run of e28f53f: Power is 0.478 mW at tt, of which the register's OpenSTA power on the synthesised netlist is 0.126 mW. The register placed and routed by the kit's OpenROAD flow (flow bench) takes 13,407 um² and 0.184 mW at tt, and drives its controls 1.275 ns after rdy at the slow Liberty view against the 0.718 ns of the synthesised netlist that the converter benches use, so the converter's power and settling figures are optimistic against the routed register. This stands open in signoff/pending (routed_register), with the floorplans tried in the document sar_logic flow.
 
 The real-number model gives 60.15 dB of SNDR for the -0.5 dBFS near-Nyquist tone at slow_hot, with its parameters from block simulations at that corner and the comparator noise estimated from .noise, and a DNL of 0.01 LSB from the code density with its noise off. That DNL is of the model's exactly binary capacitors with its DAC settled at every decision, and leaves out capacitor mismatch and the top-plate residue. The model agrees with the transistors on every code at tt, slow_cold and slow_hot, and within 1 LSB at fast_hot. The top-plate residue is missed at fast_hot, where VREF rings on its bond wire through the short settling delays. The missed rows, their causes and the attempts at them are in the document Attempts at missed limits, and signoff/pending lists every row and part that is not met.
 

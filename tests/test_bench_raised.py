@@ -32,15 +32,6 @@ def test_raised_delays_need_all_three_views():
         bench_raised.raised_delays("* empty\n")
 
 
-def test_worst_difference_takes_the_largest_either_way():
-    assert bench_raised.worst_difference([10, 20, 30], [12, 20, 27]) == 3
-    assert bench_raised.worst_difference([12, 20, 27], [10, 20, 30]) == 3
-    with pytest.raises(ValueError):
-        bench_raised.worst_difference([1, 2], [1])
-    with pytest.raises(ValueError):
-        bench_raised.worst_difference([], [])
-
-
 def test_replace_once_stops_on_a_missing_line():
     assert bench_raised.replace_once("a\nb\n", "b", "c", "deck") == "a\nc\n"
     with pytest.raises(spice.SimulationError):

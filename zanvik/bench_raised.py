@@ -72,12 +72,6 @@ def settled_codes(folder, header, netlist):
     return [found[pair] for pair in TIMING_INPUTS]
 
 
-def worst_difference(codes, settled):
-    if len(codes) != len(settled) or not codes:
-        raise ValueError("each input needs a code from both converters")
-    return max(abs(a - b) for a, b in zip(codes, settled))
-
-
 def main():
     header, netlist, folder = spice.bench_environment()
     spice.run(folder, "raised_timing", raised_timing_deck(folder, header, netlist))
@@ -87,7 +81,7 @@ def main():
     for (lsb, trim), code, reference in zip(TIMING_INPUTS, codes, settled):
         print(f"input {lsb:+.2f} LSB, trim {trim}: code {code}, settled {reference}, difference {code - reference:+d}")
     cycles = [cycle for conversion in conversions for cycle in conversion["cycles"]]
-    worst = worst_difference(codes, settled)
+    worst = bench_settled.worst_difference(codes, settled)
     residue = bench_timing.worst_magnitude(cycle["residue_lsb"] for cycle in cycles)
     print(f"raised_last_decision_ns = {max(c['last_decision_ns'] for c in conversions):.4f}")
     print(f"raised_difference_lsb = {worst}")

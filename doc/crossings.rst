@@ -53,4 +53,4 @@ The figures below are from ``signoff sim benches/crossings/crossings.toml timing
 
 The bootstrap switch stays under 1.5 V at every crossing where it was run, so its row is kept at both supply ends at every locked corner (``at = {vdd = [1.08, 1.32]}``).
 
-Since the settling delays wait for ack, the register's delay no longer eats into them, and the residue at ss, 1.32 V, -20 C fell from -16.4 LSB (the first converter, with the slow view at 1.08 V) to +0.46 LSB, and at ss with bcs passives from -1.13 to +0.43 LSB. Two crossings still miss the 0.5 LSB row by less than 0.05 LSB. At fast_hot_low the worst cycle is the short delay after decision 5 of the alternating codes, where VREF still moves during the decision, as at tt (-0.49 LSB there). At fast_slow_passives it is the long delay after decision 2 of the code-0 conversion. Both cases are VREF's recovery through its bond wire, and they stand in signoff/pending as crossings:spec:residue.
+Since the settling delays wait for ack, the register's delay no longer eats into them, and the residue at ss, 1.32 V, -20 C fell from -16.4 LSB (the first converter, with the slow view at 1.08 V) to +0.46 LSB, and at ss with bcs passives from -1.13 to +0.43 LSB. Two crossings still miss the 0.5 LSB row by less than 0.05 LSB. At fast_hot_low the worst cycle is the short delay after decision 5 of the alternating codes, where VREF still moves during the decision, as at tt (-0.49 LSB there). At fast_slow_passives it is the long delay after decision 2 of the code-0 conversion. At the locked corners the residue of both cycles comes from VREF moving within the decision (document Decoupling failures), and both crossings stand in signoff/pending as crossings:spec:residue.

@@ -69,11 +69,13 @@ def test_dc_lines():
 
 
 def cycles(last_settle="nan", count=10):
-    lines = ["conversion at 60.1 ns, trim code 16: code 512, last decision 26.420 ns, vdd swing 19.8 mV",
-             "  decision  clock_ns  decision_ns  settle_ns  vcm_error_mv  residue_lsb"]
+    lines = ["conversion at 60.1 ns, trim code 16: code 512, last decision 26.420 ns, DONE 27.1 ns, vdd swing 19.8 mV",
+             "  decision  clock_ns  decision_ns  settle_ns  rdy_to_ack_ns  ack_to_clock_ns  started_by  delay  "
+             "vcm_error_mv  residue_lsb"]
     for index in range(1, count + 1):
         settle = last_settle if index == count else "1.5"
-        lines.append(f"  {index:8d}  {index * 2.5:8.3f}  1.000  {settle}  1.0  0.01")
+        handshake = "nan  nan  none  short" if index == count else "0.700  0.800  ack  long"
+        lines.append(f"  {index:8d}  {index * 2.5:8.3f}  1.000  {settle}  {handshake}  1.0  0.01")
     return "\n".join(lines) + "\n"
 
 

@@ -181,8 +181,9 @@ def timing_cycles(text):
         if line.startswith("conversion at "):
             conversions.append((line, []))
         elif conversions and re.match(r"^\s+\d+\s", line):
+            # decision, clock, decision time, settle, rdy to ack, ack to clock, start, delay, vcm error, residue
             words = line.split()
-            if len(words) != 6:
+            if len(words) != 10:
                 raise DatasheetError(f"timing bench output: unparsed line {line!r}")
             conversions[-1][1].append((int(words[0]), float(words[1]), float(words[2]), float(words[3])))
     if not conversions or any(len(cycles) != 10 for _, cycles in conversions):

@@ -3,7 +3,7 @@ Benchmark
 
 The table comes from the CI run of commit 84b2e09, and the totals below from earlier runs as named: ``bash .ci/run`` on a clean clone with shared/ beside it and an empty HOME, on the 8-core session machine, with ``signoff run -j 8`` for each configuration. Each entry is the wall time of one run of one bench at one corner, from the first file the run wrote to its last, with one ngspice thread a run and eight runs sharing the machine, so it is close to, and somewhat above, the CPU time of that run. The whole CI's CPU time is the user and system time of ``bash .ci/run`` as ``/usr/bin/time`` reported it.
 
-The CI run of commit c85115f, with the model, flow and logic benches and their faults, took 346 CPU-minutes (20,683 s of user and 91 s of system time) and 57.9 minutes of wall time, against the 150 CPU-minutes that it is held to. The CI run of commit e28f53f, whose model reads the DAC's delay apart from its time constant, took 312 CPU-minutes (18,641 s of user and 78 s of system time) and 49.7 minutes of wall time, so the budget is still missed by about a factor of two. The CI run of commit 84b2e09, the first with the handshake clockgen and the register of nand-set latches, shared the machine with eleven single-thread runs of the crossings, the raised-delay bench and other checks during its first 25 minutes, so its bench times in the table are somewhat above their CPU time. Its whole CPU time was not yet reported when this was written, and pytest now takes about 20 minutes of it, most of it in the flow script's tests, each of which runs the three OpenSTA sessions of flow/sar_logic_delays.tcl.
+The CI run of commit c85115f, with the model, flow and logic benches and their faults, took 346 CPU-minutes (20,683 s of user and 91 s of system time) and 57.9 minutes of wall time, against the 150 CPU-minutes that it is held to. The CI run of commit e28f53f, whose model reads the DAC's delay apart from its time constant, took 312 CPU-minutes (18,641 s of user and 78 s of system time) and 49.7 minutes of wall time, so the budget is still missed by about a factor of two. The CI run of commit 84b2e09, the first with the handshake clockgen and the register of nand-set latches, shared the machine with up to nine other single-thread runs (the crossings, the raised-delay bench and parts of pytest) during its first half hour, so its bench times in the table are somewhat above their CPU time. Its whole CPU time was not yet reported when this was written, and pytest now takes about 20 minutes of it, most of it in the flow script's tests, each of which runs the three OpenSTA sessions of flow/sar_logic_delays.tcl.
 
 .. include:: benchmark_table.rst
 

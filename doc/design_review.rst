@@ -171,4 +171,4 @@ The plan was reviewed against the requirements before any circuit was drawn, by 
      - The model's noise came from a typed copy of the comparator with a 6 um tail where the comparator has 12 um (315 against 297 uV rms at slow_hot).
      - minor
      - .noise runs on a second instance of the comparator's own netlist, biased as in a conversion with the searched trim code.
-     - A hand run of the noise deck at slow_hot on the extracted comparator gave 317.5 uV rms, against 314.9 uV with the old copy (working tree of commit 9e36b77); the model bench prints the figure it uses at slow_hot.
+     - A hand run of the noise deck at slow_hot on the extracted comparator gave 317.5 uV rms, against 314.9 uV with the old copy (working tree of commit 9e36b77); the model bench uses 317.5 uV rms at slow_hot (CI run of 84b2e09).

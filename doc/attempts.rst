@@ -175,7 +175,7 @@ The dc bench compares the model with its noise off against the transistors on th
      - ``signoff sim`` dc at tt: the gain had differed from the transistors' by 0.1 to 0.2 %, about 0.4 LSB at 0.95 V, and the codes beside the edges then agreed at every corner. CI runs of 84fe05e and c85115f: 2 LSB at fast_hot.
    * - 2
      - The DAC's move delayed by t_dac after the register's controls, then settling with dac_tau, both read from the times at which the plate difference covers half and 90 % of each move of the bench's own conversions
-     - ``signoff sim`` dc at every corner on commit 0c06ae7: 0 LSB at tt, slow_cold and slow_hot, and 1 LSB at fast_hot (+0.3 V input, 673 on the transistors and 672 in the model). Met.
+     - ``signoff sim`` dc at every corner on commit 0c06ae7: 0 LSB at tt, slow_cold and slow_hot, and 1 LSB at fast_hot (+0.3 V input, 673 on the transistors and 672 in the model). Met. With the handshake, ack after t_ack and long taken as clkc rises, the CI run of 84b2e09 gives the same 0, 0, 0 and 1 LSB.
 
 The miss of attempt 1 was traced decision by decision on the +0.3 V input in ``signoff sim`` dc at fast_hot on commit a9a3874. Only the fifth decision differed: the transistors read +1.48 LSB at the comparator clock and the model -0.17 LSB, while the same model with a DAC that settles at once read +0.93 LSB and gave 672. The model started each move when rdy rose and took dac_tau from the plate difference left at the next clock against its value at the next decision, which also carries the comparator's kickback, so dac_tau came out at 0.22 ns. On the transistors the plate difference covers half of a move 0.46 to 0.60 ns after rdy rises and then settles with about 0.03 ns, because the move waits for the register and the drivers. With the delay and the time constant apart the model reads the same moves as settled at every corner (t_dac 0.52 ns at fast_hot, 0.75 ns at tt and 1.19 ns at the slow corners, dac_tau 0.030 to 0.044 ns, in the runs of commit 0c06ae7).
 

@@ -50,24 +50,20 @@ opt_clean -purge
 insbuf -buf sg13g2_buf_2 A X sar_logic_buffer*
 
 # each gate is a single cell of the smallest size
-select -assert-count 10 sar_logic_gate*/t:*
-select -assert-count 10 sar_logic_gate*/t:sg13g2_nand2_1
-select -assert-count 21 sar_logic_set*/t:*
-select -assert-count 21 sar_logic_set*/t:sg13g2_nand3_1
-select -assert-count 2 sar_logic_nand3*/t:*
-select -assert-count 2 sar_logic_nand3*/t:sg13g2_nand3_1
-select -assert-count 66 sar_logic_nand2*/t:*
-select -assert-count 66 sar_logic_nand2*/t:sg13g2_nand2_1
-select -assert-count 12 sar_logic_buffer*/t:*
-select -assert-count 12 sar_logic_buffer*/t:sg13g2_buf_2
-select -assert-count 3 sar_logic_code_gate*/t:*
-select -assert-count 3 sar_logic_code_gate*/t:sg13g2_nor2_2
-select -assert-count 11 sar_logic_inverter*/t:*
-select -assert-count 11 sar_logic_inverter*/t:sg13g2_inv_1
-select -assert-count 1 sar_logic_driver*/t:*
-select -assert-count 1 sar_logic_driver*/t:sg13g2_inv_2
-select -assert-count 12 sar_logic_hold*/t:*
-select -assert-count 12 sar_logic_hold*/t:sg13g2_dlhrq_1
+foreach {leaf count cell} {
+  sar_logic_gate      10 sg13g2_nand2_1
+  sar_logic_set       21 sg13g2_nand3_1
+  sar_logic_nand3      2 sg13g2_nand3_1
+  sar_logic_nand2     66 sg13g2_nand2_1
+  sar_logic_buffer    12 sg13g2_buf_2
+  sar_logic_code_gate  3 sg13g2_nor2_2
+  sar_logic_inverter  11 sg13g2_inv_1
+  sar_logic_driver     1 sg13g2_inv_2
+  sar_logic_hold      12 sg13g2_dlhrq_1
+} {
+  select -assert-count $count ${leaf}*/t:*
+  select -assert-count $count ${leaf}*/t:$cell
+}
 
 setattr -mod -unset keep_hierarchy {*}$leaves
 flatten

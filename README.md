@@ -25,7 +25,7 @@ The input is sampled on the top plates of two 256-unit cap_cmim arrays through b
 | VCM | reference | 0.5 V |
 | CLKS | input | Sampling clock, 40 ns period, tracks while high (10 ns) |
 | PD | input | Power-down, active high |
-| TRIM[4:0] | input | Comparator offset trim code, static; one step moves the input-referred offset by about 1.4 mV, and the code found at 1.2 V and 27 C is held over supply and temperature |
+| TRIM[4:0] | input | Comparator offset trim code, static; one step moves the input-referred offset by at most 1.8 mV (the offset bench's largest step between adjacent codes is 1.594 to 1.782 mV over the four corners, datasheet row Largest offset step between adjacent trim codes, CI run of 84b2e09), and the code found at 1.2 V and 27 C is held over supply and temperature |
 | D[9:0] | output | Result, offset binary, held until the next conversion ends |
 | DONE | output | Rises when D is updated and falls when sampling starts. Capture D on the falling edge of DONE, where it has been stable since the conversion ended |
 | VDD, VSS | supply | 1.08 to 1.32 V |
